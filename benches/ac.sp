@@ -1,0 +1,29 @@
+rutile_lna ac response, match and balance
+.include rutile_dut.sp
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* source, board DC block and pad
+vemf emf 0 dc 0 ac 1
+rsrc emf port 50
+cblock port rfin 1n
+cpad rfin 0 300f
+vjoin rfin_cs rfin 0
+
+.control
+op
+let vds5_v = v(xdut.spn) - v(xdut.spp)
+let lnaout_v = v(xdut.lnaout)
+let headroom_v = v(xdut.lnaout) - @n.xdut.xcancel.xm2.nsg13_lv_nmos[vdss]
+let idd_ma = -i(vdd) * 1000
+print vds5_v lnaout_v headroom_v idd_ma
+
+* sweep the band and the L band in 10 MHz steps
+ac lin 134 170e6 1500e6
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt v(outp) v(outn) v(port)
+.endc
+.end

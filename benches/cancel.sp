@@ -1,0 +1,33 @@
+rutile_lna canceling gain at 500 MHz
+.include rutile_dut.sp
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* noiseless source; its 290 K noise is added in the NF
+vemf emf 0 dc 0 ac 1
+rsrc emf port 50 noisy=0
+cblock port rfin 1n
+cpad rfin 0 300f
+
+* rfin_cs joined to rfin or grounded; both links are noiseless
+.param joined=1
+rjoin rfin_cs rfin {joined ? 1m : 1e12} noisy=0
+rground rfin_cs 0 {joined ? 1e12 : 1m} noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outp, outn) vemf lin 3 490e6 510e6
+setplot noise1
+wrdata cancel_joined.txt inoise_spectrum onoise_spectrum
+
+* ground the canceling path's input plate and run again
+alterparam joined=0
+reset
+noise v(outp, outn) vemf lin 3 490e6 510e6
+setplot noise3
+wrdata cancel_grounded.txt inoise_spectrum onoise_spectrum
+.endc
+.end

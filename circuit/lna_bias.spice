@@ -1,0 +1,52 @@
+* rutile_lna bias network
+.subckt lna_bias iref vbp1 vb2 vb4 vb5 vbo vdd vss
+
+* reference diode
+XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ takes the 100 uA reference, iref for every mirror
+
+* M1P gate bias
+XMNA vbp1 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA from the reference diode
+XMP1R vbp1 vbp1 vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 $ M1P replica, one thirtieth
+
+* M2 gate bias
+* The vb2 diode runs about 15% denser than M2 because M2 sits at the lower drain voltage of lnaout.
+XMPB vb2 vbp1 vdd vdd sg13_lv_pmos w=9.2u l=0.18u ng=2 $ 115 uA
+XM2D vb2 vb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M2 replica, one finger of 72
+
+* long PMOS reference for the I3 source
+XMNB pl iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA
+XMPL pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMPF f pl vdd vdd sg13_lv_pmos w=62u l=1u ng=16 $ 97 uA, I3 over 36
+
+* replica of the M2, M3, M4 branch at one thirty-sixth
+* M3R must carry exactly the current of MPF, so the loop through MLS moves vb4 until M4R
+* makes up the rest of the M2R current, with lr at the level of lnaout.
+XM2R lr vb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XM3R f vdd lr lr sg13_lv_nmos w=1u l=0.3u ng=1
+XISOR lr vdd vss isolbox l=5u w=5u
+XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
+
+* level shift from f to vb4
+XMLS vdd f vb4 vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMNS vb4 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 25 uA
+XCF f vss cap_cmim w=10u l=10u $ dominant pole of the replica loop
+
+* follower source reference
+XMN0 vbo iref vss vss sg13_lv_nmos w=1u l=1u ng=1         ; 25 uA from the 100 uA master
+XMPO vbo vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1       ; one finger of each follower source
+
+* sense device at its zero-tempco current density
+XMPS sense_drain vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1  ; 25 uA
+XMZ sense_drain sense vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ; zero tempco near 11 uA/um, VGS 0.5 V
+
+* vb5 driver
+XMF vss sense_drain vb5 vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; level shift that keeps M1 saturated
+XRU vdd vb5 vss rppd w=0.5u l=10u b=0                       ; 5.2 kohm pull-up, 35 uA
+
+* M5 replica on a scaled rsil source load
+* MR runs at a lower current density than M5, so its VGS is about 0.17 V below
+* that of M5 and the drop on RR (VGS of M1) maps to 0.35 V on RS.
+XMR vdd vb5 sense vss sg13_lv_nmos w=16u l=0.13u ng=8       ; 100 uA, 2 um fingers as M5
+XRR sense vss vss rsil w=0.5u l=380u b=0                    ; 5.1 kohm, 32x RS for 1/22 of I5 with a 1.4x drop
+
+.ends lna_bias

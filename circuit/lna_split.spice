@@ -1,0 +1,41 @@
+* rutile_lna phase splitter
+
+.subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 vdd vss
+
+* couple the input and bias the gate
+XC5 lnaout g5 cap_cmim w=40u l=40u                       ; 2.4 pF, over 30x the 72 fF gate load of M5
+XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0                   ; 33 kohm, 78 ns with C5, low noise at 170 MHz
+
+* split into drain and source
+XM5 spn g5 spp vss sg13_lv_nmos w=70u l=0.13u ng=35      ; 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
+
+* load the drain with four 40 ohm units
+XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0
+XRD2 rd1 rd2 vss rsil w=4u l=21.7u b=0
+XRD3 rd2 rd3 vss rsil w=4u l=21.7u b=0
+XRD4 rd3 spn vss rsil w=4u l=21.7u b=0
+
+* load the source with the same units
+XRS1 spp rs1 vss rsil w=4u l=21.7u b=0
+XRS2 rs1 rs2 vss rsil w=4u l=21.7u b=0
+XRS3 rs2 rs3 vss rsil w=4u l=21.7u b=0
+XRS4 rs3 vss vss rsil w=4u l=21.7u b=0
+
+* add the fixed source-side capacitance
+* The channel sits on spp and the gate on vdd, so the device stays in strong
+* inversion. With the gate on spp it would sit below threshold at 0.35 V.
+XMC spp vdd spp vss sg13_lv_nmos w=5.1u l=1u ng=1        ; 66 fF, most of the balance cap, follows the MOS corner
+
+* trim the source side with 9.8 fF units switched to vss
+XCT0 spp ct0 cap_cmim w=2.5u l=2.5u                      ; one unit, about 0.4 degree at 900 MHz
+XMT0 ct0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCT1A spp ct1 cap_cmim w=2.5u l=2.5u
+XCT1B spp ct1 cap_cmim w=2.5u l=2.5u
+XMT1 ct1 trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XCT2A spp ct2 cap_cmim w=2.5u l=2.5u
+XCT2B spp ct2 cap_cmim w=2.5u l=2.5u
+XCT2C spp ct2 cap_cmim w=2.5u l=2.5u
+XCT2D spp ct2 cap_cmim w=2.5u l=2.5u
+XMT2 ct2 trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+.ends lna_split

@@ -1,0 +1,1 @@
+# rutile_lna measurement package
