@@ -4,7 +4,7 @@
 * device under test
 xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 rutile_lna
 
-* trim code chosen at typical and held everywhere
+* trim code held in every bench
 .include trim_code.sp
 
 * mixer-input loads

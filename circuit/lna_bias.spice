@@ -2,7 +2,7 @@
 .subckt lna_bias iref vbp1 vb2 vb4 vb5 vbo vdd vss
 
 * reference diode
-XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ takes the 100 uA reference, iref for every mirror
+XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ takes the 100 uA reference, the gate of every NMOS mirror
 
 * M1P gate bias
 XMNA vbp1 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA from the reference diode
@@ -31,22 +31,24 @@ XMLS vdd f vb4 vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMNS vb4 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 25 uA
 XCF f vss cap_cmim w=10u l=10u $ dominant pole of the replica loop
 
-* follower source reference
+* mirror the follower source reference
 XMN0 vbo iref vss vss sg13_lv_nmos w=1u l=1u ng=1         ; 25 uA from the 100 uA master
 XMPO vbo vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1       ; one finger of each follower source
 
-* sense device at its zero-tempco current density
+* sense at the zero-tempco current density
 XMPS sense_drain vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1  ; 25 uA
 XMZ sense_drain sense vss vss sg13_lv_nmos w=2.4u l=1u ng=1 ; zero tempco near 11 uA/um, VGS 0.5 V
 
-* vb5 driver
+* drive vb5
 XMF vss sense_drain vb5 vdd sg13_lv_pmos w=10u l=0.5u ng=2  ; level shift that keeps M1 saturated
-XRU vdd vb5 vss rppd w=0.5u l=10u b=0                       ; 5.2 kohm pull-up, 35 uA
+XRU vdd vb5 vss rppd w=0.5u l=10u b=0                       ; 5.2 kohm pull-up, 30 uA
 
-* M5 replica on a scaled rsil source load
-* MR runs at a lower current density than M5, so its VGS is about 0.17 V below
-* that of M5 and the drop on RR (VGS of M1) maps to 0.35 V on RS.
-XMR vdd vb5 sense vss sg13_lv_nmos w=16u l=0.13u ng=8       ; 100 uA, 2 um fingers as M5
-XRR sense vss vss rsil w=0.5u l=380u b=0                    ; 5.1 kohm, 32x RS for 1/22 of I5 with a 1.4x drop
+* replicate M5 on a scaled rsil source load
+* The loop holds the drop on RR at the VGS of M1, so I5 follows 1/rsil. MR runs
+* at a fifth of the current density of M5, so its VGS is about 0.17 V lower and
+* that drop maps to 0.35 V on RS.
+XMR vdd vb5 sense sense sg13_lv_nmos w=16u l=0.13u ng=8       ; 100 uA, 2 um fingers as M5
+XISO5R sense vdd vss isolbox w=6u l=5u
+XRR sense vss vss rsil w=0.5u l=380u b=0                    ; 5.1 kohm
 
 .ends lna_bias

@@ -7,7 +7,11 @@ XC5 lnaout g5 cap_cmim w=40u l=40u                       ; 2.4 pF, over 30x the 
 XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0                   ; 33 kohm, 78 ns with C5, low noise at 170 MHz
 
 * split into drain and source
-XM5 spn g5 spp vss sg13_lv_nmos w=70u l=0.13u ng=35      ; 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
+XM5 spn g5 spp spp sg13_lv_nmos w=70u l=0.13u ng=35      ; 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
+
+* Put M5 in its own p-well tied to spp. Without body effect each side gains
+* about 0.4 dB, and the well junction supplies most of the source-side cap.
+XISO5 spp vdd vss isolbox w=25u l=5u
 
 * load the drain with four 40 ohm units
 XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0
@@ -20,11 +24,6 @@ XRS1 spp rs1 vss rsil w=4u l=21.7u b=0
 XRS2 rs1 rs2 vss rsil w=4u l=21.7u b=0
 XRS3 rs2 rs3 vss rsil w=4u l=21.7u b=0
 XRS4 rs3 vss vss rsil w=4u l=21.7u b=0
-
-* add the fixed source-side capacitance
-* The channel sits on spp and the gate on vdd, so the device stays in strong
-* inversion. With the gate on spp it would sit below threshold at 0.35 V.
-XMC spp vdd spp vss sg13_lv_nmos w=5.1u l=1u ng=1        ; 66 fF, most of the balance cap, follows the MOS corner
 
 * trim the source side with 9.8 fF units switched to vss
 XCT0 spp ct0 cap_cmim w=2.5u l=2.5u                      ; one unit, about 0.4 degree at 900 MHz
