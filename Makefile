@@ -8,7 +8,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise cancel tran sparam startup
 
-.PHONY: all setup lna test pytest signoff pending clean
+.PHONY: all setup lna plots test pytest signoff pending clean
 
 all: test
 
@@ -26,6 +26,13 @@ lna: setup
 		echo "== $$bench at tt"; \
 		signoff sim signoff/rutile_lna.toml $$bench --corner tt || exit 1; \
 	done
+
+# redraw the plots in doc from typical runs
+plots: setup
+	@for bench in gmid ac noise; do \
+		signoff sim signoff/rutile_lna.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff doc
 
 # run the measurement tests, then the whole sign-off on every configuration
 test: pytest signoff pending

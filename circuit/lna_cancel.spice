@@ -1,9 +1,9 @@
-* LNA noise-canceling stage
+* rutile_lna noise-canceling stage
 .subckt lna_cancel rfin_cs x lnaout vb2 vb4 vdd vss
 
 * common-source path from the input
 XM2 lnaout g2 vss vss sg13_lv_nmos w=360u l=0.13u ng=72 $ 72x the vb2 diode, about 7.4 mA at gm/Id 10.5
-XC2A rfin_cs g2 cap_cmim w=52u l=52u
+XC2A rfin_cs g2 cap_cmim w=52u l=52u $ four units, 16.3 pF, 9.9 times the 1.65 pF whole gate load of M2
 XC2B rfin_cs g2 cap_cmim w=52u l=52u
 XC2C rfin_cs g2 cap_cmim w=52u l=52u
 XC2D rfin_cs g2 cap_cmim w=52u l=52u
@@ -12,7 +12,7 @@ XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, 0.49 us with the 16.4 pF of C2
 * follower from x in its own p-well
 * Tie the p-well to lnaout so that M3 has no body effect, which buys about 0.1 V at lnaout.
 XM3 vdd g3 lnaout lnaout sg13_lv_nmos w=36u l=0.3u ng=9 $ 3.6 mA at gm/Id 4.1, wide enough to hold lnaout near 0.43 V
-XISO lnaout vdd vss isolbox l=20u w=20u
+XISO lnaout vdd vss isolbox l=20u w=20u $ isolated p-well around M3
 XC3 x g3 cap_cmim w=25u l=25u $ 0.95 pF, well above the bootstrapped M3 gate load
 XRB3 vdd g3 vss rhigh w=1u l=27u b=0 $ 40 kohm, its noise at 170 MHz adds about 0.014 to F
 

@@ -1,4 +1,4 @@
-* LNA matching stage
+* rutile_lna matching stage
 .subckt lna_match rfin x vbp1 vdd vss
 
 * current-reuse pair

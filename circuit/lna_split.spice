@@ -1,33 +1,32 @@
 * rutile_lna phase splitter
-
 .subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 vdd vss
 
 * couple the input and bias the gate
-XC5 lnaout g5 cap_cmim w=40u l=40u                       ; 2.4 pF, over 30x the 72 fF gate load of M5
-XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0                   ; 33 kohm, 78 ns with C5, low noise at 170 MHz
+XC5 lnaout g5 cap_cmim w=40u l=40u $ 2.4 pF, over 30x the 72 fF gate load of M5
+XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0 $ 33 kohm, 78 ns with C5, low noise at 170 MHz
 
 * split into drain and source
-XM5 spn g5 spp spp sg13_lv_nmos w=70u l=0.13u ng=35      ; 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
+XM5 spn g5 spp spp sg13_lv_nmos w=70u l=0.13u ng=35 $ 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
 
 * Put M5 in its own p-well tied to spp. Without body effect each side gains
 * about 0.4 dB, and the well junction supplies most of the source-side cap.
-XISO5 spp vdd vss isolbox w=25u l=5u
+XISO5 spp vdd vss isolbox w=25u l=5u $ well junction to vdd, sized with the trim bank for balance
 
 * load the drain with four 40 ohm units
-XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0
+XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.35 V at 2.2 mA
 XRD2 rd1 rd2 vss rsil w=4u l=21.7u b=0
 XRD3 rd2 rd3 vss rsil w=4u l=21.7u b=0
 XRD4 rd3 spn vss rsil w=4u l=21.7u b=0
 
 * load the source with the same units
-XRS1 spp rs1 vss rsil w=4u l=21.7u b=0
+XRS1 spp rs1 vss rsil w=4u l=21.7u b=0 $ equal to RD, so spn and spp carry equal and opposite signal
 XRS2 rs1 rs2 vss rsil w=4u l=21.7u b=0
 XRS3 rs2 rs3 vss rsil w=4u l=21.7u b=0
 XRS4 rs3 vss vss rsil w=4u l=21.7u b=0
 
 * trim the source side with 9.8 fF units switched to vss
-XCT0 spp ct0 cap_cmim w=2.5u l=2.5u                      ; one unit, about 0.4 degree at 900 MHz
-XMT0 ct0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCT0 spp ct0 cap_cmim w=2.5u l=2.5u $ one unit, about 0.4 degree at 900 MHz
+XMT0 ct0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch width in step with its capacitance
 XCT1A spp ct1 cap_cmim w=2.5u l=2.5u
 XCT1B spp ct1 cap_cmim w=2.5u l=2.5u
 XMT1 ct1 trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
