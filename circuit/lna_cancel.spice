@@ -3,11 +3,11 @@
 
 * common-source path from the input
 XM2 lnaout g2 vss vss sg13_lv_nmos w=360u l=0.13u ng=72 $ 72x the vb2 diode, about 7.4 mA at gm/Id 10.5
-XC2A rfin_cs g2 cap_cmim w=52u l=52u $ four units, 16.3 pF, 9.9 times the 1.65 pF whole gate load of M2
-XC2B rfin_cs g2 cap_cmim w=52u l=52u
-XC2C rfin_cs g2 cap_cmim w=52u l=52u
-XC2D rfin_cs g2 cap_cmim w=52u l=52u
-XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, 0.49 us with the 16.4 pF of C2
+XC2A rfin_cs g2 cap_cmim w=52.5u l=52.5u $ four units, 16.5 pF, ten times the 1.65 pF whole gate load of M2
+XC2B rfin_cs g2 cap_cmim w=52.5u l=52.5u
+XC2C rfin_cs g2 cap_cmim w=52.5u l=52.5u
+XC2D rfin_cs g2 cap_cmim w=52.5u l=52.5u
+XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, just under 0.5 us with C2
 
 * follower from x in its own p-well
 * Tie the p-well to lnaout so that M3 has no body effect, which buys about 0.1 V at lnaout.

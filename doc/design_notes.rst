@@ -28,7 +28,7 @@ Bias resistor noise of M3
    RB3 at 20 kohm added 0.028 to the noise factor at 170 MHz, over the 0.02 allowed for an uncanceled gate bias. It is now 40 kohm (0.014).
 
 C2 against its load
-   C2 at 15 pF was 9.4 times the whole gate load of M2 (1.65 pF, measured from AC gate current). Four 52 um units give 16.3 pF, 9.9 times the load. The 30 kohm bias resistor and the 0.5 us limit on bias RC cap C2 near 16.6 pF, so the ten-times rule is missed by 1%.
+   C2 at 15 pF was 9.4 times the whole gate load of M2 (1.65 pF, measured from AC gate current). The 30 kohm bias resistor and the 0.5 us limit on bias RC leave room for at most about 16.6 pF, so the two rules nearly collide. Four 52.5 um units give 16.5 pF, ten times the load, with an RC just under 0.5 us.
 
 Splitter and outputs
 --------------------

@@ -38,7 +38,7 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - erodes s11 margin
      - The input capacitance is budgeted, M2 runs at gm/Id of about 10.5, and Rin is centred near 46 ohm.
      - ac bench ``s11_db`` at every corner
-     - -11.30 dB (-10.88 dB at ff_cold)
+     - -11.29 dB (-10.87 dB at ff_cold)
    * - 5
      - Splitter and follower noise is about 0.33 of noise factor, not 0.12, leaving 0.15 dB of NF margin at ss_hot.
      - erodes nf margin
@@ -48,7 +48,7 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
    * - 6
      - The bias resistor of M2 behind a 1.6 pF C2 adds 0.94 to the noise factor at 170 MHz.
      - breaks nf
-     - C2 of 16.3 pF with 30 kohm of rhigh, every uncanceled gate bias at most 0.02 of noise factor at 170 MHz, every bias RC under 0.5 us.
+     - C2 of 16.5 pF with 30 kohm of rhigh, every uncanceled gate bias at most 0.02 of noise factor at 170 MHz, every bias RC under 0.5 us.
      - noise bench ``nf_170_db``; startup bench
      - NF at 170 MHz 3.90 dB
    * - 7
@@ -56,7 +56,7 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - breaks gain
      - Each coupling capacitor is at least about ten times its whole gate load, and gm2 is sized with its divider.
      - ac and tran benches at every corner; cancel bench
-     - ac gain at 500 MHz 13.12 dB, tran gain 13.11 dB
+     - ac gain at 500 MHz 13.12 dB, tran gain 13.12 dB
    * - 8
      - The linearity budget left out M5, whose intercept takes the total to -9.9 dBm.
      - erodes iip3 margin
@@ -72,9 +72,9 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
    * - 10
      - A C2 of 1.6 pF against a 2.5 pF gate load passes 0.39 of the input, so gm2/gm3 falls and NF rises to 4.5 dB, while a larger C2 loads rfin.
      - breaks gain, nf
-     - M2 at gm/Id of about 10.5 (gate load 1.65 pF from AC current), C2 of four 52 um cap_cmim units (16.3 pF), input capacitance within 2.5 pF.
+     - M2 at gm/Id of about 10.5 (gate load 1.65 pF from AC current), C2 of four 52.5 um cap_cmim units (16.5 pF, ten times the load), input capacitance within 2.5 pF.
      - ac bench gain and S11, cancel and noise benches
-     - canceling 4.41 dB; S11 at 900 MHz -11.30 dB
+     - canceling 4.41 dB; S11 at 900 MHz -11.29 dB
    * - 11
      - The source-side balance capacitance follows the MOS corner while cap_cmim follows the capacitor corner, so a code held from typical leaves about 6 degrees at ss_hot.
      - breaks imbalance_phase
@@ -86,7 +86,7 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - breaks startup
      - Every bench uses a 1 nF board DC block.
      - startup bench at every corner
-     - 2.31 us (3.71 us at ss_cold)
+     - 2.32 us (3.74 us at ss_cold)
    * - 13
      - The IIP3 model takes three derivatives in gate voltage and a constant gds. lnaout swings 0.22 V under two -30 dBm tones while M2 has 0.22 to 0.27 V of VDS, so M2's drain-voltage distortion alone can set IIP3 near -10 dBm and the model would pass a circuit that misses.
      - breaks iip3

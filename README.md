@@ -28,7 +28,7 @@ Every figure below is a schematic figure (sg13_lv transistors with the kit's rsi
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 12.24 dB | 11.85 dB (ss_hot) | open at ss_hot |
-| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.30 dB | -10.88 dB (ff_cold) | met |
+| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.29 dB | -10.87 dB (ff_cold) | met |
 | NF, differential, 170 to 900 MHz | at most 4.5 dB | 4.04 dB | 4.99 dB (ss_hot) | open at ss_hot |
 | Canceling gain in NF at 500 MHz | at least 1.0 dB | 4.41 dB | tt only | met |
 | Output imbalance, trim code 3 | at most 1 dB | 0.038 dB | 0.073 dB (ss_hot) | met |
@@ -39,10 +39,10 @@ Every figure below is a schematic figure (sg13_lv transistors with the kit's rsi
 | Supply power | at most 20 mW | 17.65 mW | tt only | met |
 | Least mu, 10 MHz to 10 GHz | above 1 | 1.39 | 1.33 (ss_hot) | met |
 | Model gain against transistors (model) | within 0.5 dB | | | open, model not built |
-| Gain of a 500 MHz tone, transient | at least 12 dB | 13.11 dB | 12.81 dB (ss_hot) | met |
-| Start-up settling within 1% | at most 5 us | 2.31 us | 3.71 us (ss_cold) | met |
+| Gain of a 500 MHz tone, transient | at least 12 dB | 13.12 dB | 12.81 dB (ss_hot) | met |
+| Start-up settling within 1% | at most 5 us | 2.32 us | 3.74 us (ss_cold) | met |
 | NF at typical (stretch) | at most 3.5 dB | 4.04 dB | | missed |
-| Gain to 1.5 GHz (stretch) | at least 12 dB | 10.39 dB | 9.83 dB (ss_hot) | missed |
+| Gain to 1.5 GHz (stretch) | at least 12 dB | 10.40 dB | 9.84 dB (ss_hot) | missed |
 
 The typical operating point from the ac testbench has 14.7 mA of supply current, 0.495 V of VDS on M5 and 0.246 V between lnaout and the saturation voltage of M2. The circuit has 32 transistors and 73 instances in all, counting every resistor and capacitor unit.
 
@@ -58,7 +58,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run takes about 80 s on 8 cores, of which the whole `signoff run` takes about 23 s.
+`.ci/run` installs what the checks use and runs `make test`. A clean run takes about 80 s on 8 cores, of which the whole `signoff run` (101 simulations) takes about 22 s.
 
 ## Sign-off
 
@@ -87,3 +87,4 @@ The measurement code in `rutile/` turns the testbench files into figures. The so
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/response_tt.png` and `doc/gmid_tt.png`: typical gain, S11 and NF, and the gm/Id curves used for sizing, drawn by `make plots` (`scripts/plots.py`) from schematic runs at tt.
