@@ -1,11 +1,11 @@
 rutile_lna ac response, match and balance
 .include rutile_dut.sp
 
-* supply and reference
+* power the LNA and draw the reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* source, board DC block and pad
+* drive from the EMF through the board DC block and pad
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
 cblock port rfin 1n

@@ -1,17 +1,17 @@
 rutile_lna canceling gain at 500 MHz
 .include rutile_dut.sp
 
-* supply and reference
+* power the LNA and draw the reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* noiseless source; its 290 K noise is added in the NF
+* drive from a noiseless source, whose 290 K noise the NF adds
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50 noisy=0
 cblock port rfin 1n
 cpad rfin 0 300f
 
-* rfin_cs joined to rfin or grounded; both links are noiseless
+* join rfin_cs to rfin or ground it, through noiseless links
 .param joined=1
 rjoin rfin_cs rfin {joined ? 1m : 1e12} noisy=0
 rground rfin_cs 0 {joined ? 1e12 : 1m} noisy=0

@@ -1,6 +1,6 @@
 sg13_lv gm/Id sweeps for sizing
 
-* one 10 um device of each length used, drain 0.6 V from its rail
+* bias one 10 um device of each length, drain 0.6 V from its rail
 vdd vdd 0 {vdd}
 vgn gn 0 0
 vn013 dn013 0 0.6

@@ -1,11 +1,11 @@
 rutile_lna differential noise figure
 .include rutile_dut.sp
 
-* supply and reference
+* power the LNA and draw the reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* noiseless source; its 290 K noise is added in the NF
+* drive from a noiseless source, whose 290 K noise the NF adds
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50 noisy=0
 cblock port rfin 1n

@@ -1,12 +1,12 @@
 * rutile_lna as the benches see it
 .include ../circuit/rutile_lna.spice
 
-* device under test
+* place the LNA
 xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 rutile_lna
 
-* trim code held in every bench
+* hold the trim code
 .include trim_code.sp
 
-* mixer-input loads
+* load the outputs as the mixer inputs do
 cloadp outp 0 250f
 cloadn outn 0 250f

@@ -1,11 +1,11 @@
 rutile_lna differential two-port for stability
 .include rutile_dut.sp
 
-* supply and reference
+* power the LNA and draw the reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* port 1 at the board side of the DC block, port 2 across the outputs
+* drive port 1 at the board side of the DC block, port 2 across the outputs
 .param drive1=1 drive2=0
 ione 0 p1 dc 0 ac {drive1}
 itwo outn outp dc 0 ac {drive2}

@@ -1,11 +1,11 @@
 rutile_lna start-up from a supply and reference ramp
 .include rutile_dut.sp
 
-* supply and reference ramp in 100 ns
+* ramp the supply and reference in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
 iref vdd iref pwl(0 0 100n 100u)
 
-* quiet source
+* hold the source quiet
 vemf emf 0 dc 0
 rsrc emf port 50
 cblock port rfin 1n

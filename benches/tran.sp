@@ -1,11 +1,11 @@
 rutile_lna 500 MHz tone and supply power
 .include rutile_dut.sp
 
-* supply and reference
+* power the LNA and draw the reference
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* -40 dBm available from 50 ohm is 6.325 mV of EMF
+* drive -40 dBm, 6.325 mV of EMF behind 50 ohm
 vemf emf 0 dc 0 sin(0 6.325m 500meg)
 rsrc emf port 50
 cblock port rfin 1n
