@@ -5,11 +5,10 @@ rutile_lna ac response, match and balance
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* drive from the EMF through the board DC block and pad
+* drive from the EMF through the board DC block
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
 cblock port rfin 1n
-cpad rfin 0 300f
 vjoin rfin_cs rfin 0
 
 .control

@@ -9,7 +9,6 @@ iref vdd iref 100u
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50 noisy=0
 cblock port rfin 1n
-cpad rfin 0 300f
 vjoin rfin_cs rfin 0
 
 .control

@@ -4,6 +4,9 @@
 * place the LNA
 xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 rutile_lna
 
+* load rfin with the pad
+cpad rfin 0 300f
+
 * hold the trim code
 .include trim_code.sp
 

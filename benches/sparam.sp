@@ -11,7 +11,6 @@ ione 0 p1 dc 0 ac {drive1}
 itwo outn outp dc 0 ac {drive2}
 rport p1 0 1e9 noisy=0
 cblock p1 rfin 1n
-cpad rfin 0 300f
 vjoin rfin_cs rfin 0
 
 .control

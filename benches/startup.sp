@@ -9,7 +9,6 @@ iref vdd iref pwl(0 0 100n 100u)
 vemf emf 0 dc 0
 rsrc emf port 50
 cblock port rfin 1n
-cpad rfin 0 300f
 vjoin rfin_cs rfin 0
 
 .control

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of rutile_lna was brought up, with its cause and the fix taken. Figures are schematic figures at the typical corner unless an entry says otherwise. Block figures come from block testbenches with stand-in sources and loads, and whole-LNA figures from ``signoff sim`` or ``signoff run`` on ``signoff/rutile_lna.toml``.
+Each entry is a failure met while the first cut of rutile_lna was brought up, with its cause and the fix taken. Figures are schematic figures at the typical corner unless an entry says otherwise. Block figures come from block testbenches with stand-in sources and loads, run while the blocks were sized and not kept in the project. Whole-LNA figures come from ``signoff sim`` or ``signoff run`` on ``signoff/rutile_lna.toml``.
 
 Core
 ----
@@ -13,7 +13,7 @@ Canceling ratio below 1 + Rf/Rs
    With Rf = 405 ohm, full canceling needs an effective gm2/gm3 near 9, and the core runs at about 4.7. NF of the core stayed flat (2.37 to 2.40 dB at 500 MHz) for M3 widths of 28 to 56 um, because M2, M4 and Rf dominate the noise, so the ratio was left at 4.7 rather than spend headroom at lnaout.
 
 False operating point in the core testbench
-   ngspice's first direct solve of the core alone converged to points that break KCL, one with the replica node lr below vss and one at ss_hot with the supply sinking 21.7 mA. The core testbench used ``.options noopiter`` and a ``.nodeset`` to reach the true point. The whole-LNA testbenches converge directly at tt, ss_hot and ss_cold and after gmin stepping at ff_cold, and the ac testbench prints the supply current so that a false point shows.
+   ngspice's first direct solve of the core alone converged to points that break KCL, one with the replica node lr below vss and one at ss_hot with the supply sinking 21.7 mA. The core testbench used ``.options noopiter`` and a ``.nodeset`` to reach the true point. The whole-LNA testbenches converge directly at tt and after ngspice's dynamic gmin stepping at ss_hot, ss_cold and ff_cold, never by the transient fallback, and the ac testbench prints the supply current so that a false point shows.
 
 Replica current source short
    The PMOS that feeds node f of the I3 replica gave 75 uA instead of 87.5 uA at L = 0.5 um, because its VSD was only 0.2 V. The PMOS pair was moved to L = 1 um and the level-shift follower widened to lower f.
@@ -65,3 +65,9 @@ Analysis run twice
 
 Bias branch names
    Merging the bias branches of the core and the splitter into one block gave two instances named ``XISOR``, and ngspice stopped with "device already exists". The splitter's replica well is now ``XISO5R``.
+
+Second noise plot
+   The canceling testbench first read its grounded run from the plot ``noise2``, which holds the integrated noise of the first run, and ngspice warned that ``inoise_spectrum`` was not available. Each ``.noise`` makes two plots, so the second spectrum is in ``noise3``.
+
+Minus sign in wrdata
+   ``wrdata gmid.txt -i(vn013) -i(vn018) ...`` was read as one difference of currents, so the file held fewer columns than its header. The gm/Id testbench writes the currents as they are and the plot script takes their magnitude.

@@ -58,7 +58,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run takes about 80 s on 8 cores, of which the whole `signoff run` (101 simulations) takes about 22 s.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 66 to 78 s on 8 cores, of which the whole `signoff run` (101 simulations) took about 21 s.
 
 ## Sign-off
 
