@@ -6,9 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise cancel tran sparam startup
+BENCHES := ac noise cancel tran sparam startup loops
+CORNER ?= tt
 
-.PHONY: all setup lna plots test pytest signoff pending clean
+.PHONY: all setup lna plots test pytest signoff pending clean twotone crossings noise-contributors supply oppoint
 
 all: test
 
@@ -33,6 +34,26 @@ plots: setup
 		signoff sim signoff/rutile_lna.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
 	done
 	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff doc
+
+# record the two-tone intercept at every locked corner in doc/twotone.rst
+twotone: setup
+	$(PYTHON) scripts/records.py twotone
+
+# run the short benches at the corner crossings, recorded in doc/crossings.rst
+crossings: setup
+	$(PYTHON) scripts/records.py crossings
+
+# print the largest noise contributors at 170, 500 and 900 MHz (CORNER=tt by default)
+noise-contributors: setup
+	$(PYTHON) scripts/records.py noise $(CORNER)
+
+# print the supply to differential output gain at tt
+supply: setup
+	$(PYTHON) scripts/records.py supply
+
+# print the device operating points at every locked corner, schematic only
+oppoint: setup
+	$(PYTHON) scripts/records.py oppoint
 
 # run the measurement tests, then the whole sign-off on every configuration
 test: pytest signoff pending

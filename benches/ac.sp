@@ -13,11 +13,13 @@ vjoin rfin_cs rfin 0
 
 .control
 op
+
+* read the operating point from nets only, so the extracted LNA reads the same
 let vds5_v = v(xdut.spn) - v(xdut.spp)
 let lnaout_v = v(xdut.lnaout)
-let headroom_v = v(xdut.lnaout) - @n.xdut.xcancel.xm2.nsg13_lv_nmos[vdss]
+let cascode_vds_v = v(xdut.lnaout) - v(xdut.xcancel.c2)
 let idd_ma = -i(vdd) * 1000
-print vds5_v lnaout_v headroom_v idd_ma
+print vds5_v lnaout_v cascode_vds_v idd_ma
 
 * sweep the band and the L band in 10 MHz steps
 ac lin 134 170e6 1500e6

@@ -1,5 +1,5 @@
 * rutile_lna bias network
-.subckt lna_bias iref vbp1 vb2 vb4 vb5 vbo vdd vss
+.subckt lna_bias iref vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss
 
 * take the reference
 XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 100 uA, 2 um of width for each 50 uA in every NMOS mirror
@@ -8,21 +8,29 @@ XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 100 uA, 2 um of width for 
 XMNA vbp1 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA
 XMP1R vbp1 vbp1 vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 $ replica of M1P at one thirtieth
 
-* bias the M2 gate
-* The vb2 diode runs about 15% denser than M2 because M2 sits at the lower drain voltage of lnaout.
-XMPB vb2 vbp1 vdd vdd sg13_lv_pmos w=9.2u l=0.18u ng=2 $ 115 uA from the M1P replica gate
-XM2D vb2 vb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, one finger of 72
+* bias the M2 gate through a cascoded replica
+* The replica's cascode puts its M2 finger at the drain voltage of M2, so I2 holds over corners.
+XMPB vb2 vbp1 vdd vdd sg13_lv_pmos w=5.5u l=0.18u ng=2 $ 69 uA from the M1P replica gate, I2 over 108
+XM2D c2r vb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of M2
+XMCR vb2 vbc c2r vss sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of MC
+
+* set the cascode gate
+* A dense diode of the cascode's length tracks its VGS, so c2 keeps about 70 mV over the
+* saturation voltage of M2 at every corner.
+XMPC vbc vbp1 vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 $ 50 uA
+XMBC vbc vbc vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ 110 uA/um
 
 * source the M3 replica current
 XMNB pl iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA
 XMPL pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ long devices, so the f node may sit 0.35 V below vdd
-XMPF f pl vdd vdd sg13_lv_pmos w=62u l=1u ng=16 $ 97 uA, I3 over 36
+XMPF f pl vdd vdd sg13_lv_pmos w=44u l=1u ng=11 $ 70 uA, I3 over 36
 
 * replicate the M2, M3, M4 branch at one thirty-sixth
 * M3R must carry exactly the current of MPF, so the loop through MLS moves vb4 until M4R
 * makes up the rest of the M2R current, with lr at the level of lnaout.
-XM2R lr vb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ two fingers of M2
-XM3R f vdd lr lr sg13_lv_nmos w=1u l=0.3u ng=1 $ M3 at one thirty-sixth, gate at vdd as M3
+XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of M2
+XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of MC
+XM3R f vb3 lr lr sg13_lv_nmos w=4.5u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
 XISOR lr vdd vss isolbox l=5u w=5u $ own p-well, as M3
 XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ M4 at one thirty-sixth
 
@@ -31,24 +39,30 @@ XMLS vdd f vb4 vss sg13_lv_nmos w=8u l=0.5u ng=2 $ follower, keeps f high enough
 XMNS vb4 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 25 uA
 XCF f vss cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the replica loop
 
+* filter the M3 gate supply
+* vb3 carries no DC current, so it sits at vdd and keeps the headroom at lnaout, while the
+* filter keeps supply ripple above 0.5 MHz off the follower gates.
+XRV3 vdd vb3 vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm
+XCV3 vb3 vss cap_cmim w=51.6u l=51.6u $ 4 pF, 0.32 us with XRV3
+
 * mirror the follower source reference
 XMN0 vbo iref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 25 uA
-XMPO vbo vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 $ one finger of each follower source
+XMPO vbo vbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ one finger of each follower source, VSG low enough for XMN0 at ss_hot
 
 * sense at the zero-tempco current density
-XMPS sense_drain vbo vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 $ 25 uA
+XMPS sense_drain vbo vdd vdd sg13_lv_pmos w=4.12u l=0.5u ng=1 $ 25 uA, the vbo finger widened 3% for XMN0's drain voltage
 XMSENSE sense_drain sense vss vss sg13_lv_nmos w=2.4u l=1u ng=1 $ zero tempco near 11 uA/um, VGS about 0.5 V
 
 * drive vb5
 XMF vss sense_drain vb5 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ level shift that keeps MSENSE saturated
-XRU vdd vb5 vss rppd w=0.5u l=10u b=0 $ 5.2 kohm pull-up, 30 uA
+XRU vdd vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries about 7 uA with vb5 near vdd at ss_cold
 
 * replicate M5 on a scaled rsil source load
 * The loop holds the drop on RR at the VGS of MSENSE, so I5 follows 1/rsil. MR runs
-* at a fifth of the current density of M5, so its VGS is lower and that drop maps to
-* about 0.35 V on RS.
-XMR vdd vb5 sense sense sg13_lv_nmos w=16u l=0.13u ng=8 $ 100 uA, 2 um fingers as M5
-XISO5R sense vdd vss isolbox w=6u l=5u $ own p-well, as M5
+* at about a sixth of the current density of M5, so its VGS is lower and that drop maps to
+* about 0.34 V on RS at tt and 0.37 V at ss_hot.
+XMR vdd vb5 sense sense sg13_lv_nmos w=18u l=0.15u ng=9 $ 100 uA, 2 um fingers and the length of M5
+XISO5R sense vdd vss isolbox w=7u l=5u $ own p-well, as M5
 XRR sense vss vss rsil w=0.5u l=380u b=0 $ 5.1 kohm
 
 .ends lna_bias

@@ -2,16 +2,16 @@
 .subckt lna_out spn spp outp outn vbo vdd vss
 
 * follow spn on outp
-XC6 spn gp cap_cmim w=30u l=30u $ 1.35 pF, 2% loss against the follower gate
-XRBP gp vss vss rhigh w=0.5u l=30u b=0 $ 98 kohm, 130 ns with C6
-XMFP vss gp outp outp sg13_lv_pmos w=60u l=0.13u ng=30 $ own n-well, 10 mS at 1.5 mA
-XMSP outp vbo vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60 $ 60 fingers of the vbo replica, gm/Id 10.8
+XC6 spn gp cap_cmim w=86u l=86u $ 11 pF, about 50 times the follower gate load
+XRBP gp vss vss rhigh w=0.5u l=6u b=0 $ 20 kohm, 0.22 us with C6, 0.35 us at ss_cold
+XMFP vss gp outp outp sg13_lv_pmos w=480u l=0.15u ng=192 $ own n-well, 23 mS at 1.68 mA, gm/Id 14
+XMSP outp vbo vdd vdd sg13_lv_pmos w=280u l=0.5u ng=70 $ 70 fingers of the vbo replica, gm/Id 7
 
 * follow spp on outn
-XC7 spp gn cap_cmim w=30u l=30u $ 1.35 pF, 2% loss against the follower gate
-XRBN gn vss vss rhigh w=0.5u l=30u b=0 $ 98 kohm, 130 ns with C7
-XMFN vss gn outn outn sg13_lv_pmos w=60u l=0.13u ng=30 $ own n-well, 10 mS at 1.5 mA
-XMSN outn vbo vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60 $ 60 fingers of the vbo replica, gm/Id 10.8
+XC7 spp gn cap_cmim w=86u l=86u $ 11 pF, about 50 times the follower gate load
+XRBN gn vss vss rhigh w=0.5u l=6u b=0 $ 20 kohm, 0.22 us with C7, 0.35 us at ss_cold
+XMFN vss gn outn outn sg13_lv_pmos w=480u l=0.15u ng=192 $ own n-well, 23 mS at 1.68 mA, gm/Id 14
+XMSN outn vbo vdd vdd sg13_lv_pmos w=280u l=0.5u ng=70 $ 70 fingers of the vbo replica, gm/Id 7
 
 * decouple the source gates
 XCBO vbo vdd cap_cmim w=30u l=30u $ 1.35 pF, holds vbo against output feedthrough

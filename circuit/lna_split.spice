@@ -2,18 +2,20 @@
 .subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 vdd vss
 
 * couple the input and bias the gate
-XC5 lnaout g5 cap_cmim w=40u l=40u $ 2.4 pF, over 30x the 72 fF gate load of M5
-XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0 $ 33 kohm, 78 ns with C5, low noise at 170 MHz
+XC5 lnaout g5 cap_cmim w=57u l=57u $ 4.9 pF, 60x the 65 fF gate load of M5, so the divider passes 0.985
+XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0 $ 33 kohm, 160 ns with C5, under 0.005 of noise factor at 170 MHz
 
 * split into drain and source
-XM5 spn g5 spp spp sg13_lv_nmos w=70u l=0.13u ng=35 $ 2.2 mA at 0.2 V overdrive, 2 um fingers as the bias replica
+* M5 runs at 0.2 V of overdrive at ss_hot, where its current density is lowest. L sits above
+* minimum because the shorter device's threshold at ss_cold would push vb5 against vdd.
+XM5 spn g5 spp spp sg13_lv_nmos w=62u l=0.15u ng=31 $ 2.1 mA, 2 um fingers as the bias replica
 
 * Put M5 in its own p-well tied to spp. Without body effect each side gains
 * about 0.4 dB, and the well junction supplies most of the source-side cap.
-XISO5 spp vdd vss isolbox w=25u l=5u $ well junction to vdd, sized with the trim bank for balance
+XISO5 spp vdd vss isolbox w=24u l=5u $ well junction to vdd, sized with the trim bank for balance
 
 * load the drain with four 40 ohm units
-XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.35 V at 2.2 mA
+XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.34 V at 2.1 mA
 XRD2 rd1 rd2 vss rsil w=4u l=21.7u b=0
 XRD3 rd2 rd3 vss rsil w=4u l=21.7u b=0
 XRD4 rd3 spn vss rsil w=4u l=21.7u b=0

@@ -5,12 +5,12 @@
 
 * wire the signal path
 xmatch rfin x vbp1 vdd vss lna_match
-xcancel rfin_cs x lnaout vb2 vb4 vdd vss lna_cancel
+xcancel rfin_cs x lnaout vb2 vb3 vb4 vbc vdd vss lna_cancel
 xsplit lnaout spn spp vb5 trim0 trim1 trim2 vdd vss lna_split
 xout spn spp outp outn vbo vdd vss lna_out
 
 * bias every block
-xbias iref vbp1 vb2 vb4 vb5 vbo vdd vss lna_bias
+xbias iref vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss lna_bias
 
 * load the nets with estimated wiring until the layout is extracted
 xwires rfin x lnaout spn spp outp outn vss lna_wires

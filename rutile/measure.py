@@ -15,6 +15,7 @@ BAND = (170e6, 900e6)
 LBAND = (170e6, 1.5e9)
 SPARAM_SPAN = (10e6, 10e9)
 MID_BAND_HZ = 500e6
+TWO_TONES_HZ = (490e6, 510e6)
 
 # limit what a file may hold
 EDGE_TOLERANCE = 1e-6
@@ -29,6 +30,10 @@ TONE_WINDOW_S = 20e-9
 MIN_PERIODS = 5
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_FRACTION = 0.01
+STEP_TIME_S = 100e-9
+STEP_BEFORE_S = 50e-9
+STEP_FINAL_S = 100e-9
+MIN_STEP_VOLTS = 1e-4
 
 
 class MeasureError(ValueError):
@@ -150,6 +155,34 @@ def tone_phasor(time, signal, freq=MID_BAND_HZ):
     return 2.0 / signal.size * np.sum(centred * np.exp(-2j * np.pi * freq * time))
 
 
+# find the third-order intercept
+
+def available_dbm(emf_peak, source=SOURCE_OHMS):
+    """Power a sine EMF of this peak delivers into a matched load, in dBm."""
+    return 10.0 * np.log10(np.abs(emf_peak) ** 2 / (8.0 * source) / 1e-3)
+
+
+def intercept(time, output, emf, tones=TWO_TONES_HZ):
+    """IIP3 in dBm available from the source, and the fundamental and IM3 output peaks.
+
+    The window must hold whole periods of the beat, so every tone and product falls on its own bin.
+    """
+    low, high = tones
+    check_uniform(time)
+    beat = high - low
+    span = time[-1] - time[0] + (time[1] - time[0])
+    if abs(span * beat - round(span * beat)) > 1e-3 or round(span * beat) < 1:
+        raise MeasureError(f"window of {span * 1e9:g} ns holds no whole number of {format_hz(beat)} beats")
+    drive = [abs(tone_phasor(time, emf, freq)) for freq in tones]
+    if min(drive) == 0.0 or abs(db20(drive[0] / drive[1])) > 0.1:
+        raise MeasureError("the two EMF tones are missing or unequal")
+    fundamental = np.mean([abs(tone_phasor(time, output, freq)) for freq in tones])
+    product = np.mean([abs(tone_phasor(time, output, freq)) for freq in (2 * low - high, 2 * high - low)])
+    if product == 0.0:
+        raise MeasureError("no third-order product in the output")
+    return available_dbm(np.mean(drive)) + (db20(fundamental) - db20(product)) / 2.0, fundamental, product
+
+
 # judge two-port stability
 
 def z_to_s(z, z0=(PORT1_OHMS, PORT2_OHMS)):
@@ -166,6 +199,30 @@ def mu_factor(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+# judge a loop's step response
+
+def overshoot_pct(time, signal, step_time=STEP_TIME_S, before=STEP_BEFORE_S, final=STEP_FINAL_S,
+                  minimum=MIN_STEP_VOLTS):
+    """Greatest excursion past the final value after a step, as a share of the change."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    check_uniform(time)
+    ahead = (time >= step_time - before) & (time < step_time)
+    tail = time >= time[-1] - final
+    if np.count_nonzero(ahead) < MIN_WINDOW_POINTS or np.count_nonzero(tail) < MIN_WINDOW_POINTS:
+        raise MeasureError("record does not hold the windows before the step and at its end")
+    if time[-1] - final <= step_time:
+        raise MeasureError("final window starts before the step")
+    start, end = signal[ahead].mean(), signal[tail].mean()
+    change = end - start
+    if abs(change) < minimum:
+        raise MeasureError(f"step moved the node by {abs(change) * 1e3:.3g} mV, under {minimum * 1e3:g} mV")
+    if np.ptp(signal[tail]) > 0.1 * abs(change):
+        raise MeasureError("node has not settled in the final window")
+    beyond = (signal[time >= step_time] - end) * np.sign(change)
+    return 100.0 * max(0.0, float(beyond.max())) / abs(change)
 
 
 # time the start-up

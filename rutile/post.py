@@ -128,6 +128,30 @@ def post_tran(folder):
     }, f"{window.stop - window.start} samples from {time[window][0] * 1e9:.3f} ns in tran.txt"
 
 
+def post_loops(folder):
+    figures = {}
+    for loop, node in (("i3", "vb4"), ("i5", "vb5")):
+        data = read_wrdata(folder / f"loops_{loop}.txt", "time", [("v(xdut.vb4)", REAL), ("v(xdut.vb5)", REAL)])
+        figures[f"overshoot_{node}_pct"] = measure.overshoot_pct(data["time"], data[f"v(xdut.{node})"])
+    figures["overshoot_pct"] = max(figures.values())
+    return figures, "loops_i3.txt and loops_i5.txt read"
+
+
+def post_twotone(folder):
+    figures = {}
+    for level in ("m40", "m30"):
+        data = read_wrdata(folder / f"twotone_{level}.txt", "time",
+                           [("v(outp)", REAL), ("v(outn)", REAL), ("v(emf)", REAL)])
+        output = measure.differential(data["v(outp)"], data["v(outn)"])
+        iip3, fundamental, product = measure.intercept(data["time"], output, data["v(emf)"])
+        figures[f"iip3_{level}_dbm"] = iip3
+        figures[f"fundamental_{level}_db"] = measure.db20(fundamental)
+        figures[f"im3_{level}_db"] = measure.db20(product)
+    rise = 10.0
+    figures["im3_slope"] = (figures["im3_m30_db"] - figures["im3_m40_db"]) / rise
+    return figures, "twotone_m40.txt and twotone_m30.txt read"
+
+
 def post_sparam(folder):
     first = read_wrdata(folder / "sparam1.txt", "frequency", SPARAM_VECTORS)
     second = read_wrdata(folder / "sparam2.txt", "frequency", SPARAM_VECTORS)
@@ -166,6 +190,8 @@ BENCHES = {
     "cancel": post_cancel,
     "tran": post_tran,
     "sparam": post_sparam,
+    "twotone": post_twotone,
+    "loops": post_loops,
     "startup": post_startup,
 }
 
