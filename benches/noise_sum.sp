@@ -21,5 +21,7 @@ noise v(outp, outn) vemf lin 1 500e6 500e6 1
 write noise_sum_500.raw
 noise v(outp, outn) vemf lin 1 900e6 900e6 1
 write noise_sum_900.raw
+let output_noise_900 = onoise_spectrum
+print output_noise_900
 .endc
 .end

@@ -41,7 +41,8 @@ FLOORPLAN = [
      "xsplit.XRD1", "xsplit.XRS1", "xsplit.XRD2", "xsplit.XRS2", "xsplit.XRD3", "xsplit.XRS3", "xsplit.XRD4", "xsplit.XRS4",
      "xsplit.XCT0", "xsplit.XCT1A", "xsplit.XCT1B", "xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D",
      "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xbias.XCV3"],
-    ["xout.XC6", "xout.XRBP", "xout.XMFP", "xout.XMSP", "xout.XCBO", "xout.XMSN", "xout.XMFN", "xout.XRBN", "xout.XC7"],
+    ["xout.XRBP", "xout.XC6", "xout.XCBO", "xout.XC7", "xout.XRBN"],
+    ["xout.XMSP", "xout.XMFP", "xout.XMFN", "xout.XMSN"],
     ["xbias.XMREF", "xbias.XMNA", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMSENSE", "xbias.XM2D", "xbias.XMCR",
      "xbias.XM2R", "xbias.XMCRR", "xbias.XMBC", ("iso", "xbias.XISOR", ["xbias.XM3R"]), "xbias.XMLS", "xbias.XCF", "xbias.XRU",
      "xbias.XRV3", "xbias.XMP1R", "xbias.XMPB", "xbias.XMPC", "xbias.XMPL", "xbias.XMPF", "xbias.XM4R", "xbias.XMPO",
@@ -52,7 +53,7 @@ FLOORPLAN = [
 # arrays with a dummy finger at each end
 DUMMY_ENDS = {"xcancel.XM2"}
 
-# parts drawn mirrored, so that the two output followers mirror each other about the vbo capacitor
+# parts drawn mirrored, so that the two output followers mirror each other about the centre line of the rows
 MIRRORED = {"xout.XMFN", "xout.XMSN", "xout.XRBN", "xout.XC7"}
 
 # nets that benches probe inside the cell
@@ -112,6 +113,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pins = []  # (net, x, y, metal index)
+        self.notes = []
 
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
@@ -302,7 +304,7 @@ def isolated(drawing, x, y, well_nets, wanted, parts, schematic):
     size_x = snap(max(content.right - x + 0.5 + rim, long_side), 0.01)
     size_y = snap(max(content.top - y + 0.5 + rim, short_side), 0.01)
     if (size_x, size_y) != (long_side, short_side):
-        print(f"  isolbox around {', '.join(parts)} grown from {long_side:g} x {short_side:g} to {size_x:g} x {size_y:g} um to hold it")
+        drawing.notes.append(f"isolbox around {', '.join(parts)} grown from {long_side:g} x {short_side:g} to {size_x:g} x {size_y:g} um to hold it")
     drawing.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, x, y)
     drawing.pins.append((ring, x + size_x - rim / 2, y + size_y - rim / 2, M1))
     return db.DBox(x, y, x + size_x, y + size_y)
@@ -356,9 +358,9 @@ def mirrored(drawing, function, x, y, arguments):
     return box
 
 
-def draw_row(drawing, row, schematic, y):
-    """Draw one row of parts from the left. Returns its outline and the pins it added."""
-    first, x, outline = len(drawing.pins), 0.0, db.DBox()
+def draw_row(drawing, row, schematic, y, x=0.0):
+    """Draw one row of parts from x on. Returns its outline and the pins it added."""
+    first, outline = len(drawing.pins), db.DBox()
     for entry in row:
         function, arguments, paths = part_of(entry, schematic)
         if not isinstance(entry, str) or entry not in MIRRORED:
@@ -388,12 +390,14 @@ def route(drawing, rows):
 
 def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
     check_floorplan(schematic, floorplan)
+    # centre every row on one line, so that mirrored rows share their axis
+    widths = [draw_row(Drawing("trial"), row, schematic, 0.0)[0].width() for row in floorplan]
     drawing = Drawing(name)
     margin = 6.0
     rows, y = [], margin
-    for row in floorplan:
+    for row, row_width in zip(floorplan, widths):
         print(f"drawing row {len(rows) + 1} of {len(floorplan)}: {len(row)} parts")
-        outline, pins = draw_row(drawing, row, schematic, y)
+        outline, pins = draw_row(drawing, row, schematic, y, snap((max(widths) - row_width) / 2, 0.01))
         rows.append((outline, pins, outline.top))
         nets = {pin[0] for pin in pins}
         y = outline.top + 2 * CHANNEL_GAP + len(nets) * TRACK
@@ -429,16 +433,19 @@ def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
         ys = [track_y for (other, track_y) in tracks if other == net]
         drawing.box(METALS[M4], x - TRACK_WIDTH / 2, min(ys) - 0.25, x + TRACK_WIDTH / 2, max(ys) + 0.25)
 
-    # label the ports at the left edge and every inner net on its lowest track
+    # label each port at the nearer side edge, vss at the left where it meets the ring, and every inner net on its lowest track
     ring = 2.0
     for port in ports:
         found = sorted(track_y for (net, track_y) in tracks if net == port)
         if not found:
             raise SystemExit(f"the port {port} reaches no device")
         track_y = found[0]
-        drawing.box(METALS[M3], left, track_y - TRACK_WIDTH / 2, min(x for x in tracks[port, track_y]), track_y + TRACK_WIDTH / 2)
-        drawing.box((30, PIN), left, track_y - TRACK_WIDTH / 2, left + 1.0, track_y + TRACK_WIDTH / 2)
-        drawing.top.shapes(drawing.layout.layer(30, TEXT)).insert(db.DText(port, left + 0.5, track_y))
+        xs = tracks[port, track_y]
+        edge, end = (left, min(xs)) if port == "vss" or min(xs) - left <= right - max(xs) else (right, max(xs))
+        inward = 1.0 if edge == left else -1.0
+        drawing.box(METALS[M3], min(edge, end), track_y - TRACK_WIDTH / 2, max(edge, end), track_y + TRACK_WIDTH / 2)
+        drawing.box((30, PIN), min(edge, edge + inward), track_y - TRACK_WIDTH / 2, max(edge, edge + inward), track_y + TRACK_WIDTH / 2)
+        drawing.top.shapes(drawing.layout.layer(30, TEXT)).insert(db.DText(port, edge + inward / 2, track_y))
     for net in sorted({net for net, _ in tracks} - set(ports)):
         track_y, xs = min((track_y, xs) for (other, track_y), xs in tracks.items() if other == net)
         drawing.top.shapes(drawing.layout.layer(30, TEXT)).insert(db.DText(net_name(net), min(xs), track_y))
@@ -463,6 +470,8 @@ def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
     drawing.box(METALS[M3], outer.left, vss_y - TRACK_WIDTH / 2, left, vss_y + TRACK_WIDTH / 2)
     drawing.via_stack(outer.left + ring / 2, vss_y, M1, M3)
 
+    for note in drawing.notes:
+        print(f"note: {note}")
     target.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(target))
     print(f"wrote {target}: {outer.width():.1f} x {outer.height():.1f} um, {len(drawing.pins)} pins, {len(multi)} trunks")

@@ -41,7 +41,11 @@ def simulate(config, bench, *options):
 
 
 def corners_of(config):
-    return [corner["name"] for corner in tomllib.loads((ROOT / config).read_text())["corner"]]
+    """Corners of a configuration, or of the locked table that it includes."""
+    table = tomllib.loads((ROOT / config).read_text())
+    if "corner" not in table:
+        table = tomllib.loads((ROOT / table["include"]).read_text())
+    return [corner["name"] for corner in table["corner"]]
 
 
 def table(header, rows):
