@@ -23,14 +23,14 @@ XMBC vbc vbc vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ 110 uA/um
 * source the M3 replica current
 XMNB pl iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA
 XMPL pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ long devices, so the f node may sit 0.35 V below vdd
-XMPF f pl vdd vdd sg13_lv_pmos w=44u l=1u ng=11 $ 70 uA, I3 over 36
+XMPF f pl vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 75 uA, I3 over 36
 
 * replicate the M2, M3, M4 branch at one thirty-sixth
 * M3R must carry exactly the current of MPF, so the loop through MLS moves vb4 until M4R
 * makes up the rest of the M2R current, with lr at the level of lnaout.
 XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of M2
 XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of MC
-XM3R f vb3 lr lr sg13_lv_nmos w=4.5u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
+XM3R f vb3 lr lr sg13_lv_nmos w=4.75u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
 XISOR lr vdd vss isolbox l=5u w=5u $ own p-well, as M3
 XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ M4 at one thirty-sixth
 

@@ -1,13 +1,60 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of rutile_lna was brought up, with its cause and the fix taken. Figures are schematic figures at the typical corner unless an entry says otherwise. Block figures come from block testbenches with stand-in sources and loads, run while the blocks were sized and not kept in the project. Whole-LNA figures come from ``signoff sim`` or ``signoff run`` on ``signoff/rutile_lna.toml``.
+Each entry is a failure met while rutile_lna was brought up or closed over corners, with its cause and the fix taken. Figures are schematic figures unless an entry says otherwise. Whole-LNA figures come from ``signoff sim`` or ``signoff run`` on ``signoff/rutile_lna.toml``, from ``make twotone``, ``make crossings`` and ``make noise-contributors``, or from probe decks of the same netlist at 500 and 900 MHz (a per-stage gain chain, an operating point and a two-tone split by node). Block figures of the first cut come from block testbenches with stand-in sources and loads, run while the blocks were sized and not kept in the project.
 
-Core
-----
+Gain budget at every corner
+---------------------------
+
+The differential gain from the EMF at 900 MHz, the band edge where it is least, splits into three stages. The core takes the EMF to lnaout (the input divider, the matching stage and the canceling path together), the splitter turns lnaout into v(spn) - v(spp), and the followers pass that to the outputs. Figures in dB, from the gain-chain probe on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core, EMF to lnaout
+     - Splitter, both sides
+     - Followers
+     - Total
+   * - tt
+     - 12.55
+     - 2.61
+     - -0.72
+     - 14.45
+   * - ss_hot
+     - 12.69
+     - 2.61
+     - -0.74
+     - 14.56
+   * - ss_cold
+     - 13.46
+     - 2.72
+     - -0.68
+     - 15.50
+   * - ff_cold
+     - 12.40
+     - 2.46
+     - -0.71
+     - 14.15
+   * - ss_hot_bcs
+     - 11.57
+     - 2.29
+     - -0.77
+     - 13.08
+
+Against the first cut at ss_hot_bcs (10.67 dB), the core gives 1.70 dB more and the followers 0.72 dB more, while the splitter stays where it was.
+
+- Core, +1.70 dB. M2 is cascoded (MC), which takes M2's drain conductance (5 to 7 mS, gds/gm 0.06 to 0.09) off lnaout. The follower then passes most of M2's current into the node, and the core's gain is close to a_x + gm2'/gm3 with a_x the gain from rfin to x. The cascode also removes the Miller charge of M2 from rfin (S11 went from -11.3 to -15.2 dB at tt), which bought a wider M2 (540 um, gm2 89 mS at tt) and a larger Rf (500 ohm against 405 ohm). The core falls 1.1 dB from ss_hot to ss_hot_bcs because Rf and the gain at x fall with the bcs rppd (-10%).
+- Splitter, 0 dB. Within M5's rules (overdrive at least 0.2 V at ss_hot, VDS5 at least 0.35 V at 1.14 V) each side passes at most about 0.67 at every corner and 0.65 at ss_hot_bcs. The bound is M5's drain conductance: gds/gm stays at 0.04 to 0.08 at a VDS of 0.4 V for every length from 0.13 to 1 um, and the overdrive rule at ss_hot caps gm5 RS at about 2.9 at ss_hot_bcs.
+- Followers, +0.72 dB. The followers are 480 um at L = 0.15 um and 1.68 mA (gm/Id 14), and their current sources run at gm/Id 7 with L = 0.5 um, so the follower passes 0.915 to 0.925 at every corner against 0.842 to 0.861.
+
+The input capacitance stays within the S11 budget, since the cascode removed more than the wider M2 added: S11 is at most -11.8 dB at the locked corners and -11.7 dB at the worst crossing (ff, 1.14 V, 85 C, wcs passives).
+
+First cut, core
+---------------
 
 Gain short of the budget
-   The core gave about 10.2 dB from the EMF to lnaout with Rf = 300 ohm, against about 14 dB in the budget. M2 at L = 0.13 um has a gds/gm of 0.06 to 0.07 in this kit, so about 5 mS of drain conductance loads lnaout against 15 mS of gm3, and the follower passes about 0.67 instead of 0.93. Rf was raised to about 405 ohm, M1N and M1P were widened at L = 0.18 um to hold the input resistance near 46 ohm, and C1 was enlarged. The core now gives about 11.5 dB at 500 MHz. The whole LNA still misses the gain row at ss_hot (11.85 dB at 900 MHz), which is listed as open.
+   The core gave about 10.2 dB from the EMF to lnaout with Rf = 300 ohm, against about 14 dB in the budget. M2 at L = 0.13 um has a gds/gm of 0.06 to 0.07 in this kit, so about 5 mS of drain conductance loads lnaout against 15 mS of gm3, and the follower passes about 0.67 instead of 0.93. Rf was raised to about 405 ohm, M1N and M1P were widened at L = 0.18 um to hold the input resistance near 46 ohm, and C1 was enlarged. The core then gave about 11.5 dB at 500 MHz, and the whole LNA missed the gain row at ss_hot (11.85 dB at 900 MHz). The cascode in the section on closing the corners removed that drain conductance.
 
 Canceling ratio below 1 + Rf/Rs
    With Rf = 405 ohm, full canceling needs an effective gm2/gm3 near 9, and the core runs at about 4.7. NF of the core stayed flat (2.37 to 2.40 dB at 500 MHz) for M3 widths of 28 to 56 um, because M2, M4 and Rf dominate the noise, so the ratio was left at 4.7 rather than spend headroom at lnaout.
@@ -30,8 +77,8 @@ Bias resistor noise of M3
 C2 against its load
    C2 at 15 pF was 9.4 times the whole gate load of M2 (1.65 pF, measured from AC gate current). The 30 kohm bias resistor and the 0.5 us limit on bias RC leave room for at most about 16.6 pF, so the two rules nearly collide. Four 52.5 um units give 16.5 pF, ten times the load, with an RC just under 0.5 us.
 
-Splitter and outputs
---------------------
+First cut, splitter and outputs
+-------------------------------
 
 vb5 against the rail
    A PMOS mirror into a diode-connected replica of M5 needs vb5 of 1.04 V at tt and more than the supply at ss_cold. vb5 is now driven by a loop through an rppd pull-up and a PMOS follower, which holds the drop on a scaled rsil replica at the VGS of a sense device.
@@ -71,3 +118,107 @@ Second noise plot
 
 Minus sign in wrdata
    ``wrdata gmid.txt -i(vn013) -i(vn018) ...`` was read as one difference of currents, so the file held fewer columns than its header. The gm/Id testbench writes the currents as they are and the plot script takes their magnitude.
+
+Closing the corners
+-------------------
+
+Gain and NF at ss_hot_bcs
+   The first cut gave 10.67 dB and 5.53 dB at ss_hot_bcs. Three causes were found with the gain chain and a noise summary: M2's drain conductance loaded the follower M3, so the core passed only about 0.67 of the x path; the bcs rppd lowered Rf and the gain at x; and the output stage made 48% of the output noise at 900 MHz. The fixes were the cascode MC, Rf raised to 500 ohm with M2 widened into the S11 margin that the cascode freed, and the output stage below. The schematic now gives 13.08 dB and 3.96 dB there.
+
+Cascode gate not quiet
+   The first cascode had its gate on a bare diode. The Cgs of MC carried lnaout's swing onto vbc, c2 then moved 4.6 times v(rfin), and the core gained nothing (3.51 against 3.55 at 900 MHz, tt). A 3.8 pF cap_cmim from vbc to vss (XCC) holds the gate, and the core rose to 4.4.
+
+M2 in triode behind its cascode
+   With vbc from a 1 um by 0.5 um diode, vbc was 0.68 V and c2 sat at 23 mV, so M2 was in triode (gds2 0.3 S). A long diode at 1.5 um went too far (vbc 1.05 V, MC in triode). With a 0.7 um diode c2 held, but it moved from 0.20 V at ss_cold to 0.30 V at ss_hot, because the long diode's VGS rises with temperature faster than that of MC. The cascode gate now comes from a dense 0.45 um by 0.13 um diode (XMBC, 110 uA/um), whose VGS tracks MC: c2 clears M2's saturation voltage by 70 to 75 mV at every corner, and MC clears its own by at least 0.12 V.
+
+M2's current off its diode
+   M2 carried 17% less at ss_hot than at tt, because its diode sat at VDS = VGS while M2 sat at lnaout. The diode XM2D now has its own cascode XMCR on vbc, so the replica finger sits at M2's drain voltage. I2 is 7.44 mA at tt, 6.95 mA at ss_hot and 6.63 mA at ss_cold (make oppoint); the rest of the spread is the PMOS mirror from vbp1.
+
+Canceling against linearity
+   With the cascode, the core's gain and canceling both rise as gm3 falls, and at I3 = 1.2 mA the NF at tt was 3.33 dB. But M3 carries M2's signal current, and at 1.2 mA the two-tone IIP3 at -40 dBm per tone was -9.5 dBm at tt (-7.2 dBm at lnaout alone). Three attempts traded the two, each in the whole LNA with the final splitter and followers (schematic, IIP3 from the differential output or the splitter, at -40 dBm per tone):
+
+   1. I3 1.75 mA, M3 108 um: IIP3 -10.0 dBm at ss_hot, -9.2 dBm at ss_cold; gain 13.93 dB and NF 3.48 dB at ss_hot_bcs.
+   2. I3 2.4 mA, M3 144 um: -9.2 dBm at ss_hot; gain 13.42 dB and NF 3.75 dB at ss_hot_bcs.
+   3. I3 3.0 mA, M3 180 um: -8.6 dBm at ss_hot; gain 13.00 dB and NF 4.00 dB at ss_hot_bcs, which sits on the design margins.
+
+   The design keeps I3 = 2.7 mA (M3 171 um), between attempts 2 and 3. At 2.5 mA (M3 162 um) ``make twotone`` gave -9.02 dBm at ss_hot, just short of the project's aim of -9 dBm; at 2.7 mA it gives -8.83 dBm at ss_hot and -8.67 dBm at ss_cold, with 13.08 dB of gain and 3.96 dB of NF at ss_hot_bcs. The locked row (-10 dBm) is judged on the model. Two other levers were tried and dropped: RD = RS of 140 ohm bought 0.34 dB of IIP3 at ss_hot for 0.12 dB of gain, and a narrower M5 (44 um) 0.28 dB for 0.30 dB of gain. At the slow corners the splitter sets most of the intercept: at ss_hot the core alone gives -5.7 dBm at lnaout.
+
+Splitter gain out of reach
+   The aim was 0.74 a side at every corner. Three attempts missed it (sides at tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs):
+
+   1. M5 at 128/0.35 um: 0.684, 0.671, 0.699, 0.688, 0.646. gds/gm fell only to 0.04 to 0.064, the gate load rose to about 200 fF, and code 3 left 5.6 to 10.2 degrees.
+   2. M5 at 62/0.13 um with I5 RS at 0.39 V: 0.678, 0.674, 0.684, 0.669, 0.652. A higher I5 RS lowers VDS5 and raises gds/gm, and at ss_cold vb5 reached vdd, so I5 no longer followed the replica.
+   3. The p-well coupled to the gate, so gmb adds to gm: 0.693, 0.686, 0.698, 0.685, 0.666. The source side loses the well junction, so code 3 left 2.8 to 5.5 degrees and the trim bank would need a redesign.
+
+   The kept splitter runs M5 at 62/0.15 um with its replica at the same length. The longer device keeps vb5 34 mV below vdd at ss_cold, where the minimum length left 12 mV and let the loop go slack, and the overdrive is at least 0.203 V at every corner. C5 is 4.9 pF (the divider passes 0.985).
+
+Output stage noise
+   The follower current sources at gm/Id 10.8 made 28% of the output noise and the followers 20%. A first try put the sources at gm/Id 5 (144 um, L = 0.5 um), but the vbo diode then needed 0.775 V of VSG and left vbo at 0.365 V at ss_hot, under the 0.378 V that XMN0 needs to stay saturated. The sources now run at gm/Id 7 (280 um, L = 0.5 um, XMN0 keeps 0.1 V), the followers at 480 um, and C6 and C7 are 11 pF. The stage's share of the output noise at 900 MHz fell to 19.5% at tt and 23.3% at ss_hot_bcs. With 27 kohm gate resistors the bias RC of the followers reached 0.465 us at ss_cold, because rhigh rises when cold; 20 kohm gives 0.35 us. The n-well of each follower to the substrate is not in the kit's MOS model; 120 fF on each output costs about 0.01 of follower gain and is left to the extraction.
+
+M3's gate bias noise at bcs
+   RB3 at 40 kohm added 0.033 to the noise factor at 170 MHz at ss_hot_bcs, over the 0.02 allowed for an uncanceled gate bias, because rhigh falls 25% at bcs. It is now 60 kohm.
+
+Supply ripple
+   M3's gate was tied to vdd through its bias resistor, so lnaout followed vdd. vb3 now comes from vdd through an 80 kohm and 4 pF filter in lna_bias (0.32 us), which carries no DC current and so keeps the headroom at lnaout. ``make supply`` at tt gives -1.9 dB from vdd to the differential output at 1 MHz, +2.8 dB at 4 MHz and -2.5 dB at 500 MHz, with lnaout at -6.3 dB and -0.5 dB at 1 and 4 MHz. The filter did not improve the output figure, because two paths remain that it does not reach: RD ties spn to vdd, so ripple appears on one side of the splitter at 0 dB at every frequency, and above the 1.8 MHz corner of C1 and RB1 the gate of M1P follows rfin while its source follows vdd, so M1P's current carries the ripple into x. Both are left as they are; no row bounds the supply rejection, and a user must decouple vdd.
+
+Noise contributors
+------------------
+
+From ``make noise-contributors`` (a .noise summary of every generator, schematic), at 900 MHz. The share is of the output noise power, and the last column is what each instance adds to the noise factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - tt share
+     - tt adds to F
+     - ss_hot_bcs share
+     - ss_hot_bcs adds to F
+   * - xmatch.xrf
+     - 21.1%
+     - 0.215
+     - 20.1%
+     - 0.298
+   * - xmatch.xm1p
+     - 19.5%
+     - 0.198
+     - 16.8%
+     - 0.250
+   * - xmatch.xm1n
+     - 16.2%
+     - 0.164
+     - 14.0%
+     - 0.208
+   * - xcancel.xm2
+     - 6.1%
+     - 0.062
+     - 6.6%
+     - 0.099
+   * - xsplit.xm5
+     - 5.9%
+     - 0.059
+     - 6.8%
+     - 0.101
+   * - xout.xmfp
+     - 5.1%
+     - 0.052
+     - 6.3%
+     - 0.094
+   * - xcancel.xm4
+     - 3.7%
+     - 0.038
+     - 3.8%
+     - 0.057
+   * - xout.xmfn
+     - 3.4%
+     - 0.035
+     - 4.3%
+     - 0.064
+   * - xcancel.xm3
+     - 2.8%
+     - 0.029
+     - 3.1%
+     - 0.047
+
+The noise factor is 2.02 at tt (3.04 dB) and 2.49 at ss_hot_bcs (3.96 dB). The matching pair and Rf now lead, because gm2'/gm3 is about 3 against the 11 that full canceling needs with Rf = 500 ohm; that is the price of I3 = 2.7 mA for linearity.
+
