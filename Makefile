@@ -8,8 +8,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise cancel tran sparam startup loops
 CORNER ?= tt
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup lna plots test pytest signoff pending clean twotone crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone crossings noise-contributors supply oppoint
 
 all: test
 
@@ -22,21 +23,34 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # run the whole LNA at the typical corner, every bench
-lna: setup
+lna: setup layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim signoff/rutile_lna.toml $$bench --corner tt || exit 1; \
 	done
 
 # redraw the plots in doc from typical runs
-plots: setup
+plots: setup layout
 	@for bench in gmid ac noise; do \
 		signoff sim signoff/rutile_lna.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
 	done
 	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff doc
 
+# draw the LNA and build its extracted netlist from the drawing
+layout: build/extract/rutile_lna.spice
+
+build/layout/rutile_lna.gds: scripts/layout.py $(wildcard circuit/*.spice)
+	$(LAYOUT_PYTHON) scripts/layout.py
+
+build/extract/rutile_lna.spice: build/layout/rutile_lna.gds scripts/extract.py
+	$(LAYOUT_PYTHON) scripts/extract.py
+
+# redraw the layout picture in doc
+layout-png: build/layout/rutile_lna.gds
+	$(LAYOUT_PYTHON) scripts/layout.py --png doc/layout.png
+
 # record the two-tone intercept at every locked corner in doc/twotone.rst
-twotone: setup
+twotone: setup layout
 	$(PYTHON) scripts/records.py twotone
 
 # run the short benches at the corner crossings, recorded in doc/crossings.rst
@@ -48,7 +62,7 @@ noise-contributors: setup
 	$(PYTHON) scripts/records.py noise $(CORNER)
 
 # print the supply to differential output gain at tt
-supply: setup
+supply: setup layout
 	$(PYTHON) scripts/records.py supply
 
 # print the device operating points at every locked corner, schematic only
@@ -61,7 +75,7 @@ test: pytest signoff pending
 pytest: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

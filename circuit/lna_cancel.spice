@@ -3,10 +3,10 @@
 
 * drive lnaout from the input through M2
 XM2 c2 g2 vss vss sg13_lv_nmos w=540u l=0.13u ng=108 $ 108x the vb2 replica, 7.4 mA at gm/Id 12, gm2 89 mS
-XC2A rfin_cs g2 cap_cmim w=52.5u l=52.5u $ four units, 16.5 pF, over twenty times the 0.7 pF gate load of M2
-XC2B rfin_cs g2 cap_cmim w=52.5u l=52.5u
-XC2C rfin_cs g2 cap_cmim w=52.5u l=52.5u
-XC2D rfin_cs g2 cap_cmim w=52.5u l=52.5u
+XC2A g2 rfin_cs cap_cmim w=52.5u l=52.5u $ four units, 16.5 pF, over twenty times the 0.7 pF gate load of M2, bottom plate on the driven side
+XC2B g2 rfin_cs cap_cmim w=52.5u l=52.5u
+XC2C g2 rfin_cs cap_cmim w=52.5u l=52.5u
+XC2D g2 rfin_cs cap_cmim w=52.5u l=52.5u
 XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, just under 0.5 us with C2
 
 * cascode M2
@@ -17,7 +17,7 @@ XCC vbc vss cap_cmim w=50u l=50u $ 3.8 pF, holds the cascode gate still against 
 * follow x in M3, in its own p-well
 * Tie the p-well to lnaout so that M3 has no body effect, which buys about 0.1 V at lnaout.
 XM3 vdd g3 lnaout lnaout sg13_lv_nmos w=171u l=0.13u ng=36 $ 2.7 mA at gm/Id 11, low VGS for cascode headroom
-XISO lnaout vdd vss isolbox l=20u w=20u $ isolated p-well around M3
+XISO lnaout vdd vss isolbox l=26.49u w=20u $ isolated p-well around M3, as drawn
 XC3 x g3 cap_cmim w=25u l=25u $ 0.95 pF, well above the bootstrapped M3 gate load
 XRB3 vb3 g3 vss rhigh w=1u l=42u b=0 $ 60 kohm, its noise at 170 MHz stays under 0.02 of F at bcs
 

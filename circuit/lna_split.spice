@@ -12,13 +12,18 @@ XM5 spn g5 spp spp sg13_lv_nmos w=62u l=0.15u ng=31 $ 2.1 mA, 2 um fingers as th
 
 * Put M5 in its own p-well tied to spp. Without body effect each side gains
 * about 0.4 dB, and the well junction supplies most of the source-side cap.
-XISO5 spp vdd vss isolbox w=24u l=5u $ well junction to vdd, sized with the trim bank for balance
+XISO5 spp vdd vss isolbox l=24.56u w=7.28u $ well junction to vdd, as drawn around M5, balanced by the trim bank
 
 * load the drain with four 40 ohm units
 XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.34 V at 2.1 mA
 XRD2 rd1 rd2 vss rsil w=4u l=21.7u b=0
 XRD3 rd2 rd3 vss rsil w=4u l=21.7u b=0
 XRD4 rd3 spn vss rsil w=4u l=21.7u b=0
+
+* balance the drain side
+* The drawn p-well of M5 and the wiring on spp outweigh spn, and this
+* cap restores, so the trim bank again centres on code 3.
+XCBAL spn vss cap_cmim w=6.5u l=6.5u $ 63 fF
 
 * load the source with the same units
 XRS1 spp rs1 vss rsil w=4u l=21.7u b=0 $ equal to RD, so spn and spp carry equal and opposite signal

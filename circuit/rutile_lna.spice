@@ -1,6 +1,4 @@
 * rutile_lna top level
-.include lna_wires.spice
-
 .subckt rutile_lna rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd vss
 
 * wire the signal path
@@ -11,8 +9,5 @@ xout spn spp outp outn vbo vdd vss lna_out
 
 * bias every block
 xbias iref vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss lna_bias
-
-* load the nets with estimated wiring until the layout is extracted
-xwires rfin x lnaout spn spp outp outn vss lna_wires
 
 .ends rutile_lna

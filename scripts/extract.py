@@ -17,6 +17,7 @@ PIN_LAYERS = {8, 10, 30, 50, 67, 126, 134}
 ISOLBOX_MARK = (99, 31)
 METAL1_TEXT = (8, 25)
 RIM = 1.05
+MODEL = re.compile(r"sg13_.._.mos|rsil|rppd|rhigh|cap_cmim")
 
 # Magic's script, as signoff runs it on IHP
 MAGIC_SCRIPT = """crashbackups stop
@@ -131,20 +132,26 @@ def main():
 
     # keep Magic's devices and capacitors
     body = spice.split(".subckt flat", 1)[1].split("\n", 1)[1].split(".ends")[0]
-    elements, loose = [], set()
+    elements, capacitors, loose, devices = [], [], set(), set()
     for line in body.splitlines():
         words = line.split("$")[0].split()
         if not words:
             continue
-        words[1:] = [rename(word) if "=" not in word and not re.match(r"sg13_|rsil|rppd|rhigh|cap_cmim", word) else word
-                     for word in words[1:]]
-        if words[0].startswith("X") and re.match(r"sg13_.._.mos", words[5]):
+        model_at = 3 if words[0].startswith("C") else next(n for n, word in enumerate(words) if MODEL.match(word))
+        words[1:model_at] = map(rename, words[1:model_at])
+        # Switch off the model's own wiring estimate on each transistor, as signoff does, since Magic's capacitors replace it.
+        if words[model_at].startswith("sg13_"):
             words.append("pre_layout=0")
-        elements.append(" ".join(words))
-    devices = {node for line in elements if line.startswith("X") for node in line.split()[1:4]}
-    for line in elements:
-        if line.startswith("C"):
-            loose |= {node for node in line.split()[1:3] if node not in devices}
+        if words[0].startswith("C"):
+            capacitors.append((*sorted(words[1:3]), words[3]))
+            loose.update(words[1:3])
+        else:
+            elements.append(" ".join(words))
+            devices.update(words[1:model_at])
+    loose -= devices
+
+    # list the capacitors in a fixed order, since Magic's order changes from run to run
+    elements += [f"C{n} {a} {b} {value}" for n, (a, b, value) in enumerate(sorted(capacitors))]
     elements += isolbox_lines(boxes, ext, unit, rename)
 
     # take the ports in the schematic's order
@@ -153,6 +160,7 @@ def main():
     labelled = {rename(node) for line in elements for node in line.split()[1:]}
     if missing := [port for port in ports if port not in labelled]:
         raise SystemExit(f"the extraction lacks the ports {missing}")
+    # Give each node that only capacitors reach, such as a resistor body, a DC path as signoff does.
     loose -= set(ports)
     elements += [f"Rfloat{n} {node} 0 1e15" for n, node in enumerate(sorted(loose))]
 

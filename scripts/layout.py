@@ -40,7 +40,7 @@ FLOORPLAN = [
     ["xsplit.XC5", "xsplit.XRB5", ("iso", "xsplit.XISO5", ["xsplit.XM5"]), ("iso", "xbias.XISO5R", ["xbias.XMR"]),
      "xsplit.XRD1", "xsplit.XRS1", "xsplit.XRD2", "xsplit.XRS2", "xsplit.XRD3", "xsplit.XRS3", "xsplit.XRD4", "xsplit.XRS4",
      "xsplit.XCT0", "xsplit.XCT1A", "xsplit.XCT1B", "xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D",
-     "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xbias.XCV3"],
+     "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xsplit.XCBAL", "xbias.XCV3"],
     ["xout.XRBP", "xout.XC6", "xout.XCBO", "xout.XC7", "xout.XRBN"],
     ["xout.XMSP", "xout.XMFP", "xout.XMFN", "xout.XMSN"],
     ["xbias.XMREF", "xbias.XMNA", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMSENSE", "xbias.XM2D", "xbias.XMCR",
@@ -87,8 +87,6 @@ def read_schematic(folder, top="rutile_lna"):
 
     devices = {}
     for instance, nodes, block, _ in blocks[top][1]:
-        if block == "lna_wires":
-            continue
         ports, elements = blocks[block]
         outer = dict(zip(ports, nodes))
         for name, inner, model, sizes in elements:
