@@ -6,7 +6,7 @@ Each entry is a failure met while rutile_lna was brought up or closed over corne
 Gain budget at every corner
 ---------------------------
 
-The differential gain from the EMF at 900 MHz, the band edge where it is least, splits into three stages. The core takes the EMF to lnaout (the input divider, the matching stage and the canceling path together), the splitter turns lnaout into v(spn) - v(spp), and the followers pass that to the outputs. Figures in dB, from the gain-chain probe on the schematic.
+The differential gain from the EMF at 900 MHz, the band edge where it is least, splits into three stages. The core takes the EMF to lnaout (the input divider, the matching stage and the canceling path together), the splitter turns lnaout into v(spn) - v(spp), and the followers pass that to the outputs. Figures in dB, from the gain-chain probe on the schematic, with Rf at 500 ohm as the corners were closed before drawing (Rf went to 545 ohm afterwards, see Drawing and extraction).
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ The differential gain from the EMF at 900 MHz, the band edge where it is least, 
 
 Against the first cut at ss_hot_bcs (10.67 dB), the core gives 1.70 dB more and the followers 0.72 dB more, while the splitter stays where it was.
 
-- Core, +1.70 dB. M2 is cascoded (MC), which takes M2's drain conductance (5 to 7 mS, gds/gm 0.06 to 0.09) off lnaout. The follower then passes most of M2's current into the node, and the core's gain is close to a_x + gm2'/gm3 with a_x the gain from rfin to x. The cascode also removes the Miller charge of M2 from rfin (S11 went from -11.3 to -15.2 dB at tt), which bought a wider M2 (540 um, gm2 89 mS at tt) and a larger Rf (500 ohm against 405 ohm). The core falls 1.1 dB from ss_hot to ss_hot_bcs because Rf and the gain at x fall with the bcs rppd (-10%).
+- Core, +1.70 dB. M2 is cascoded (MC), which takes M2's drain conductance (5 to 7 mS, gds/gm 0.06 to 0.09) off lnaout. The follower then passes most of M2's current into the node, and the core's gain is close to a_x + gm2'/gm3 with a_x the gain from rfin to x. The cascode also removes the Miller charge of M2 from rfin (S11 went from -11.3 to -15.2 dB at tt), which bought a wider M2 (540 um, gm2 89 mS at tt) and a larger Rf (545 ohm against 405 ohm, raised from 500 ohm after the layout). The core falls 1.1 dB from ss_hot to ss_hot_bcs because Rf and the gain at x fall with the bcs rppd (-10%).
 - Splitter, 0 dB. Within M5's rules (overdrive at least 0.2 V at ss_hot, VDS5 at least 0.35 V at 1.14 V) each side passes at most about 0.67 at every corner and 0.65 at ss_hot_bcs. The bound is M5's drain conductance: gds/gm stays at 0.04 to 0.08 at a VDS of 0.4 V for every length from 0.13 to 1 um, and the overdrive rule at ss_hot caps gm5 RS at about 2.9 at ss_hot_bcs.
 - Followers, +0.72 dB. The followers are 480 um at L = 0.15 um and 1.68 mA (gm/Id 14), and their current sources run at gm/Id 7 with L = 0.5 um, so the follower passes 0.915 to 0.925 at every corner against 0.842 to 0.861.
 
@@ -159,12 +159,12 @@ M3's gate bias noise at bcs
    RB3 at 40 kohm added 0.033 to the noise factor at 170 MHz at ss_hot_bcs, over the 0.02 allowed for an uncanceled gate bias, because rhigh falls 25% at bcs. It is now 60 kohm.
 
 Supply ripple
-   M3's gate was tied to vdd through its bias resistor, so lnaout followed vdd. vb3 now comes from vdd through an 80 kohm and 4 pF filter in lna_bias (0.32 us), which carries no DC current and so keeps the headroom at lnaout. ``make supply`` at tt gives -1.9 dB from vdd to the differential output at 1 MHz, +2.8 dB at 4 MHz and -2.5 dB at 500 MHz, with lnaout at -6.3 dB and -0.5 dB at 1 and 4 MHz. The filter did not improve the output figure, because two paths remain that it does not reach: RD ties spn to vdd, so ripple appears on one side of the splitter at 0 dB at every frequency, and above the 1.8 MHz corner of C1 and RB1 the gate of M1P follows rfin while its source follows vdd, so M1P's current carries the ripple into x. Both are left as they are; no row bounds the supply rejection, and a user must decouple vdd.
+   M3's gate was tied to vdd through its bias resistor, so lnaout followed vdd. vb3 now comes from vdd through an 80 kohm and 4 pF filter in lna_bias (0.32 us), which carries no DC current and so keeps the headroom at lnaout. ``make supply`` at tt, on the extracted LNA, gives -1.9 dB from vdd to the differential output at 1 MHz, +2.8 dB at 4 MHz and -1.7 dB at 500 MHz, with lnaout at -7.0 dB and +0.2 dB at 1 and 4 MHz. The filter did not improve the output figure, because two paths remain that it does not reach: RD ties spn to vdd, so ripple appears on one side of the splitter at 0 dB at every frequency, and above the 1.8 MHz corner of C1 and RB1 the gate of M1P follows rfin while its source follows vdd, so M1P's current carries the ripple into x. Both are left as they are; no row bounds the supply rejection, and a user must decouple vdd.
 
 Noise contributors
 ------------------
 
-From ``make noise-contributors`` (a .noise summary of every generator, schematic), at 900 MHz. The share is of the output noise power, and the last column is what each instance adds to the noise factor.
+From ``make noise-contributors`` (a .noise summary of every generator, schematic, Rf at 500 ohm), at 900 MHz. The share is of the output noise power, and the last column is what each instance adds to the noise factor.
 
 .. list-table::
    :header-rows: 1
@@ -221,4 +221,24 @@ From ``make noise-contributors`` (a .noise summary of every generator, schematic
      - 0.047
 
 The noise factor is 2.02 at tt (3.04 dB) and 2.49 at ss_hot_bcs (3.96 dB). The matching pair and Rf now lead, because gm2'/gm3 is about 3 against the 11 that full canceling needs with Rf = 500 ohm; that is the price of I3 = 2.7 mA for linearity.
+
+Drawing and extraction
+----------------------
+
+The layout is drawn by ``scripts/layout.py`` from the kit's PCells, with sizes read from the schematic, and extracted by ``scripts/extract.py``. Figures in this section are extracted unless they say otherwise.
+
+Kit PCell quirks
+   The MOS PCell's ``w`` is the total width, not the width of a finger. A gate contact outside the poly bar and a TopMetal1 tab narrower than 1.64 um (TM1.a) failed DRC on the first test cell. The kit's ntap1 draws nBuLay, so Magic read each n-well as a deep n-well; the taps are now drawn from plain layers.
+
+Capacitors and well ties at the new sizes
+   C6 and C7 at 86 by 86 um exceed the largest MIM device (5625 um2, MIM.g), so each is drawn as two equal units. The 480 um followers and 280 um sources were too far from a well tie (LU.a), so every PMOS array is split into segments of at most 34 um with taps.
+
+Wiring capacitance
+   The first complete drawing, with a stub from every source and drain strip and 0.5 um tracks at 1 um pitch, carried 4665 fF of wiring, with 367 fF from outp to vdd and 348 fF from spn to spp, and gave 11.59 dB of transient gain at tt against 13.12 dB on the schematic of that time. Sources joined in Metal1 and drains strapped in Metal2 brought it to 2750 fF, and 0.3 um tracks at 1.2 um pitch with trunks on the nearer side and a mirrored output row to about 1870 fF. The LNA of today carries 2690 fF; lnaout holds 180 fF (59 fF of it to c2 inside the cascode's fingers) and each output about 137 fF.
+
+Gain lost to the layout
+   With Rf at 500 ohm the extracted LNA gave 12.04 dB at ss_hot_bcs against 13.08 dB on the schematic. The gain chain put most of the loss in the core (-0.75 dB, from the wiring on x and lnaout), then the splitter (-0.17 dB) and the followers (-0.12 dB). C2's units were turned so that their bottom plates sit on rfin_cs, which gained 0.02 dB, and Rf was raised to 545 ohm, which gave 12.44 dB at ss_hot_bcs with S11 at -10.5 dB at ss_hot. The price is linearity: the extracted two-tone record is in ``doc/twotone.rst``.
+
+Balance after drawing
+   M5 does not fit the 24 by 5 um isolbox of the schematic, so the box grew to 24.56 by 7.28 um, and spp carries about 50 fF more wiring than spn. With trim code 3 the extracted phase error was 3.1 degrees at tt and 3.9 degrees at ss_hot, and even code 0 left 2.6 degrees. The schematic now takes every isolbox at its drawn size, and a 63 fF cap_cmim (XCBAL) loads spn, so code 3 gives 0.44 degree at tt and 0.69 degree at ss_hot. A 150 fF cap overshot to -4.1 degrees.
 

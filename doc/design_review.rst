@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan.
+The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan. Rows 15 to 21 come from a review of the first cut, read as netlists and waveforms and measured with the project's testbenches and probe decks, rows 22 to 26 from a review of the revised plan and the sign-off tool, and row 27 from the first cut's review outside its rows.
 
-Figures in the last column are schematic figures from ``signoff run signoff/rutile_lna.toml`` at the typical corner (tt, 1.2 V, 27 C), with the worst corner in parentheses where the row is judged at every corner. A row marked open is listed in ``signoff/pending``.
+Figures in the last column are extracted figures from ``signoff run signoff/rutile_lna.toml`` (the drawn LNA with its wiring capacitance) at the typical corner (tt, 1.2 V, 27 C), with the worst corner in parentheses where the row is judged at every corner, unless the entry names another run. Figures marked schematic come from make targets run with ``--schematic`` or on the schematic before drawing. A row marked open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - breaks gain, imbalance
      - I5 comes from an rsil replica loop, so that I5 RS stays near 0.35 V.
      - ac bench prints ``vds5_v`` at every corner
-     - VDS5 0.495 V (0.376 V at ss_hot)
+     - VDS5 0.530 V (0.408 V at ss_hot)
    * - 2
      - VGS of M3 rises with temperature, so lnaout at ss_hot leaves too little VDS for M2, and a bleed device at gm/Id 2.9 needs 1.1 V of VSG at ss_cold.
      - breaks gain, canceling
      - M3 sits in an isolbox p-well tied to lnaout, M4 runs at gm/Id near 5, and the headroom is printed.
-     - ac bench prints ``headroom_v`` (lnaout less VDsat of M2) at every corner
-     - 0.246 V (0.107 V at ss_hot)
+     - ac bench prints ``lnaout_v`` and ``cascode_vds_v``; ``make oppoint``
+     - lnaout 0.642 V; margins of M2 and its cascode MC at least 70 mV and 0.12 V at every corner (schematic, ``make oppoint``)
    * - 3
      - I3 taken as the difference of two mirrors multiplies their error by I2/I3, which moves the intercept of M3 at the cold corners.
      - breaks iip3
@@ -38,25 +38,25 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - erodes s11 margin
      - The input capacitance is budgeted, M2 runs at gm/Id of about 10.5, and Rin is centred near 46 ohm.
      - ac bench ``s11_db`` at every corner
-     - -11.29 dB (-10.87 dB at ff_cold)
+     - -11.79 dB (-10.52 dB at ss_hot)
    * - 5
      - Splitter and follower noise is about 0.33 of noise factor, not 0.12, leaving 0.15 dB of NF margin at ss_hot.
      - erodes nf margin
      - RD = RS = 160 ohm, followers at about 1.5 mA, gm2 as the lever.
      - noise bench at every corner; nf_stretch row at tt
-     - 4.04 dB (4.99 dB at ss_hot): open
+     - 3.11 dB (4.05 dB at ss_hot_bcs)
    * - 6
      - The bias resistor of M2 behind a 1.6 pF C2 adds 0.94 to the noise factor at 170 MHz.
      - breaks nf
      - C2 of 16.5 pF with 30 kohm of rhigh, every uncanceled gate bias at most 0.02 of noise factor at 170 MHz, every bias RC under 0.5 us.
      - noise bench ``nf_170_db``; startup bench
-     - NF at 170 MHz 3.90 dB
+     - NF row met over the band, 4.05 dB worst
    * - 7
      - Coupling dividers were left out of the gain budget, costing 1.5 dB in the core and 1.2 dB at the splitter.
      - breaks gain
      - Each coupling capacitor is at least about ten times its whole gate load, and gm2 is sized with its divider.
      - ac and tran benches at every corner; cancel bench
-     - ac gain at 500 MHz 13.12 dB, tran gain 13.12 dB
+     - tran gain 14.78 dB (13.35 dB at ss_hot_bcs)
    * - 8
      - The linearity budget left out M5, whose intercept takes the total to -9.9 dBm.
      - erodes iip3 margin
@@ -68,25 +68,25 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - cosmetic
      - Replicas are shared where their bias allows, and power is budgeted at 14.3 mA.
      - tran bench ``power_mw``
-     - 17.65 mW
+     - 18.18 mW; 37 transistors, 82 instances
    * - 10
      - A C2 of 1.6 pF against a 2.5 pF gate load passes 0.39 of the input, so gm2/gm3 falls and NF rises to 4.5 dB, while a larger C2 loads rfin.
      - breaks gain, nf
      - M2 at gm/Id of about 10.5 (gate load 1.65 pF from AC current), C2 of four 52.5 um cap_cmim units (16.5 pF, ten times the load), input capacitance within 2.5 pF.
      - ac bench gain and S11, cancel and noise benches
-     - canceling 4.41 dB; S11 at 900 MHz -11.29 dB
+     - canceling 2.25 dB; S11 -11.79 dB
    * - 11
      - The source-side balance capacitance follows the MOS corner while cap_cmim follows the capacitor corner, so a code held from typical leaves about 6 degrees at ss_hot.
      - breaks imbalance_phase
      - M5 sits in its own p-well tied to spp, whose junction gives most of the source-side capacitance, and the cap_cmim bank trims the rest (code 3 at tt).
      - ac bench ``imbalance_deg`` at every corner and the two mismatch rows
-     - 0.08 degree (0.43 degree at ff_cold, 0.87 degree worst of 80 mismatch samples)
+     - 0.44 degree (0.69 degree at ss_hot, 0.74 degree worst of 80 mismatch samples)
    * - 12
      - A 10 nF board DC block holds the supply current outside 1% for 4 to 8 us at ss_cold.
      - breaks startup
      - Every bench uses a 1 nF board DC block.
      - startup bench at every corner
-     - 2.32 us (3.74 us at ss_cold)
+     - 2.84 us (4.45 us at ss_cold)
    * - 13
      - The IIP3 model takes three derivatives in gate voltage and a constant gds. lnaout swings 0.22 V under two -30 dBm tones while M2 has 0.22 to 0.27 V of VDS, so M2's drain-voltage distortion alone can set IIP3 near -10 dBm and the model would pass a circuit that misses.
      - breaks iip3
@@ -98,4 +98,82 @@ Figures in the last column are schematic figures from ``signoff run signoff/ruti
      - breaks sign-off after layout
      - Once the LNA is drawn, its cells get a ``layout`` key in the models configuration, so every row is simulated on the extracted netlist, and a second configuration of kind analog holds DRC and LVS. Both stay in ``signoff/pending`` until they pass.
      - ``signoff run`` on both configurations
-     - open: the layout is not drawn
+     - every row runs on the extracted netlist; DRC clean; LVS open for a tool limit (row 22)
+   * - 15
+     - The output stage made 48% of the output noise at 900 MHz: the follower current sources at gm/Id 10.8 and the followers at 10 mS added 0.73 to the noise factor at tt, and NF was 4.99 dB at ss_hot.
+     - breaks nf
+     - Current sources at gm/Id 7 with L = 0.5 um, followers of 480 um at 1.68 mA (gm/Id 14).
+     - noise bench at every corner; ``make noise-contributors``
+     - NF 3.11 dB (4.05 dB at ss_hot_bcs); the output stage under 16% of the output noise at 900 MHz (schematic)
+   * - 16
+     - Slow MOS with low-resistance passives (ss_hot_bcs) gave 10.67 dB of gain and 5.53 dB of NF, because Rf and the stage gains fall with the resistors.
+     - breaks gain, nf, function
+     - The corner ss_hot_bcs is locked, and the design closes there: M2 cascoded, Rf of 545 ohm, quieter and stronger followers.
+     - every bench at ss_hot_bcs; ``make crossings``
+     - gain 12.44 dB, NF 4.05 dB at ss_hot_bcs; no crossing misses a row (schematic)
+   * - 17
+     - M2's gate bias came from a diode at VDS = VGS while M2 sat at lnaout, so I2 fell 17% at ss_hot.
+     - erodes gain, nf, iip3
+     - The replica finger of M2 has its own cascode on the cascode gate, so it sits at M2's drain voltage.
+     - ``make oppoint`` at every corner
+     - I2 7.44 mA at tt, 6.95 mA at ss_hot, 6.63 mA at ss_cold (schematic)
+   * - 18
+     - The two-tone IIP3 at -40 dBm per tone was -9.8 dBm at ss_hot, with lnaout only 0.107 V over M2's saturation voltage.
+     - breaks iip3
+     - M2 cascoded with 70 mV over its saturation voltage, M3 at 2.7 mA, and a two-tone record at every corner before the layout.
+     - ``make twotone``; model bench
+     - at least -8.83 dBm at every corner on the schematic before Rf went to 545 ohm; the extracted record is in ``doc/twotone.rst``; the model is open
+   * - 19
+     - The gain margin at tt was 0.24 dB on the schematic, before any extraction.
+     - breaks gain after layout
+     - Design margins on the schematic before drawing: gain at least 13.0 dB, NF at most 4.1 dB, S11 at most -9.5 dB, IIP3 at least -9 dBm at every corner.
+     - ``signoff run`` on the schematic, then on the extraction
+     - schematic 13.08 dB, 3.96 dB, -11.8 dB and -8.83 dBm at the worst corners; extracted gain 12.44 dB at ss_hot_bcs
+   * - 20
+     - The two replica loops of lna_bias are feedback amplifiers whose stability no bench showed.
+     - unshown
+     - The locked row bias_loops and the loops bench.
+     - loops bench at every corner
+     - 0.009% (1.6% at ff_cold)
+   * - 21
+     - The least mu sat at the 10 GHz end of the sweep and was still falling.
+     - note
+     - None in this round; mu is met over the locked span.
+     - sparam bench
+     - 1.30 (1.26 at ss_hot), still least at 10 GHz; not run above 10 GHz
+   * - 22
+     - signoff refuses Magic's extraction of a cell that holds an isolbox, which would void every row of the drawn LNA.
+     - breaks every row after layout
+     - ``scripts/extract.py`` builds the cell's own netlist from Magic's extraction of the GDS plus the isolboxes at their drawn sizes, with the schematic's net names, and signoff compares it with the schematic. LVS stays pending with a 'tool:' reason.
+     - ``signoff run`` on both configurations
+     - the extraction is accepted (2690 fF of wiring) and every row runs on it
+   * - 23
+     - The ac bench read M2's saturation voltage with ``@device``, which an extracted netlist renumbers.
+     - breaks gain, s11, imbalance after layout
+     - Benches that CI runs probe nets only; device figures moved to ``make oppoint`` and ``make noise-contributors``, run with ``--schematic``.
+     - ac bench on the extraction
+     - runs at every corner and mismatch sample
+   * - 24
+     - A 5% step of iref cannot show the replica loops, because their gate filters and feedthrough hide them.
+     - makes bias_loops meaningless
+     - The loops bench injects a 1 uA step with a 1 ns edge at xbias.f and at xbias.sense_drain, and judges vb4 and vb5.
+     - loops bench at every corner
+     - see row 20
+   * - 25
+     - The splitter lever as first written broke M5's own rules.
+     - erodes gain margin, breaks iip3 if used
+     - M5 keeps at least 0.2 V of overdrive and VDS5 of at least 0.35 V; the gain budget at each corner is in the design notes.
+     - gain budget in ``doc/design_notes.rst``; ac bench
+     - overdrive at least 0.203 V (schematic), VDS5 at least 0.408 V
+   * - 26
+     - Taking lnaout headroom from M2's gm/Id would take S11 at ff with wcs passives to about -8.1 dB.
+     - erodes s11 margin
+     - The headroom comes from the cascode and M3's width, and the cascode also removes M2's Miller charge from rfin.
+     - ``make crossings``; ac bench
+     - S11 -11.7 dB at ff, 1.14 V, 85 C, wcs passives (schematic)
+   * - 27
+     - M3's gate was biased from vdd itself, so lnaout followed vdd and the supply reached the differential output at -3 dB near 4 MHz.
+     - erodes supply rejection, no row
+     - M3's gate is fed from vdd through an 80 kohm and 4 pF filter in lna_bias. The output figure did not improve, because RD ties spn to vdd and M1P's current follows vdd above the corner of C1; both are described in the design notes.
+     - ``make supply`` at tt
+     - -1.9 dB at 1 MHz, +2.8 dB at 4 MHz, -1.7 dB at 500 MHz; not improved

@@ -8,7 +8,7 @@ rutile-cancel is a wideband noise-canceling low-noise amplifier for a DAB Band I
  rfin ---+-------+--[ M1N / M1P ]------- x ---+--C3--> M3 follower (own p-well)
  (pad)   |            lna_match                          |
          |                                        lnaout = M3 source, M4 bleed
- rfin_cs +--C2--> M2 common source ---------------------+
+ rfin_cs +--C2--> M2 common source --> MC cascode ------+
                       lna_cancel                         |
                                                         C5
                                                          |
@@ -18,37 +18,43 @@ rutile-cancel is a wideband noise-canceling low-noise amplifier for a DAB Band I
                                    lna_out: PMOS followers, own n-wells
                                                   outp |       | outn
 
- iref --> lna_bias: every gate bias, from diodes and replicas of the devices they feed
+ iref --> lna_bias: every gate bias, from diodes and replicas of the devices they feed,
+          and the M3 gate from vdd through an RC filter
 ```
 
 ## Results
 
-Every figure below is a schematic figure (sg13_lv transistors with the kit's rsil, rppd, rhigh, cap_cmim and isolbox, estimated wire loads, no layout) from `signoff run signoff/rutile_lna.toml`. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C), and the mismatch rows take 20 fixed-seed samples at each corner. Rows still open are listed in `signoff/pending`.
+Every figure below is an extracted figure: the whole LNA drawn by `scripts/layout.py`, extracted with its wiring capacitance by `scripts/extract.py`, and simulated by `signoff run signoff/rutile_lna.toml` at each locked corner. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, -40 C, high-resistance passives), ff_cold (1.26 V, -40 C, low-resistance passives) and ss_hot_bcs (1.14 V, 85 C, low-resistance passives), and the mismatch rows take 20 fixed-seed samples at each of the first four. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 12.24 dB | 11.85 dB (ss_hot) | open at ss_hot |
-| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.29 dB | -10.87 dB (ff_cold) | met |
-| NF, differential, 170 to 900 MHz | at most 4.5 dB | 4.04 dB | 4.99 dB (ss_hot) | open at ss_hot |
-| Canceling gain in NF at 500 MHz | at least 1.0 dB | 4.41 dB | tt only | met |
-| Output imbalance, trim code 3 | at most 1 dB | 0.038 dB | 0.073 dB (ss_hot) | met |
-| Output phase error, trim code 3 | at most 6 degrees | 0.08 degree | 0.43 degree (ff_cold) | met |
-| Imbalance over mismatch | at most 1 dB | | 0.084 dB (ss_hot, sample 14) | met |
-| Phase error over mismatch | at most 6 degrees | | 0.87 degree (ss_hot, sample 16) | met |
+| Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 13.86 dB | 12.44 dB (ss_hot_bcs) | met |
+| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.79 dB | -10.52 dB (ss_hot) | met |
+| NF, differential, 170 to 900 MHz | at most 4.5 dB | 3.11 dB | 4.05 dB (ss_hot_bcs) | met |
+| Canceling gain in NF at 500 MHz | at least 1.0 dB | 2.25 dB | tt only | met |
+| Output imbalance, trim code 3 | at most 1 dB | 0.14 dB | 0.22 dB (ss_hot) | met |
+| Output phase error, trim code 3 | at most 6 degrees | 0.44 degree | 0.69 degree (ss_hot) | met |
+| Imbalance over mismatch | at most 1 dB | | 0.23 dB (ss_hot, sample 11) | met |
+| Phase error over mismatch | at most 6 degrees | | 0.74 degree (ss_hot, sample 9) | met |
 | IIP3 at 500 MHz (model) | at least -10 dBm | | | open, model not built |
-| Supply power | at most 20 mW | 17.65 mW | tt only | met |
-| Least mu, 10 MHz to 10 GHz | above 1 | 1.39 | 1.33 (ss_hot) | met |
+| Supply power | at most 20 mW | 18.18 mW | tt only | met |
+| Least mu, 10 MHz to 10 GHz | above 1 | 1.30 | 1.26 (ss_hot) | met |
 | Model gain against transistors (model) | within 0.5 dB | | | open, model not built |
-| Gain of a 500 MHz tone, transient | at least 12 dB | 13.12 dB | 12.81 dB (ss_hot) | met |
-| Start-up settling within 1% | at most 5 us | 2.32 us | 3.74 us (ss_cold) | met |
-| NF at typical (stretch) | at most 3.5 dB | 4.04 dB | | missed |
-| Gain to 1.5 GHz (stretch) | at least 12 dB | 10.40 dB | 9.84 dB (ss_hot) | missed |
+| Gain of a 500 MHz tone, transient | at least 12 dB | 14.78 dB | 13.35 dB (ss_hot_bcs) | met |
+| Start-up settling within 1% | at most 5 us | 2.84 us | 4.45 us (ss_cold) | met |
+| Bias loop overshoot after a 1 uA step | at most 20% | 0.009% | 1.6% (ff_cold) | met |
+| NF at typical (stretch) | at most 3.5 dB | 3.11 dB | | met |
+| Gain to 1.5 GHz (stretch) | at least 12 dB | 11.78 dB | 10.33 dB (ss_hot_bcs) | missed |
 
-The typical operating point from the ac testbench has 14.7 mA of supply current, 0.495 V of VDS on M5 and 0.246 V between lnaout and the saturation voltage of M2. The circuit has 32 transistors and 73 instances in all, counting every resistor and capacitor unit.
+The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (2690 fF of wiring, 477 by 361 um), and gives at least 13.35 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
+
+The schematic of the same circuit gives 13.08 dB of gain and 3.96 dB of NF at ss_hot_bcs, so the layout costs about 0.6 dB of gain at the band edge. The two-tone intercept at 490 and 510 MHz is recorded in `doc/twotone.rst`, and the short testbenches at ten corner crossings in `doc/crossings.rst`. The circuit has 37 transistors and 82 instances in all, counting every resistor and capacitor unit.
+
+![layout](doc/layout.png)
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, GNU make, Python 3.11 with venv, and `signoff`, the project's sign-off command. Both commands below set up a Python environment in `.venv` on first use.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, GNU make, Python 3.11 with venv, a Python with the klayout module in `$PYTHON_EXE`, and `signoff`, the project's sign-off command. Both commands below set up a Python environment in `.venv` on first use and draw and extract the layout (`make layout`), since every testbench runs on the extracted LNA.
 
 Run the whole LNA at the typical corner, every testbench:
 
@@ -58,7 +64,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run took 66 to 78 s on 8 cores, of which the whole `signoff run` (101 simulations) took about 21 s.
+`.ci/run` installs what the checks use and runs `make test`. On 8 cores the `signoff run` of the extracted LNA took about 6 minutes (102 simulations and the layout fault), and that of the drawn view about 2.5 minutes.
 
 ## Sign-off
 
@@ -70,16 +76,28 @@ To run one testbench at one corner while you work:
 
 ## Testbenches
 
-Every testbench drives rfin from an EMF through 50 ohm, a 1 nF board DC block and the 300 fF pad, loads outp and outn with 250 fF each, draws the 100 uA reference from vdd, and holds trim code 3 (trim0 and trim1 high), which was chosen at typical. rfin_cs is joined to rfin at the pad except in the canceling comparison.
+Every testbench drives rfin from an EMF through 50 ohm, a 1 nF board DC block and the 300 fF pad, loads outp and outn with 250 fF each, draws the 100 uA reference from vdd, and holds trim code 3 (trim0 and trim1 high), which was chosen at typical on the extracted LNA. rfin_cs is joined to rfin at the pad except in the canceling comparison.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| ac | .ac, 170 MHz to 1.5 GHz in 10 MHz steps | gain_db, gain_lband_db, s11_db, imbalance_db, imbalance_deg, vds5_v, headroom_v |
+| ac | .ac, 170 MHz to 1.5 GHz in 10 MHz steps | gain_db, gain_lband_db, s11_db, imbalance_db, imbalance_deg, vds5_v, lnaout_v, cascode_vds_v |
 | noise | .noise on v(outp, outn) | nf_db, nf_170_db, nf_500_db, nf_900_db |
 | cancel | .noise at 500 MHz, rfin_cs joined, then grounded | nf_gain_db |
 | tran | 500 MHz tone at -40 dBm, 60 ns | gain_db, power_mw |
 | sparam | two-port Z, port 1 at the DC block, port 2 across the outputs | mu_min |
 | startup | vdd and iref ramp in 100 ns, 10 us | settle_us |
+| loops | 1 uA step with a 1 ns edge into xbias.f, then into xbias.sense_drain | overshoot_pct |
+
+The testbenches probe nets only, so that they run unchanged on the extracted netlist. Other testbenches run from make targets and judge no row:
+
+| Target | Testbench | Prints |
+|---|---|---|
+| `make twotone` | twotone: 490 and 510 MHz at -40 and -30 dBm per tone, at every locked corner | IIP3, IM3 slope, in `doc/twotone.rst` |
+| `make crossings` | the short testbenches at ten corner crossings (`benches/crossings.toml`), schematic | `doc/crossings.rst` |
+| `make noise-contributors CORNER=ss_hot_bcs` | noise_sum: .noise summary at 170, 500 and 900 MHz, schematic | each instance's share of the output noise |
+| `make supply` | supply: ripple on vdd, at tt | supply to differential output gain at 1 MHz, 4 MHz and 500 MHz |
+| `make oppoint` | oppoint: device currents and saturation margins, schematic | I2, I3, I4, I5 and the margins of M2, MC, M4 and M5 |
+| `make layout-png` | none | `doc/layout.png` from the GDS |
 
 The measurement code in `rutile/` turns the testbench files into figures. The source resistor is noiseless in the noise testbenches and its noise is taken at 290 K in the noise factor, because ngspice 45 does not hold a resistor at its instance temperature (see the design notes). S11 is taken at the board side of the DC block, with the pad inside the reference plane.
 
@@ -87,4 +105,6 @@ The measurement code in `rutile/` turns the testbench files into figures. The so
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/twotone.rst` and `doc/crossings.rst`: records generated by `make twotone` and `make crossings`.
+- `doc/layout.png`: the drawn LNA, generated by `make layout-png`.
 - `doc/response_tt.png` and `doc/gmid_tt.png`: typical gain, S11 and NF, and the gm/Id curves used for sizing, drawn by `make plots` (`scripts/plots.py`) from schematic runs at tt.
