@@ -237,7 +237,7 @@ Wiring capacitance
    The first complete drawing, with a stub from every source and drain strip and 0.5 um tracks at 1 um pitch, carried 4665 fF of wiring, with 367 fF from outp to vdd and 348 fF from spn to spp, and gave 11.59 dB of transient gain at tt against 13.12 dB on the schematic of that time. Sources joined in Metal1 and drains strapped in Metal2 brought it to 2750 fF, and 0.3 um tracks at 1.2 um pitch with trunks on the nearer side and a mirrored output row to about 1870 fF. The LNA of today carries 2690 fF; lnaout holds 180 fF (59 fF of it to c2 inside the cascode's fingers) and each output about 137 fF.
 
 Gain lost to the layout
-   With Rf at 500 ohm the extracted LNA gave 12.04 dB at ss_hot_bcs against 13.08 dB on the schematic. The gain chain put most of the loss in the core (-0.75 dB, from the wiring on x and lnaout), then the splitter (-0.17 dB) and the followers (-0.12 dB). C2's units were turned so that their bottom plates sit on rfin_cs, which gained 0.02 dB, and Rf was raised to 545 ohm, which gave 12.44 dB at ss_hot_bcs with S11 at -10.5 dB at ss_hot. The price is linearity: the extracted two-tone record is in ``doc/twotone.rst``.
+   With Rf at 500 ohm the extracted LNA gave 12.04 dB at ss_hot_bcs against 13.08 dB on the schematic. The gain chain put most of the loss in the core (-0.75 dB, from the wiring on x and lnaout), then the splitter (-0.17 dB) and the followers (-0.12 dB). C2's units were turned so that their bottom plates sit on rfin_cs, which gained 0.02 dB, and Rf was raised to 545 ohm, which gave 12.44 dB at ss_hot_bcs with S11 at -10.5 dB at ss_hot. The extracted two-tone record (``make twotone``, ``doc/twotone.rst``) still gives at least -8.98 dBm at -40 dBm per tone, at ss_hot, since the wiring also lowers the swing that reaches the splitter.
 
 Balance after drawing
    M5 does not fit the 24 by 5 um isolbox of the schematic, so the box grew to 24.56 by 7.28 um, and spp carries about 50 fF more wiring than spn. With trim code 3 the extracted phase error was 3.1 degrees at tt and 3.9 degrees at ss_hot, and even code 0 left 2.6 degrees. The schematic now takes every isolbox at its drawn size, and a 63 fF cap_cmim (XCBAL) loads spn, so code 3 gives 0.44 degree at tt and 0.69 degree at ss_hot. A 150 fF cap overshot to -4.1 degrees.

@@ -122,7 +122,7 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - breaks iip3
      - M2 cascoded with 70 mV over its saturation voltage, M3 at 2.7 mA, and a two-tone record at every corner before the layout.
      - ``make twotone``; model bench
-     - at least -8.83 dBm at every corner on the schematic before Rf went to 545 ohm; the extracted record is in ``doc/twotone.rst``; the model is open
+     - at least -8.98 dBm at every corner, at ss_hot (``make twotone``, extracted); the model is open
    * - 19
      - The gain margin at tt was 0.24 dB on the schematic, before any extraction.
      - breaks gain after layout

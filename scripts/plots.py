@@ -13,7 +13,8 @@ from rutile import measure
 from rutile.post import read_wrdata, REAL, COMPLEX, NOISE_VECTORS
 
 LENGTHS = ["0.13", "0.18", "0.3", "1"]
-NOTE = "schematic, tt, signoff sim; drawn by scripts/plots.py"
+DEVICE_NOTE = "device models, tt, signoff sim; drawn by scripts/plots.py"
+LNA_NOTE = "extracted layout, tt, signoff sim; drawn by scripts/plots.py"
 
 
 def gmid_plot(folder, target):
@@ -34,7 +35,7 @@ def gmid_plot(folder, target):
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("gm/Id (1/V)")
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"gm/Id at |VDS| = 0.6 V ({NOTE})", fontsize=8)
+    figure.suptitle(f"gm/Id at |VDS| = 0.6 V ({DEVICE_NOTE})", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"wrote {target}")
@@ -52,7 +53,7 @@ def response_plot(ac_folder, noise_folder, target):
     axis.set_xlabel("frequency (MHz)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"rutile_lna ({NOTE})", fontsize=8)
+    axis.set_title(f"rutile_lna ({LNA_NOTE})", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     print(f"wrote {target}")
