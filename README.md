@@ -64,7 +64,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. On 8 cores the `signoff run` of the extracted LNA took about 6 minutes (102 simulations and the layout fault), and that of the drawn view about 2.5 minutes.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 8 minutes 12 s on 8 cores with an empty HOME: the `signoff run` of the extracted LNA (102 simulations and the layout fault) took about 5 minutes, and that of the drawn view about 2.5 minutes.
 
 ## Sign-off
 
