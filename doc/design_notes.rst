@@ -119,6 +119,12 @@ Second noise plot
 Minus sign in wrdata
    ``wrdata gmid.txt -i(vn013) -i(vn018) ...`` was read as one difference of currents, so the file held fewer columns than its header. The gm/Id testbench writes the currents as they are and the plot script takes their magnitude.
 
+Linearized plot
+   The first two-tone probe linearized v(outp), v(outn) and v(emf) and then asked for v(xdut.lnaout), and ngspice answered "no such vector", because ``linearize`` makes a new plot that holds only the vectors it was given. Every vector a testbench writes after a transient is now named in its one ``linearize`` line.
+
+Noise summary without a figure
+   ``make noise-contributors`` first stopped with "no line 'name = number' was printed", since the noise_sum testbench only wrote raw files and ``signoff sim`` reports a testbench that prints nothing as failed. It now prints the output noise density at 900 MHz as well.
+
 Closing the corners
 -------------------
 
