@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise cancel tran sparam startup loops
+BENCHES := ac noise cancel tran sparam startup loops model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
@@ -29,12 +29,16 @@ lna: setup layout
 		signoff sim signoff/rutile_lna.toml $$bench --corner tt || exit 1; \
 	done
 
-# redraw the plots in doc from typical runs
+# redraw the plots and the layout picture in doc from runs of the extracted LNA, at most two simulations at a time
+# Each bench runs at all its corners in one call, because every signoff sim empties its own run folder.
+# The picture is drawn from the GDS in place: layout-png redraws the GDS and would leave the extraction older than it.
 plots: setup layout
-	@for bench in gmid ac noise; do \
-		signoff sim signoff/rutile_lna.toml $$bench --corner tt --samples 0 >/dev/null || exit 1; \
-	done
+	signoff sim signoff/rutile_lna.toml ac --samples 0 -j 2
+	signoff sim signoff/rutile_lna.toml noise --samples 0 -j 2
+	signoff sim signoff/rutile_lna.toml twotone --corner tt --samples 0
+	signoff sim signoff/rutile_lna.toml gmid --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff doc
+	PYTHONPATH=scripts $(LAYOUT_PYTHON) -c 'from pathlib import Path; import layout; layout.picture(Path("build/layout/rutile_lna.gds"), Path("doc/layout.png"))'
 
 # draw the LNA and build its extracted netlist from the drawing
 layout: build/extract/rutile_lna.spice
@@ -49,7 +53,7 @@ build/extract/rutile_lna.spice: build/layout/rutile_lna.gds scripts/extract.py
 layout-png: build/layout/rutile_lna.gds
 	$(LAYOUT_PYTHON) scripts/layout.py --png doc/layout.png
 
-# record the two-tone intercept at every locked corner in doc/twotone.rst
+# record the two-tone intercept beside the model at every locked corner in doc/twotone.rst
 twotone: setup layout
 	$(PYTHON) scripts/records.py twotone
 

@@ -12,7 +12,7 @@ cblock port rfin 1n
 vjoin rfin_cs rfin 0
 
 .control
-noise v(outp, outn) vemf lin 74 170e6 900e6
+noise v(outp, outn) vemf lin 134 170e6 1500e6
 setplot noise1
 set wr_singlescale
 set wr_vecnames

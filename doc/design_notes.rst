@@ -248,3 +248,37 @@ Gain lost to the layout
 Balance after drawing
    M5 does not fit the 24 by 5 um isolbox of the schematic, so the box grew to 24.56 by 7.28 um, and spp carries about 50 fF more wiring than spn. With trim code 3 the extracted phase error was 3.1 degrees at tt and 3.9 degrees at ss_hot, and even code 0 left 2.6 degrees. The schematic now takes every isolbox at its drawn size, and a 63 fF cap_cmim (XCBAL) loads spn, so code 3 gives 0.44 degree at tt and 0.69 degree at ss_hot. A 150 fF cap overshot to -4.1 degrees.
 
+
+Supply wiring too narrow (open)
+   vdd and vss are routed like every other net, on 0.3 um Metal3 tracks with a 0.3 um Metal4 trunk for vdd, and the whole supply current of about 15 mA enters through the 0.3 um vdd pin track. The kit's technology LEF allows an average of 2 mA per um of Metal3 width (0.6 mA on such a track) and 0.4 mA per via cut, and gives 0.103 ohm/sq, so the 247 um of track from the vdd pin to its trunk is about 85 ohm. The extraction holds capacitance only, so no figure of the project shows the resulting drop or the overstress. The supply and ground wiring must be redrawn wide, with via arrays, and the rows judged again; this is not done yet.
+
+The model
+---------
+
+The model bench (``python3 -m rutile.lna_model``, bench ``model``) runs the whole LNA once for its operating point, its gain and its .noise at 500 MHz, and once more for eleven signal devices (M1N, M1P, M2, MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L, at the gate and drain voltages read from the LNA's nets. Each device is swept over a grid of 11 by 11 points, 50 mV either side in VGS and 100 mV in VDS, and a fifth-order polynomial fit gives the drain current's derivatives to third order with the cross terms. The same deck measures each device's y-parameters and drain noise at 500 MHz, and the admittance of every resistor, capacitor, isolbox and the trim bank at its drawn size and bias. With the wiring capacitance read from the extracted netlist, these make a 16-node network solved by the method of nonlinear currents (``rutile/model.py``). Bias nets, including vbc and vbo, are held at AC ground. Figures in this section are extracted unless they say otherwise.
+
+Sweeps that would not converge
+   The device deck first set abstol to 1e-16 and vntol to 1e-12, so that the currents would be exact enough for third derivatives. ngspice then failed the operating point of the sweep ("timestep too small" at the drain-noise nodes). The deck now tightens reltol alone, to 1e-6, and the fitted coefficients agree with those of the kit's default tolerance to four digits.
+
+PCells built in parallel
+   Two copies of the project drew their layouts at the same time, and one failed because the kit's PCell library writes and removes temporary files of fixed names in /tmp. The sign-off builds its three planted faults in parallel, so ``scripts/layout.py`` now gives the library a temporary folder of its own, and three builds at once pass.
+
+Cascode gate at AC ground
+   The model's gain is 0.27 dB above the transistors' at tt and at most 0.31 dB above at ss_hot_bcs (0.16 dB on the schematic at tt). The cascode gate vbc is not quiet: MC's 325 fF of gate-drain capacitance couples lnaout's swing onto vbc against the 3.8 pF of XCC. A schematic run of the same LNA with vbc tied to ground through 1 uF gives 15.592 dB, against 15.589 dB from the model and 15.428 dB as built, so the whole gap on the schematic is vbc. The rest on the extracted netlist is wiring capacitance on the inner nets of resistors and switches, which the model leaves out. The gap is inside the specification's 0.5 dB, so vbc stays at AC ground in the model.
+
+Drain terms in the intercept
+   With the drain and cross terms set to zero, so that every device keeps a constant gds, the same model gives -4.25 dBm at tt and -4.65 dBm at ss_hot, against -6.16 dBm and -8.63 dBm with them. At ss_hot a constant gds would overstate the intercept by 4 dB. Taking the drain terms out of one group of devices at a time (a probe of the model on the same sweeps) puts most of it in M5, whose drain swings with spn: -6.19 dBm at ss_hot with a constant gds in M5 alone, -8.01 dBm in the matching pair alone and -8.25 dBm in M3 and M4 alone. The cascode keeps M2's drain still, and the drain terms of M2 and MC change the figure by less than 0.01 dB at ss_hot (0.33 dB at tt). The model bench prints the constant-gds figure as ``iip3_constant_gds_dbm`` beside ``iip3_dbm``.
+
+Model against the two-tone transient
+   The model's IIP3 lies 0.35 to 0.61 dB above the two-tone transient's at -40 dBm per tone, so the two agree within 1 dB at every corner (tt -6.16 dBm against -6.68 dBm, ss_hot -8.63 against -8.98, ss_cold -8.36 against -8.83, ff_cold -5.11 against -5.73, ss_hot_bcs -7.18 against -7.56; ``doc/twotone.rst``). The cascode gate is not the cause: the two-tone run at tt with vbc tied to ground through 1 uF gives -6.73 dBm. Part of the gap is fifth-order distortion, since the transistor figure still falls by 0.39 dB from -40 to -30 dBm per tone at tt and the model holds third order only. The rest is most likely the charge terms that the model leaves out, because it holds every capacitance linear at its operating point, the drain and well junctions of M2, MC, M3 and M5 included. The model's NF at 500 MHz is 2.85 dB at tt against 2.87 dB from the noise testbench, and within 0.04 dB of it at every corner.
+
+Planted fault on the model
+   The fault must move a figure of the model until a model row fails. Five slips were tried, each drawn, extracted and run through the model bench at every corner:
+
+   1. M4 21.6 um wide instead of 216 um: the IIP3 stays above -8.87 dBm, so nothing fails.
+   2. MC 54 um wide instead of 540 um: the cascode pushes M2 into triode and the gain falls to 1.7 dB, which raises the IIP3.
+   3. M4 261 um wide instead of 216 um: the IIP3 falls to -9.15 dBm at ss_hot and passes. The NF improves by 0.24 dB at tt because M3 carries less current.
+   4. The cascode diode XMBC 4.5 um wide instead of 0.45 um: vbc falls, model_gain fails (0.86 to 1.15 dB) because the model's vbc is held still, and the IIP3 passes.
+   5. M3 17.1 um wide instead of 171 um: lnaout falls by 0.32 V at tt, the cascode runs out of VDS (0.10 V), and the model's IIP3 is -12.1 dBm at tt, -11.0 dBm at ss_cold and -11.8 dBm at ff_cold. The transistor rows pass, the gain even rises, so only the model catches this slip.
+
+   The last is kept as the planted fault on the iip3 row. The fault on a transistor row makes the four RS units 27.1 um long instead of 21.7 um, which leaves 1.72 to 1.77 dB of amplitude imbalance at every corner.

@@ -32,7 +32,7 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - breaks iip3
      - A replica of the whole M2, M3 and M4 branch at the same drain voltages sets the M4 gate, so M3's replica carries a fixed share of the reference.
      - model bench (iip3 row); DC op of the core at every corner
-     - open: the model is not built
+     - model IIP3 -6.16 dBm (-8.63 dBm at ss_hot); I3 from the model's sweep of M3 at its operating point 2.72 mA (2.58 mA at ss_cold, 2.79 mA at ff_cold)
    * - 4
      - The Miller charge of M2 adds 1.1 to 2 pF at rfin, which takes S11 at 900 MHz toward -8.7 dB.
      - erodes s11 margin
@@ -62,7 +62,7 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - erodes iip3 margin
      - M5 runs at 0.2 V of overdrive, and the model will carry M5 and the followers.
      - model bench
-     - open: the model is not built
+     - the model carries M5 and the four follower devices: the splitter alone gives -3.79 dBm (-7.36 dBm at ss_cold) and the followers +9.51 dBm (+8.62 dBm at ss_hot), against -6.16 dBm (-8.63 dBm) for the whole LNA
    * - 9
      - At least 43 devices against about thirty, and a power table that did not add up.
      - cosmetic
@@ -91,8 +91,8 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - The IIP3 model takes three derivatives in gate voltage and a constant gds. lnaout swings 0.22 V under two -30 dBm tones while M2 has 0.22 to 0.27 V of VDS, so M2's drain-voltage distortion alone can set IIP3 near -10 dBm and the model would pass a circuit that misses.
      - breaks iip3
      - The model bench must sweep gate and drain voltage together and carry drain and cross derivatives to third order for M2 to M5 and the followers, and must be compared with a typical two-tone transient before the layout starts.
-     - model bench; two-tone make target
-     - open: the model is not built
+     - model bench (iip3 row, which prints ``iip3_constant_gds_dbm`` beside it); ``make twotone``
+     - model IIP3 -6.16 dBm (-8.63 dBm at ss_hot); with a constant gds the same model gives -4.25 dBm (-4.65 dBm), 4 dB optimistic at ss_hot, most of it from M5's drain terms, while the cascode MC keeps M2's drain terms under 0.01 dB at ss_hot. The two-tone transient (``make twotone``, -40 dBm per tone) gives -6.68 dBm (-8.98 dBm), within 0.61 dB of the model at every corner
    * - 14
      - The only configuration is of kind models, so DRC, LVS and the extracted netlist are never checked, and a layout fault could pass CI.
      - breaks sign-off after layout

@@ -1,15 +1,24 @@
 # rutile_lna layout
 
 import argparse
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# give the kit's PCell library a temporary folder of its own
+# It writes and deletes fixed file names in the temporary folder, so two layouts drawn at
+# once (the sign-off builds its planted faults in parallel) would delete each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rutile_pcell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -1,0 +1,602 @@
+rutile_lna datasheet
+====================
+
+rutile_lna is a wideband noise-canceling low-noise amplifier for a DAB Band III and DVB-H tuner, covering 170 to 900 MHz. It is built in IHP SG13G2 with sg13_lv MOS devices only and runs from one 1.2 V supply. You drive it single-ended from a 50 ohm source through a 300 fF RF pad, and it gives you a differential output for two mixer inputs of 250 fF each. A current-reuse matching stage with a feedback resistor sets the input match, and a canceling path removes the channel noise of the matching devices from the output, so the noise figure is not held to the floor of a plain resistive-feedback stage.
+
+Every transistor figure in this datasheet is an extracted figure, and the model's figures come from the same extraction. The LNA is simulated as drawn, with the wiring capacitance of its layout, by the project's testbenches. Each table and plot names the run it comes from.
+
+This IP has no logic, because its trim bits are static pins, and so it has no logic bench, no OpenROAD flow and no logic fault.
+
+Block diagram
+-------------
+
+::
+
+                    +------------ Rf ------------+
+                    |                            |
+    rfin ---+-------+--[ M1N / M1P ]------- x ---+--C3--> M3 follower (own p-well)
+    (pad)   |            lna_match                          |
+            |                                        lnaout = M3 source, M4 bleed
+    rfin_cs +--C2--> M2 common source --> MC cascode ------+
+                         lna_cancel                         |
+                                                           C5
+                                                            |
+                                      lna_split: M5 with RD = RS, trim bank on spp
+                                                      spn |       | spp
+                                                         C6       C7
+                                      lna_out: PMOS followers, own n-wells
+                                                     outp |       | outn
+
+    iref --> lna_bias: every gate bias, from diodes and replicas of the devices they feed,
+             and the M3 gate from vdd through an RC filter
+
+The matching stage lna_match is an NMOS and PMOS pair with shunt feedback through Rf, and it matches the input to the 50 ohm source. In lna_cancel the common-source device M2, coupled to the input through C2, drives lnaout together with the follower M3 from node x, so the noise of the matching pair cancels at lnaout while its signal adds. The splitter lna_split turns lnaout into two antiphase signals on equal rsil loads, and a three-bit capacitor bank on its source side sets the phase balance. The PMOS followers of lna_out drive the two outputs. lna_bias derives every bias from the 100 uA reference.
+
+Pins
+----
+
+The ports of the cell rutile_lna, in the order of its subcircuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 44 30
+
+   * - Pin
+     - Direction
+     - Function
+     - Connect to
+   * - rfin
+     - input
+     - gate of M1N, coupling to the gate of M1P and one end of Rf
+     - the RF pad, joined there to rfin_cs
+   * - rfin_cs
+     - input
+     - input plate of C2, the coupling to the canceling device M2
+     - the RF pad, joined there to rfin
+   * - outp
+     - output
+     - differential output that follows spn. outp minus outn is in phase with the source EMF at low frequency.
+     - a mixer input of 250 fF
+   * - outn
+     - output
+     - differential output that follows spp
+     - a mixer input of 250 fF
+   * - iref
+     - input
+     - bias reference, the drain and gate of an NMOS diode to vss, which sinks 100 uA
+     - a 100 uA current source fed from vdd
+   * - trim0, trim1, trim2
+     - static input
+     - gates of the trim switches that put 1, 2 and 4 units of 9.8 fF on spp
+     - trim0 and trim1 to vdd, trim2 to vss (code 3)
+   * - vdd
+     - supply
+     - 1.2 V supply
+     - a decoupled 1.2 V supply
+   * - vss
+     - ground
+     - ground and the substrate ring around the cell
+     - ground
+
+rfin_cs is a pin of its own only so that the canceling row can ground C2's input on the same extracted netlist. In your design it is always joined to rfin at the pad.
+
+Pin positions
+-------------
+
+The cell measures 489.5 by 361.3 um, the substrate ring on vss included. Each pin is a Metal3 track 0.3 um wide that ends at the inner edge of the substrate ring, 2 um inside the outline on the left or right side, with a pin shape 1 um long. The positions below are the centres of the pin shapes, measured from the lower left corner of the cell outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - x (um)
+     - y (um)
+   * - rfin
+     - left
+     - 2.5
+     - 31.9
+   * - vss
+     - left
+     - 2.5
+     - 34.3
+   * - rfin_cs
+     - left
+     - 2.5
+     - 112.9
+   * - outp
+     - left
+     - 2.5
+     - 300.4
+   * - iref
+     - left
+     - 2.5
+     - 326.8
+   * - vdd
+     - right
+     - 487.0
+     - 35.5
+   * - trim0
+     - right
+     - 487.0
+     - 207.9
+   * - trim1
+     - right
+     - 487.0
+     - 209.1
+   * - trim2
+     - right
+     - 487.0
+     - 210.3
+   * - outn
+     - right
+     - 487.0
+     - 305.2
+
+rfin and rfin_cs both leave on the left edge, 81 um apart, so you join them on your way to the RF pad. The two outputs leave on opposite edges. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
+
+Bias and hook-up
+----------------
+
+This is what you need to set on a probe station or to provide on chip. The testbenches of the project are built the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Item
+     - Setting
+     - Note
+   * - Supply, vdd
+     - 1.2 V, within 1.14 to 1.26 V
+     - Decouple it well, see Supply to output gain.
+   * - Reference, iref
+     - 100 uA into the iref pin
+     - Supply it from a reference current on chip or from a source meter that sources 100 uA into the pin. The pin sits at the gate voltage of an NMOS diode, below the supply.
+   * - Trim code
+     - code 3: trim0 and trim1 high, trim2 low
+     - Hold it at every corner. The code was chosen once at typical on the extracted LNA.
+   * - RF input
+     - rfin and rfin_cs joined at the RF pad
+     - Every figure includes a 300 fF pad capacitance from rfin to ground.
+   * - Board DC block
+     - 1 nF in series with the 50 ohm source
+     - rfin sits at the gate voltage of M1N, so the source must not reach it at DC. A much larger block slows start-up (Design review, row 12).
+   * - Loads
+     - 250 fF on outp and on outn
+     - No resistive load. A 50 ohm probe straight on an output is not a load that any figure covers.
+
+The supply current below is what the ac testbench prints as idd_ma from its operating point, at each corner, in the sign-off run of ``signoff/rutile_lna.toml`` and again in the ac runs of ``make plots``, extracted. The testbench draws the reference from the same vdd source, so the figure includes the 100 uA of iref. If you feed iref from a source meter, the vdd pin carries 0.1 mA less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Supply current (mA)
+     - Supply power (mW)
+   * - tt
+     - 1.20
+     - 15.14
+     - 18.17
+   * - ss_hot
+     - 1.14
+     - 13.95
+     - 15.90
+   * - ss_cold
+     - 1.14
+     - 14.26
+     - 16.26
+   * - ff_cold
+     - 1.26
+     - 16.70
+     - 21.04
+   * - ss_hot_bcs
+     - 1.14
+     - 14.43
+     - 16.45
+
+The power row of the specification bounds the typical corner only, where a transient gives 18.18 mW. At ff_cold, with the highest supply, the LNA draws 21.0 mW.
+
+Operating conditions
+--------------------
+
+The LNA is specified from 1.14 to 1.26 V and from -40 to 85 C. Every row is judged at the five locked corners below. The passive corners move the kit's resistors and MIM capacitors together: bcs is the low-resistance corner (rsil 6.02, rppd 234 and rhigh 1020 ohm/sq, cap_cmim 0.9 times typical), and wcs the high-resistance one (rsil 7.98, rppd 286 and rhigh 1700 ohm/sq, cap_cmim 1.1 times typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.14
+     - 85
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.26
+     - -40
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.14
+     - 85
+     - bcs
+
+ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for gain and NF. Ten further crossings of process, supply, temperature and passives were run on the schematic, and none of them misses a row that the record Corner crossings prints.
+
+Specification at every corner
+-----------------------------
+
+Every row of the locked specification, at every corner where it is judged, from the sign-off run of ``signoff/rutile_lna.toml`` (``signoff run``), extracted. An empty cell is a corner where the row is not judged. The rows iip3 and model_gain are model figures, from the model bench run on the extracted LNA. The mismatch rows give the worst of 20 fixed-seed samples at each corner. Bands are 170 to 900 MHz unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 9 10 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - Status
+   * - gain: differential gain from the EMF, least in band (dB)
+     - at least 12
+     - 13.86
+     - 13.83
+     - 14.90
+     - 13.67
+     - 12.44
+     - met
+   * - s11: S11 with the pad, greatest in band (dB)
+     - at most -8
+     - -11.79
+     - -10.52
+     - -12.00
+     - -12.90
+     - -11.38
+     - met
+   * - nf: differential NF, greatest in band (dB)
+     - at most 4.5
+     - 3.11
+     - 3.84
+     - 2.41
+     - 2.33
+     - 4.05
+     - met
+   * - canceling: NF with C2's input grounded less NF as built, 500 MHz (dB)
+     - at least 1.0
+     - 2.25
+     -
+     -
+     -
+     -
+     - met
+   * - imbalance_gain: output amplitude imbalance, trim code 3 (dB)
+     - at most 1
+     - 0.140
+     - 0.222
+     - 0.104
+     - 0.071
+     - 0.156
+     - met
+   * - imbalance_phase: output phase error from 180 degrees, trim code 3 (degrees)
+     - at most 6
+     - 0.44
+     - 0.69
+     - 0.53
+     - 0.46
+     - 0.38
+     - met
+   * - imbalance_gain_mismatch: amplitude imbalance over mismatch (dB)
+     - at most 1
+     - 0.149
+     - 0.230
+     - 0.113
+     - 0.081
+     -
+     - met
+   * - imbalance_phase_mismatch: phase error over mismatch (degrees)
+     - at most 6
+     - 0.49
+     - 0.74
+     - 0.57
+     - 0.49
+     -
+     - met
+   * - iip3: IIP3 at 500 MHz from the model (dBm)
+     - at least -10
+     - -6.16
+     - -8.63
+     - -8.36
+     - -5.11
+     - -7.18
+     - met (model)
+   * - power: supply power from a transient (mW)
+     - at most 20
+     - 18.18
+     -
+     -
+     -
+     -
+     - met
+   * - stability: least mu, 10 MHz to 10 GHz
+     - at least 1
+     - 1.304
+     - 1.257
+     - 1.333
+     - 1.371
+     - 1.265
+     - met
+   * - model_gain: model gain against the transistors at 500 MHz (dB)
+     - at most 0.5
+     - 0.27
+     - 0.27
+     - 0.24
+     - 0.27
+     - 0.31
+     - met (model)
+   * - function_tt: gain of a 500 MHz tone, transient (dB)
+     - at least 12
+     - 14.78
+     -
+     -
+     -
+     -
+     - met
+   * - function: gain of a 500 MHz tone, transient (dB)
+     - at least 12
+     - 14.78
+     - 14.92
+     - 15.88
+     - 14.44
+     - 13.35
+     - met
+   * - startup: settling within 1% after the supply ramp (us)
+     - at most 5
+     - 2.842
+     - 3.433
+     - 4.447
+     - 2.275
+     - 2.107
+     - met
+   * - bias_loops: overshoot of vb4 and vb5 after a 1 uA step (%)
+     - at most 20
+     - 0.009
+     - 0.016
+     - 1.09
+     - 1.56
+     - 0.024
+     - met
+   * - nf_stretch: differential NF at typical, stretch (dB)
+     - at most 3.5
+     - 3.11
+     -
+     -
+     -
+     -
+     - met (stretch)
+   * - gain_lband_stretch: gain from the EMF, least over 170 MHz to 1.5 GHz, stretch (dB)
+     - at least 12
+     - 11.78
+     - 11.37
+     - 12.74
+     - 11.91
+     - 10.33
+     - missed (stretch) at four corners
+
+Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 1.05 GHz at ss_hot_bcs and above 1.37 to 1.48 GHz at tt, ss_hot and ff_cold, so do not count on 12 dB in the L band.
+
+In the canceling row the NF at 500 MHz and tt is 2.87 dB as built and 5.12 dB with C2's input grounded, so the canceling path is worth 2.25 dB there.
+
+Two-tone intermodulation
+------------------------
+
+The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.68 and -7.07 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 at -40 dBm per tone (dBm)
+     - IIP3 at -30 dBm per tone (dBm)
+     - IM3 slope (dB per dB)
+   * - tt
+     - -6.68
+     - -7.07
+     - 3.07
+   * - ss_hot
+     - -8.98
+     - -10.18
+     - 3.22
+   * - ss_cold
+     - -8.83
+     - -10.75
+     - 3.36
+   * - ff_cold
+     - -5.73
+     - -5.83
+     - 3.01
+   * - ss_hot_bcs
+     - -7.56
+     - -8.26
+     - 3.13
+
+At ss_hot and ss_cold IM3 rises by 3.2 to 3.4 dB for each dB of tone level, so the intercept falls as the tones rise. At -30 dBm per tone it is 1.2 to 1.9 dB lower there than at -40 dBm, and under -10 dBm. Take the -30 dBm column when you plan for strong blockers.
+
+Model and transistors
+---------------------
+
+The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 and model_gain at every corner, in the same sign-off run. In one run it takes the LNA's operating point from its nets, an .ac and a .noise of the whole extracted LNA at 500 MHz, and then DC sweeps of the eleven signal devices (M1N, M1P, M2, the cascode MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L at those voltages. The sweeps give each drain current's derivatives to third order in gate and drain voltage, cross terms included. With the devices' capacitances and drain noise, the passives at their drawn sizes and the wiring capacitance of the extraction, the model solves gain, NF and IIP3 stage by stage. The table sets its figures beside the transistors' at 500 MHz. Transistor gain is from the model bench's own .ac of the extracted LNA, transistor NF from the noise testbench and transistor IIP3 from the two-tone transient at -40 dBm per tone, all extracted (record Two-tone intermodulation and the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, transistors (dB)
+     - Gain, model (dB)
+     - Difference (dB)
+     - NF, transistors (dB)
+     - NF, model (dB)
+     - IIP3, transistors (dBm)
+     - IIP3, model (dBm)
+   * - tt
+     - 14.78
+     - 15.05
+     - 0.27
+     - 2.87
+     - 2.85
+     - -6.68
+     - -6.16
+   * - ss_hot
+     - 14.93
+     - 15.19
+     - 0.27
+     - 3.56
+     - 3.53
+     - -8.98
+     - -8.63
+   * - ss_cold
+     - 15.88
+     - 16.12
+     - 0.24
+     - 2.21
+     - 2.20
+     - -8.83
+     - -8.36
+   * - ff_cold
+     - 14.45
+     - 14.72
+     - 0.27
+     - 2.15
+     - 2.13
+     - -5.73
+     - -5.11
+   * - ss_hot_bcs
+     - 13.36
+     - 13.66
+     - 0.31
+     - 3.76
+     - 3.72
+     - -7.56
+     - -7.18
+
+The model's gain is at most 0.31 dB above the transistors', within the 0.5 dB of the specification, mostly because it holds the cascode gate vbc at AC ground while lnaout's swing moves it a little. Its IIP3 lies 0.35 to 0.61 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.39 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
+
+Taken stage by stage, with only one stage's devices nonlinear, the model puts the intercept mostly in the splitter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Matching stage (dBm)
+     - Canceling path (dBm)
+     - Splitter (dBm)
+     - Followers (dBm)
+     - Whole LNA (dBm)
+   * - tt
+     - +2.26
+     - -0.37
+     - -3.79
+     - +9.51
+     - -6.16
+   * - ss_hot
+     - +0.68
+     - -1.29
+     - -7.08
+     - +8.62
+     - -8.63
+
+With the drain and cross terms removed, so that each device keeps a constant gds, the same model would give -4.65 dBm at ss_hot, 4 dB above the figure with them. Most of that is M5, whose drain swings with spn: with a constant gds in M5 alone the model gives -6.19 dBm at ss_hot. The cascode keeps M2's drain still, so the drain terms of M2 and MC move the figure by less than 0.01 dB there.
+
+Stability, start-up and bias loops
+----------------------------------
+
+These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least mu
+     - Start-up (us)
+     - Overshoot of vb4 (%)
+     - Overshoot of vb5 (%)
+   * - tt
+     - 1.304
+     - 2.842
+     - 0.009
+     - 0.009
+   * - ss_hot
+     - 1.257
+     - 3.433
+     - 0.004
+     - 0.016
+   * - ss_cold
+     - 1.333
+     - 4.447
+     - 1.090
+     - 0.023
+   * - ff_cold
+     - 1.371
+     - 2.275
+     - 1.559
+     - 0.135
+   * - ss_hot_bcs
+     - 1.265
+     - 2.107
+     - 0.024
+     - 0.005
+
+mu is taken for the differential-mode two-port, port 1 at the board side of the DC block at 50 ohm and port 2 across the outputs at 100 ohm, from 10 MHz to 10 GHz. It is above 1 over the whole span at every corner, so the LNA is unconditionally stable there. Its least value sits at 10 GHz, the top of the span, at every corner, and the LNA has not been simulated above 10 GHz.
+
+Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 4.45 us against a limit of 5 us.
+
+The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 1.56%, on vb4 at ff_cold, against a limit of 20%.
+
+Supply to output gain
+---------------------
+
+``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.9 dB at 1 MHz, +2.8 dB at 4 MHz and -1.7 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 14.78 dB, ripple on vdd acts like a source EMF 16.5 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, section Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
+
+What the figures leave out
+--------------------------
+
+The extraction holds the wiring capacitance of the layout, 2690 fF in all, but no wiring resistance, so no figure includes a voltage drop along the supply wiring. That drop is not small: vdd and vss run on 0.3 um Metal3 tracks, which the kit rates at 0.6 mA of average current against the LNA's 15 mA, so the supply wiring of this layout must be widened before it is built (Design notes, section Supply wiring too narrow). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` from its own runs of ``signoff/rutile_lna.toml`` on the extracted LNA: the ac and noise testbenches at every locked corner, the two-tone testbench at tt, and the layout picture from the GDS that was extracted.
+
+.. figure:: response_corners.png
+
+   Gain from the source EMF, S11 and NF from 170 MHz to 1.5 GHz at the five locked corners, extracted (ac and noise testbenches). The band is shaded and the limits are dashed over it.
+
+.. figure:: balance_corners.png
+
+   Output amplitude imbalance and phase error from antiphase from 170 MHz to 1.5 GHz at the five locked corners with trim code 3, extracted (ac testbench). The limits, 1 dB and 6 degrees, lie far above both plots.
+
+.. figure:: twotone_tt.png
+
+   Spectrum of outp minus outn at tt with two tones at 490 and 510 MHz, at -40 and -30 dBm per tone, extracted (twotone testbench). The tones are marked in blue and the IM3 products at 470 and 530 MHz in red. The other bins show the numerical floor of the transient, which lies about 15 dB under the IM3 products at -40 dBm per tone.
+
+.. figure:: layout.png
+
+   The drawn LNA, 489.5 by 361.3 um with its substrate ring, as extracted for every figure above.

@@ -24,7 +24,7 @@ rutile-cancel is a wideband noise-canceling low-noise amplifier for a DAB Band I
 
 ## Results
 
-Every figure below is an extracted figure: the whole LNA drawn by `scripts/layout.py`, extracted with its wiring capacitance by `scripts/extract.py`, and simulated by `signoff run signoff/rutile_lna.toml` at each locked corner. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, -40 C, high-resistance passives), ff_cold (1.26 V, -40 C, low-resistance passives) and ss_hot_bcs (1.14 V, 85 C, low-resistance passives), and the mismatch rows take 20 fixed-seed samples at each of the first four. Rows still open are listed in `signoff/pending`.
+Every figure below is an extracted figure: the whole LNA drawn by `scripts/layout.py`, extracted with its wiring capacitance by `scripts/extract.py`, and simulated by `signoff run signoff/rutile_lna.toml` at each locked corner. The two rows marked model come from the model bench, which runs on the same extraction. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, -40 C, high-resistance passives), ff_cold (1.26 V, -40 C, low-resistance passives) and ss_hot_bcs (1.14 V, 85 C, low-resistance passives), and the mismatch rows take 20 fixed-seed samples at each of the first four. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -36,17 +36,19 @@ Every figure below is an extracted figure: the whole LNA drawn by `scripts/layou
 | Output phase error, trim code 3 | at most 6 degrees | 0.44 degree | 0.69 degree (ss_hot) | met |
 | Imbalance over mismatch | at most 1 dB | | 0.23 dB (ss_hot, sample 11) | met |
 | Phase error over mismatch | at most 6 degrees | | 0.74 degree (ss_hot, sample 9) | met |
-| IIP3 at 500 MHz (model) | at least -10 dBm | | | open, model not built |
+| IIP3 at 500 MHz (model) | at least -10 dBm | -6.16 dBm | -8.63 dBm (ss_hot) | met |
 | Supply power | at most 20 mW | 18.18 mW | tt only | met |
 | Least mu, 10 MHz to 10 GHz | above 1 | 1.30 | 1.26 (ss_hot) | met |
-| Model gain against transistors (model) | within 0.5 dB | | | open, model not built |
+| Model gain against transistors (model) | within 0.5 dB | 0.27 dB | 0.31 dB (ss_hot_bcs) | met |
 | Gain of a 500 MHz tone, transient | at least 12 dB | 14.78 dB | 13.35 dB (ss_hot_bcs) | met |
 | Start-up settling within 1% | at most 5 us | 2.84 us | 4.45 us (ss_cold) | met |
 | Bias loop overshoot after a 1 uA step | at most 20% | 0.009% | 1.6% (ff_cold) | met |
 | NF at typical (stretch) | at most 3.5 dB | 3.11 dB | | met |
 | Gain to 1.5 GHz (stretch) | at least 12 dB | 11.78 dB | 10.33 dB (ss_hot_bcs) | missed |
 
-The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (2690 fF of wiring, 477 by 361 um), and gives at least 13.35 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
+The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (2690 fF of wiring, 489.5 by 361.3 um with the substrate ring), and gives at least 13.35 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
+
+The model (`rutile/model.py`) computes the gain, NF and IIP3 at 500 MHz stage by stage from DC sweeps of each signal device at its operating point, run at the corner being judged. Its IIP3 lies 0.35 to 0.61 dB above the two-tone transient's at every corner, and its NF within 0.04 dB of the noise testbench's (`doc/twotone.rst`).
 
 The schematic of the same circuit gives 13.08 dB of gain and 3.96 dB of NF at ss_hot_bcs, so the layout costs about 0.6 dB of gain at the band edge. The two-tone intercept at 490 and 510 MHz is recorded in `doc/twotone.rst`, and the short testbenches at ten corner crossings in `doc/crossings.rst`. The circuit has 37 transistors and 82 instances in all, counting every resistor and capacitor unit.
 
@@ -74,6 +76,14 @@ To run one testbench at one corner while you work:
 
     signoff sim signoff/rutile_lna.toml ac --corner tt
 
+Three planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy before it redraws and extracts the layout, must make a row fail: every isolbox drawn square (imbalance_phase), M3 drawn 17.1 um wide instead of 171 um (iip3, which only the model catches), and the four RS units 27.1 um long instead of 21.7 um (imbalance_gain). This IP has no logic, since the trim bits are static pins, so there is no logic testbench, OpenROAD flow or logic fault.
+
+### Release state
+
+Every binding row of the specification is met at every corner on the extracted LNA, and the three planted faults are caught. The verdict of both configurations is still `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: the LVS of the drawn view, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. The stretch row for gain to 1.5 GHz is missed (10.33 dB at ss_hot_bcs) and gates nothing.
+
+The layout is not ready to build: vdd and vss run on 0.3 um Metal3 tracks that the kit rates at 0.6 mA against the LNA's 15 mA, and the extraction, which holds capacitance only, cannot show the drop. The supply wiring must be widened and the rows judged again (see the design notes).
+
 ## Testbenches
 
 Every testbench drives rfin from an EMF through 50 ohm, a 1 nF board DC block and the 300 fF pad, loads outp and outn with 250 fF each, draws the 100 uA reference from vdd, and holds trim code 3 (trim0 and trim1 high), which was chosen at typical on the extracted LNA. rfin_cs is joined to rfin at the pad except in the canceling comparison.
@@ -87,12 +97,13 @@ Every testbench drives rfin from an EMF through 50 ohm, a 1 nF board DC block an
 | sparam | two-port Z, port 1 at the DC block, port 2 across the outputs | mu_min |
 | startup | vdd and iref ramp in 100 ns, 10 us | settle_us |
 | loops | 1 uA step with a 1 ns edge into xbias.f, then into xbias.sense_drain | overshoot_pct |
+| model | a command (`python3 -m rutile.lna_model`): the LNA's operating point, .ac and .noise at 500 MHz, then DC sweeps, y-parameters and drain noise of the signal devices at drawn size | iip3_dbm, gain_db, gain_error_db, nf_db, and each stage's gain, IIP3 and share of the noise |
 
 The testbenches probe nets only, so that they run unchanged on the extracted netlist. Other testbenches run from make targets and judge no row:
 
 | Target | Testbench | Prints |
 |---|---|---|
-| `make twotone` | twotone: 490 and 510 MHz at -40 and -30 dBm per tone, at every locked corner | IIP3, IM3 slope, in `doc/twotone.rst` |
+| `make twotone` | twotone: 490 and 510 MHz at -40 and -30 dBm per tone, with the model and noise testbenches, at every locked corner | IIP3, IM3 slope, model IIP3, NF and gain beside the transistors', in `doc/twotone.rst` |
 | `make crossings` | the short testbenches at ten corner crossings (`benches/crossings.toml`), schematic | `doc/crossings.rst` |
 | `make noise-contributors CORNER=ss_hot_bcs` | noise_sum: .noise summary at 170, 500 and 900 MHz, schematic | each instance's share of the output noise |
 | `make supply` | supply: ripple on vdd, at tt | supply to differential output gain at 1 MHz, 4 MHz and 500 MHz |
@@ -103,8 +114,9 @@ The measurement code in `rutile/` turns the testbench files into figures. The so
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with pins, bias, operating conditions, every row at every corner and the plots.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/twotone.rst` and `doc/crossings.rst`: records generated by `make twotone` and `make crossings`.
 - `doc/layout.png`: the drawn LNA, generated by `make layout-png`.
-- `doc/response_tt.png` and `doc/gmid_tt.png`: typical gain, S11 and NF of the extracted LNA, and the gm/Id curves of single devices used for sizing, drawn by `make plots` (`scripts/plots.py`) from runs at tt.
+- `doc/response_corners.png`, `doc/balance_corners.png`, `doc/twotone_tt.png`, `doc/response_tt.png` and `doc/gmid_tt.png`: gain, S11 and NF at every corner, output balance at every corner, the two-tone spectrum at tt and the typical response, all of the extracted LNA, and the gm/Id curves of single devices used for sizing, drawn by `make plots` (`scripts/plots.py`) from its own runs.
