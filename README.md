@@ -66,7 +66,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run took 8 minutes 12 s on 8 cores with an empty HOME: the `signoff run` of the extracted LNA (102 simulations and the layout fault) took about 5 minutes, and that of the drawn view about 2.5 minutes.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 9 minutes 49 s on 8 cores with an empty HOME: the spec check of the extracted LNA took about 6 minutes, its three planted faults 23 s, and the drawn view about 3 minutes.
 
 ## Sign-off
 
@@ -80,7 +80,7 @@ Three planted faults, each a patch under `tests/faults/` that the sign-off appli
 
 ### Release state
 
-Every binding row of the specification is met at every corner on the extracted LNA, and the three planted faults are caught. The verdict of both configurations is still `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: the LVS of the drawn view, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. The stretch row for gain to 1.5 GHz is missed (10.33 dB at ss_hot_bcs) and gates nothing.
+Every binding row of the specification is met at every corner on the extracted LNA, and the three planted faults are caught: `signoff run signoff/rutile_lna.toml` ends `SIGNOFF PASS`. The drawn view, `signoff/rutile_lna_drawn.toml`, ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: its LVS, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. So the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.33 dB at ss_hot_bcs) and gates nothing.
 
 The layout is not ready to build: vdd and vss run on 0.3 um Metal3 tracks that the kit rates at 0.6 mA against the LNA's 15 mA, and the extraction, which holds capacitance only, cannot show the drop. The supply wiring must be widened and the rows judged again (see the design notes).
 
