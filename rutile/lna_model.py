@@ -11,6 +11,7 @@ import numpy as np
 
 from rutile import measure, model
 from rutile.model import GROUND, ModelError
+from rutile.post import COMPLEX, REAL
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit"
@@ -342,11 +343,12 @@ def printed(output, names):
 # assemble the model from the measurements
 
 def read_admittances(folder, devices, groups, admittances):
-    names = ["frequency"] + [name for name in admittances for _ in range(2)]
-    raw = model.read_table(folder / "admittance.txt", names)
-    if abs(raw[0, 0] - FREQ) > 1e-6 * FREQ:
+    names = [name.lower() for name in admittances]
+    columns = model.read_vectors(folder / "admittance.txt", "frequency", [(name, COMPLEX) for name in names],
+                                 minimum_rows=1)
+    if abs(columns["frequency"][0] - FREQ) > 1e-6 * FREQ:
         raise ModelError("admittance.txt is not at 500 MHz")
-    current = {name: complex(raw[0, 1 + 2 * index], raw[0, 2 + 2 * index]) for index, name in enumerate(admittances)}
+    current = {name: columns[name.lower()][0] for name in admittances}
     capacitances = {}
     for device in devices:
         name = device["name"]
@@ -363,7 +365,7 @@ def read_drain_noise(folder, devices):
     densities = {}
     for device in devices:
         name = device["name"]
-        columns = model.read_columns(folder / f"noise_{name}.txt", ["frequency", "onoise_spectrum"])
+        columns = model.read_vectors(folder / f"noise_{name}.txt", "frequency", [("onoise_spectrum", REAL)])
         if abs(columns["frequency"][0] - FREQ) > 1e-6 * FREQ:
             raise ModelError(f"noise_{name}.txt does not start at 500 MHz")
         densities[name] = columns["onoise_spectrum"][0] ** 2

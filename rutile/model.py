@@ -8,6 +8,7 @@ import numpy as np
 import skrf
 
 from rutile.measure import BOLTZMANN, SOURCE_OHMS, T0_KELVIN, MeasureError, available_dbm, db10, db20
+from rutile.post import REAL, read_wrdata
 
 GROUND = "0"
 PORT_OHMS = (50.0, 100.0)
@@ -67,29 +68,12 @@ def fit_polynomial(vgs, vds, current, degree=FIT_DEGREE):
 
 # read the device sweeps
 
-def read_table(path, names):
-    """Rows of an ngspice wrdata file (wr_singlescale, wr_vecnames) whose header is exactly names."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path.name}: file is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != [name.lower() for name in names]:
-        found = " ".join(lines[0]) if lines else "nothing"
-        raise ModelError(f"{path.name}: header is '{found}', expected '{' '.join(names)}'")
-    if len(lines) < 2 or any(len(line) != len(names) for line in lines[1:]):
-        raise ModelError(f"{path.name}: no rows, or rows that do not match the {len(names)} header names")
+def read_vectors(path, scale, vectors, minimum_rows=2, rising=True):
+    """The testbench reader, with its errors raised as model errors."""
     try:
-        table = np.array([[float(cell) for cell in line] for line in lines[1:]])
-    except ValueError:
-        raise ModelError(f"{path.name}: a row holds a non-numeric cell") from None
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path.name}: the table holds NaN or infinity")
-    return table
-
-
-def read_columns(path, names):
-    table = read_table(path, names)
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+        return read_wrdata(path, scale, vectors, minimum_rows, rising)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_sweep(path, devices, gate="v(sweep_gate)", drain="v(sweep_drain)"):
@@ -98,16 +82,17 @@ def read_sweep(path, devices, gate="v(sweep_gate)", drain="v(sweep_drain)"):
     The file holds the gate and drain offsets, and i(vda_NAME), the current into each
     device's drain source, so the drain current is its negative.
     """
-    names = ["v-sweep", gate, drain] + [f"i(vda_{device})" for device in devices]
-    columns = read_columns(path, names)
-    vgs, vds = columns[gate.lower()], columns[drain.lower()]
+    currents = [f"i(vda_{device})".lower() for device in devices]
+    columns = read_vectors(path, "v-sweep", [(gate, REAL), (drain, REAL)] + [(name, REAL) for name in currents],
+                           rising=False)
+    vgs, vds = columns[gate], columns[drain]
     gate_steps, drain_steps = np.unique(vgs.round(9)).size, np.unique(vds.round(9)).size
     if gate_steps < MIN_GRID or drain_steps < MIN_GRID or gate_steps * drain_steps != vgs.size:
         raise ModelError(f"{Path(path).name}: {vgs.size} points are not a full grid of at least "
                          f"{MIN_GRID} by {MIN_GRID}")
     if not (vgs.min() < 0.0 < vgs.max() and vds.min() < 0.0 < vds.max()):
         raise ModelError(f"{Path(path).name}: the sweep is not centred on the operating point")
-    return {device: fit_polynomial(vgs, vds, -columns[f"i(vda_{device})".lower()]) for device in devices}
+    return {device: fit_polynomial(vgs, vds, -columns[name]) for device, name in zip(devices, currents)}
 
 
 # build the nodal network

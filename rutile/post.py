@@ -14,10 +14,11 @@ COMPLEX = "complex"
 REAL = "real"
 
 
-def read_wrdata(path, scale, vectors):
+def read_wrdata(path, scale, vectors, minimum_rows=2, rising=True):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a dict of arrays.
 
-    vectors is a sequence of (name, kind) with kind REAL or COMPLEX, in file order.
+    vectors is a sequence of (name, kind) with kind REAL or COMPLEX, in file order. A nested
+    sweep repeats its scale, so it is read with rising=False.
     """
     path = Path(path)
     if not path.is_file():
@@ -47,12 +48,12 @@ def read_wrdata(path, scale, vectors):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path.name}: line {number} holds NaN or infinity")
         rows.append(values)
-    if len(rows) < 2:
+    if len(rows) < minimum_rows:
         raise MeasureError(f"{path.name}: {len(rows)} data rows, too few points")
     table = np.array(rows)
 
     # require a rising scale
-    if np.any(np.diff(table[:, 0]) <= 0):
+    if rising and np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path.name}: {scale} does not rise monotonically")
 
     # split the columns into vectors
