@@ -40,14 +40,17 @@ plots: setup layout
 	PYTHONPATH=. $(PYTHON) scripts/plots.py build/signoff doc
 	PYTHONPATH=scripts $(LAYOUT_PYTHON) -c 'from pathlib import Path; import layout; layout.picture(Path("build/layout/rutile_lna.gds"), Path("doc/layout.png"))'
 
-# draw the LNA and build its extracted netlist from the drawing
-layout: build/extract/rutile_lna.spice
+# draw the LNA, and build its extracted netlist and LEF abstract from the drawing
+layout: build/extract/rutile_lna.spice build/layout/rutile_lna.lef
 
 build/layout/rutile_lna.gds: scripts/layout.py $(wildcard circuit/*.spice)
 	$(LAYOUT_PYTHON) scripts/layout.py
 
 build/extract/rutile_lna.spice: build/layout/rutile_lna.gds scripts/extract.py
 	$(LAYOUT_PYTHON) scripts/extract.py
+
+build/layout/rutile_lna.lef: build/layout/rutile_lna.gds scripts/lef.py circuit/rutile_lna.spice
+	$(LAYOUT_PYTHON) scripts/lef.py
 
 # redraw the layout picture in doc
 layout-png: build/layout/rutile_lna.gds
