@@ -10,7 +10,7 @@ BENCHES := ac noise cancel tran sparam startup loops model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package crossings noise-contributors supply oppoint
 
 all: test
 
@@ -59,6 +59,10 @@ layout-png: build/layout/rutile_lna.gds
 # record the two-tone intercept beside the model at every locked corner in doc/twotone.rst
 twotone: setup layout
 	$(PYTHON) scripts/records.py twotone
+
+# record gain, S11, NF and mu in the package beside the bare die at tt and ss_hot_bcs in doc/package.rst
+package: setup layout
+	$(PYTHON) scripts/records.py package
 
 # run the short benches at the corner crossings, recorded in doc/crossings.rst
 crossings: setup

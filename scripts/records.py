@@ -15,18 +15,32 @@ CROSSING_BENCHES = ["ac", "noise", "tran", "sparam", "startup", "loops"]
 CROSSING_FIGURES = [("ac", "gain_db"), ("ac", "s11_db"), ("noise", "nf_db"), ("ac", "imbalance_deg"),
                     ("tran", "gain_db"), ("sparam", "mu_min"), ("startup", "settle_us"),
                     ("loops", "overshoot_pct"), ("ac", "lnaout_v"), ("ac", "vds5_v"), ("ac", "idd_ma")]
+PACKAGE_DUT = ROOT / "benches" / "package_dut.sp"
+PACKAGE_CORNERS = ["tt", "ss_hot_bcs"]
+PACKAGE_FIGURES = [("ac", "gain_db", "Gain, least over 170 to 900 MHz", "{:.2f} dB", 1),
+                   ("ac", "s11_db", "S11, greatest over 170 to 900 MHz", "{:.2f} dB", 1),
+                   ("noise", "nf_db", "NF, greatest over 170 to 900 MHz", "{:.2f} dB", 1),
+                   ("sparam", "mu_min", "Least mu, 10 MHz to 10 GHz", "{:.3f}", 1),
+                   ("sparam", "mu_min_freq_hz", "Frequency of the least mu", "{:.3g} GHz", 1e9)]
+BONDWIRE = re.compile(r"^l(vdd|vss)\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)n\s*$", re.I | re.M)
 
 
 def simulate(config, bench, *options):
     """Figures of one bench at each corner of a configuration, as {corner: {name: value}}."""
-    print(f"records: {bench} from {config} {' '.join(options)}", flush=True)
-    result = subprocess.run(["signoff", "sim", config, bench, "--samples", "0", *options], cwd=ROOT,
+    return simulate_benches(config, [bench], *options)[bench]
+
+
+def simulate_benches(config, benches, *options):
+    """Figures of several benches from one call, as {bench: {corner: {name: value}}}."""
+    print(f"records: {' '.join(benches)} from {config} {' '.join(options)}", flush=True)
+    result = subprocess.run(["signoff", "sim", config, *benches, "--samples", "0", *options], cwd=ROOT,
                             capture_output=True, text=True, timeout=3600)
-    figures = {}
+    figures = {bench: {} for bench in benches}
     for line in result.stdout.splitlines():
         match = LINE.match(line)
-        if not match or match.group(1) != bench:
+        if not match or match.group(1) not in figures:
             continue
+        bench = match.group(1)
         values = {}
         for item in match.group(3).split(", "):
             name, _, value = item.partition("=")
@@ -34,9 +48,9 @@ def simulate(config, bench, *options):
                 values[name] = float(value)
             except ValueError:
                 raise SystemExit(f"records: {bench} {match.group(2)} gave no figures: {match.group(3)}")
-        figures[match.group(2)] = values
-    if result.returncode != 0 or not figures:
-        raise SystemExit(f"records: {bench} failed\n{result.stdout}{result.stderr}")
+        figures[bench][match.group(2)] = values
+    if result.returncode != 0 or not all(figures.values()):
+        raise SystemExit(f"records: {' '.join(benches)} failed\n{result.stdout}{result.stderr}")
     return figures
 
 
@@ -56,8 +70,8 @@ def table(header, rows):
     return lines + [rule, ""]
 
 
-def write(path, title, preamble, body):
-    text = "\n".join([title, "=" * len(title), "", *preamble, "", *body])
+def write(path, title, preamble, body, first=()):
+    text = "\n".join([*first, title, "=" * len(title), "", *preamble, "", *body])
     (ROOT / path).write_text(text)
     print(text)
 
@@ -125,6 +139,49 @@ def twotone():
     return 0
 
 
+def bondwires():
+    """Series inductance on vdd and vss as the package testbenches place it, by net."""
+    found = {net.lower(): f"{value} nH" for net, value in BONDWIRE.findall(PACKAGE_DUT.read_text())}
+    if set(found) != {"vdd", "vss"}:
+        raise SystemExit(f"records: {PACKAGE_DUT.name} holds no lvdd and lvss bondwires in nH")
+    return found
+
+
+def package():
+    wires = bondwires()
+    plain = list(dict.fromkeys(bench for bench, *_ in PACKAGE_FIGURES))
+    results = simulate_benches(MAIN, [f"package_{bench}" for bench in plain] + plain,
+                               "--corner", ",".join(PACKAGE_CORNERS), "-j", "2")
+    rows = []
+    for bench, figure, label, form, scale in PACKAGE_FIGURES:
+        cells = [label]
+        for corner in PACKAGE_CORNERS:
+            for source in (f"package_{bench}", bench):
+                value = results[source].get(corner, {}).get(figure)
+                if value is None:
+                    raise SystemExit(f"records: {source} gave no {figure} at {corner}")
+                cells.append(form.format(value / scale))
+        rows.append(cells)
+    header = ["Figure"] + [f"{corner}, {state}" for corner in PACKAGE_CORNERS for state in ("package", "bare die")]
+    write("doc/package.rst", "The LNA in its package",
+          ["In a package, the LNA's supply and ground reach the board through bondwires, and the ground",
+           "bondwire also carries the return of the input pad and the output loads. The testbenches",
+           "package_ac, package_noise and package_sparam run the extracted LNA (drawn by scripts/layout.py,",
+           f"extracted by scripts/extract.py) with {wires['vdd']} in series with vdd and {wires['vss']} in series",
+           "with vss, fed from an ideal supply on the board. The 300 fF pad and the two 250 fF output loads",
+           "return to the die's ground, the LNA's vss, while the EMF, its 50 ohm and the 1 nF DC block return",
+           "to board ground. Port 1 of the stability testbench also returns to board ground, so the vss",
+           "bondwire lies inside the two-port, and port 2 floats across outp and outn. The bare die columns",
+           "come from the ac, noise and sparam testbenches, which tie vss to board ground and feed vdd directly.",
+           "",
+           f"Every testbench runs at {' and '.join(PACKAGE_CORNERS)}, with trim code 3 held on the die's rails",
+           "and the 100 uA reference drawn from the die's vdd. No row of the specification judges these",
+           "figures. Run ``make package`` to measure them again after the drawing changes."],
+          table(header, rows),
+          first=[".. Generated by make package (scripts/records.py) from signoff sim signoff/rutile_lna.toml.", ""])
+    return 0
+
+
 def supply():
     results = simulate(MAIN, "supply", "--corner", "tt")
     for name, value in results["tt"].items():
@@ -148,11 +205,11 @@ def noise(corner):
 
 
 def main(argv):
-    jobs = {"crossings": crossings, "twotone": twotone, "supply": supply, "oppoint": oppoint}
+    jobs = {"crossings": crossings, "twotone": twotone, "package": package, "supply": supply, "oppoint": oppoint}
     if len(argv) == 2 and argv[0] == "noise":
         return noise(argv[1])
     if len(argv) != 1 or argv[0] not in jobs:
-        print("records: usage: records.py {crossings|twotone|supply|oppoint|noise CORNER}", file=sys.stderr)
+        print("records: usage: records.py {crossings|twotone|package|supply|oppoint|noise CORNER}", file=sys.stderr)
         return 2
     return jobs[argv[0]]()
 
