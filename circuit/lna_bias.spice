@@ -31,7 +31,7 @@ XMPF f pl vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 75 uA, I3 over 36
 XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of M2
 XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of MC
 XM3R f vb3 lr lr sg13_lv_nmos w=4.75u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
-XISOR lr vdd vss isolbox l=10.03u w=10.03u $ own p-well, as M3
+XISOR lr vdd vss isolbox l=8.66u w=10.65u $ own p-well, as M3
 XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ M4 at one thirty-sixth
 
 * shift f down to vb4
@@ -63,6 +63,9 @@ XRU vdd vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries abo
 * about 0.34 V on RS at tt and 0.37 V at ss_hot.
 XMR vdd vb5 sense sense sg13_lv_nmos w=18u l=0.15u ng=9 $ 100 uA, 2 um fingers and the length of M5
 XISO5R sense vdd vss isolbox l=12.9u w=7.28u $ own p-well, as M5
-XRR sense vss vss rsil w=0.5u l=380u b=0 $ 5.1 kohm
+XRR1 sense rr1 vss rsil w=0.5u l=94u b=0 $ 5.1 kohm in four units, stacked beside the foot of RS
+XRR2 rr2 rr1 vss rsil w=0.5u l=94u b=0
+XRR3 rr2 rr3 vss rsil w=0.5u l=94u b=0
+XRR4 vss rr3 vss rsil w=0.5u l=94u b=0
 
 .ends lna_bias

@@ -64,8 +64,10 @@ def flat_layout(gds, top, folder):
         on_ring = (metal1 & db.Region(ring)).merged()
         if on_ring.is_empty():
             raise SystemExit(f"the isolbox at {outline.to_dtype(layout.dbu)} has no contacts on its ring")
-        left = next(on_ring.each()).bbox()
-        point = db.Point(left.left + 140, left.center().y)
+        # put the label inside the ring's metal, on the first trapezoid of its leftmost piece
+        piece = min(on_ring.each(), key=lambda polygon: polygon.bbox().left)
+        inside = min((trapezoid.bbox() for trapezoid in piece.decompose_trapezoids()), key=lambda box: (box.left, box.bottom))
+        point = inside.center()
         cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.Text(f"isolbox{n}_ring", point.x, point.y))
         boxes.append(outline.to_dtype(layout.dbu))
     cell.name = "flat"
