@@ -55,7 +55,7 @@ REPLICAS = [
     ("vdd", "xmatch.XM1P", "xbias.XMP1R"),
     ("vdd", "xout.XMSP", "xbias.XMPO"),
     ("vdd", "xout.XMSN", "xbias.XMPO"),
-    ("vss", "xsplit.XRS4", "xbias.XRR"),
+    ("vss", "xsplit.XRS4", "xbias.XRR4"),
     ("vss", "xsplit.XRS4", "xbias.XMSENSE"),
 ]
 

@@ -338,7 +338,8 @@ class Strip:
 
 def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False, taps=True, iso=False):
     """A transistor between two rails: sources on the lower rail, drains on the upper, the gate bar below the upper.
-    Every strip is doubled in Metal2 over a column of Via1 cuts, so that no strip is near its current limit.
+    Each strip is widened in Metal1 as far as its pitch allows, so that it carries its fingers' current, and only
+    the drains cross the gate bar in Metal2, to keep the wiring capacitance between source and drain low.
     With flip the drawing is mirrored about the middle of its height, so that the drains sit on the lower rail."""
     width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
     drain, gate, source, body = nets
@@ -397,14 +398,24 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
     tap_x.append(gate_x + 0.7)
     right = gate_x + 2.0
 
-    # double every strip in Metal1 and Metal2 with a column of cuts
+    # widen the strips and take them to their rails: sources down in Metal1, drains up over the gate bar in Metal2
+    pitch = min(b - a for (a, _), (b, _) in zip(strips, strips[1:])) if len(strips) > 1 else 0.6
+    half = min(0.2, (pitch - 0.28) / 2)
+    ends = (place.active_top - 0.19, place.active_top - 0.6) if finger >= 1.0 else (place.active_top - 0.19,)
+    starts = (place.active_bottom + 0.19, place.active_bottom + 0.6) if finger >= 1.0 else (place.active_bottom + 0.19,)
     for centre, role in strips:
-        low = 0.0 if role in ("source", "dummy") else place.active_bottom
-        high = place.active_top if role in ("source", "dummy") else height
-        rect(METALS[M1], centre - 0.105, low if role != "drain" and not iso else place.active_bottom, centre + 0.105, place.active_top)
-        rect(METALS[M2], centre - 0.14, low, centre + 0.14, high)
-        for cy in cut_centres(place.active_bottom + 0.05, place.active_top - 0.05, CUT, 0.41):
-            rect(VIAS[M1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+        if role == "drain":
+            rect(METALS[M1], centre - half, place.active_bottom, centre + half, place.active_top)
+            rect(METALS[M2], centre - 0.14, ends[-1] - 0.15, centre + 0.14, height)
+            for cy in ends:
+                rect(VIAS[M1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+        elif iso:
+            rect(METALS[M1], centre - half, place.active_bottom, centre + half, place.active_top)
+            rect(METALS[M2], centre - 0.14, 0.0, centre + 0.14, starts[-1] + 0.15)
+            for cy in starts:
+                rect(VIAS[M1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
+        else:
+            rect(METALS[M1], centre - half, 0.0, centre + half, place.active_top)
 
     # join the gates with a poly bar and a Metal1 bar over it
     for finger_box in polys:
@@ -581,18 +592,15 @@ def group(drawing, x, y, name, schematic, margin=None):
             span, items = spans.get(net, (db.DBox(), []))
             spans[net] = (span + box, items + [entry])
         for net, (span, items) in spans.items():
-            drawing.box(METALS[M3], span.left, span.bottom, span.right, span.top)
-            drawing.via_array(M2, span)
-        for net, (span, items) in spans.items():
             if net in SUPPLIES:
-                drawing.rails.append((net, span, M3))
+                drawing.rails.append((net, span, M2))
                 continue
             sides = {entry.get("rail_exit", {}).get(net, entry["exit"]) for entry in items}
             side = sides.pop() if len(sides) == 1 else None
             if side == "left" and pieces[0][2] == net:
-                outer_pins.append(("left", net, db.DPoint(span.left, span.center().y), "rail"))
+                outer_pins.append(("left", net, db.DPoint(span.left, span.center().y), span))
             elif side == "right" and pieces[-1][2] == net:
-                outer_pins.append(("right", net, db.DPoint(span.right, span.center().y), "rail"))
+                outer_pins.append(("right", net, db.DPoint(span.right, span.center().y), span))
             drawing.labels.append((net, snap(span.center().x), snap(span.center().y), M2))
 
     # join gate bars marked so with the device before them, and take one pin for each joined bar
@@ -612,7 +620,7 @@ def group(drawing, x, y, name, schematic, margin=None):
         for entry, net, bar, pins in merged:
             side = entry["exit"]
             pin = min(pins, key=lambda point: point[0]) if side == "left" else max(pins, key=lambda point: point[0])
-            outer_pins.append((side, net, db.DPoint(*pin), "gate"))
+            outer_pins.append((side, net, db.DPoint(*pin), None))
 
     # tie a replica cascode's drain down to the gate bar of the device below it, which makes the pair a diode
     for level, entry, net, bar, pin in gates:
@@ -624,7 +632,7 @@ def group(drawing, x, y, name, schematic, margin=None):
             raise SystemExit(f"{entry['path']} drain {drain_net} is not the gate {below[2]} of {entry['drain_to_gate']}")
         rail = next(box for lvl, rail_net, box, item in rails if item is entry and rail_net == drain_net)
         column, low_x, low_y, top_y = snap(pin[0] - 0.6), below[4][0], below[4][1], snap(rail.center().y)
-        drawing.via_stack(column, top_y, M3, M4)
+        drawing.via_stack(column, top_y, M2, M4)
         drawing.box(METALS[M4], min(column, low_x) - 0.25, top_y - 0.25, max(column, low_x) + 0.25, top_y + 0.25)
         drawing.box(METALS[M4], low_x - 0.25, low_y - 0.25, low_x + 0.25, top_y + 0.25)
         drawing.via_stack(low_x, low_y, M1, M4)
@@ -640,11 +648,17 @@ def group(drawing, x, y, name, schematic, margin=None):
         columns[side] = column + sign * width_of(net) / 2
         used[side] += 1
         cy = snap(point.y)
-        if kind == "gate":
+        if kind is None:
             drawing.via_stack(point.x, cy, M1, M3)
-            drawing.box(METALS[M3], min(column, point.x) - 0.25, cy - 0.2, max(column, point.x) + 0.25, cy + 0.2)
         else:
-            drawing.box(METALS[M3], min(column, point.x) - 0.25, cy - 0.2, max(column, point.x) + 0.25, cy + 0.2)
+            # drop into the rail's end through an array as wide as the exit
+            reach = min(1.0 + width_of(net), kind.width())
+            end = db.DBox(point.x, cy - RAIL / 2, point.x + reach, cy + RAIL / 2) if side == "left" else \
+                db.DBox(point.x - reach, cy - RAIL / 2, point.x, cy + RAIL / 2)
+            drawing.box(METALS[M3], end.left, end.bottom, end.right, end.top)
+            drawing.via_array(M2, end)
+        exit_half = max(0.2, width_of(net) / 2)
+        drawing.box(METALS[M3], min(column, point.x) - exit_half, cy - exit_half, max(column, point.x) + exit_half, cy + exit_half)
         drawing.pins.append((net, column, cy, M3))
     right_edge = columns["right"] + 1.0 if used["right"] else right_most
     return db.DBox(x, y, right_edge, top), {"left": x0 - columns["left"] + 0.6}
