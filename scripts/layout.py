@@ -94,12 +94,12 @@ FLOORPLAN = [
     ["xmatch.XC1", "xcancel.XC2A", "xcancel.XC2B", "xcancel.XC2C", "xcancel.XC2D", "xcancel.XC3", "xcancel.XC4", "xcancel.XCC"],
     ["xsplit.XC5", "xsplit.XRB5", ("group", "split"), ("iso", "xbias.XISO5R", ["xbias.XMR"]),
      ("string", ["xsplit.XRD1", "xsplit.XRS1", "xsplit.XRD2", "xsplit.XRS2", "xsplit.XRD3", "xsplit.XRS3",
-                 "xsplit.XRD4", "xsplit.XRS4"], ["xbias.XRR4", "xbias.XRR3", "xbias.XRR2", "xbias.XRR1"]),
+                 "xsplit.XRD4", "xsplit.XRS4"], ["xbias.XRR4", "xbias.XRR3", "xbias.XRR2", "xbias.XRR1"], "xbias.XMSENSE"),
      "xsplit.XCT0", "xsplit.XCT1A", "xsplit.XCT1B", "xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D",
      "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xsplit.XCBAL", "xbias.XCV3"],
     ["xout.XRBP", "xout.XC6", "xout.XCBO", "xout.XC7", "xout.XRBN"],
     [("group", "out")],
-    ["xbias.XMREF", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMSENSE", "xbias.XMBC",
+    ["xbias.XMREF", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMBC",
      "xbias.XMLS", "xbias.XCF", "xbias.XRU", "xbias.XRV3", "xbias.XMPB", "xbias.XMPC", "xbias.XMPL", "xbias.XMPF",
      "xbias.XMPS", "xbias.XMF"],
 ]
@@ -723,9 +723,12 @@ def resistor(drawing, x, y, model, nets, sizes, pads=None):
     return box
 
 
-def resistor_string(drawing, x, y, units, replicas, schematic):
-    """Interleaved RD and RS units, with the RR units of the bias replica stacked beside the foot of RS.
-    Every end has a wide Metal1 pad with a Via1 array; the supply ends go straight up to TopMetal1."""
+def resistor_string(drawing, x, y, units, replicas, sense, schematic):
+    """Interleaved RD and RS units, with the RR units of the bias replica stacked beside the foot of RS and the
+    sense device above them, both taking their vss from the foot. Every end has a wide Metal1 pad with a Via1
+    array; the two supply ends get large pads that go straight up to TopMetal1."""
+    supply_reach = 4.0
+    x += supply_reach
     outline, heads = db.DBox(), []
     for path in units:
         model, nets, sizes = schematic[path]
@@ -733,8 +736,12 @@ def resistor_string(drawing, x, y, units, replicas, schematic):
         heads += ends
         outline += box
         x = box.right + GAP
+    pads = {}
     for net, end in heads:
         if net in SUPPLIES:
+            grow = (supply_reach, 0.0) if end.center().x < outline.center().x else (0.0, supply_reach)
+            pads[net] = db.DBox(end.left - grow[0], end.bottom - 0.5, end.right + grow[1], end.top + 0.5)
+            drawing.box(METALS[M1], pads[net].left, pads[net].bottom, pads[net].right, pads[net].top)
             continue
         pad = db.DBox(end.left, end.bottom, end.right, end.top)
         drawing.via_array(M1, pad)
@@ -742,11 +749,11 @@ def resistor_string(drawing, x, y, units, replicas, schematic):
         drawing.pins.append((net, snap(pad.center().x), snap(pad.center().y), M2))
 
     # stack the replica units beside the foot, its vss end next to the foot's
-    foot = next(end for net, end in reversed(heads) if net == "vss")
-    x_replica = outline.right + 0.4
+    foot = pads["vss"]
+    x_replica = foot.right + 0.9
     stack_bottom = y
     ends = []
-    for n, path in enumerate(replicas):
+    for path in replicas:
         model, nets, sizes = schematic[path]
         params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "ps": "0.18u"}
         cell, trans = drawing.place(model, params, x_replica, stack_bottom, rotation=90)
@@ -760,12 +767,8 @@ def resistor_string(drawing, x, y, units, replicas, schematic):
         for net, end in ((nets[0], left_end), (nets[1], right_end)):
             if net == "vss":
                 drawing.box(METALS[M1], foot.left, end.bottom, end.right, end.top)
-                drawing.box(METALS[M1], foot.left, min(foot.bottom, end.bottom), foot.right, max(foot.top, end.top))
-            elif any(net in (other[0][0], other[0][1]) for k, other in enumerate(ends) if k != n):
-                continue
-            else:
-                cx, cy = snap(end.center().x), snap(end.center().y)
-                drawing.pins.append((net, cx, cy, M1))
+            elif not any(net in (other[0][0], other[0][1]) for k, other in enumerate(ends) if k != n):
+                drawing.pins.append((net, snap(end.center().x), snap(end.center().y), M1))
     for (nets1, left1, right1), (nets2, left2, right2) in zip(ends, ends[1:]):
         shared = set(nets1[:2]) & set(nets2[:2])
         if len(shared) != 1:
@@ -776,14 +779,22 @@ def resistor_string(drawing, x, y, units, replicas, schematic):
         drawing.box(METALS[M1], min(end1.left, end2.left), end1.bottom, max(end1.right, end2.right), end2.top)
         drawing.labels.append((net, snap(end1.center().x), snap(end1.center().y), M1))
 
+    # put the sense device above the stack, its source and both taps joined to the foot in Metal1
+    model, nets, sizes = schematic[sense]
+    first = len(drawing.pins)
+    sense_x, sense_y = x_replica, stack_bottom + 0.6
+    box = mos(drawing, sense_x, sense_y, model, nets, sizes)
+    drawing.pins[first:] = [pin for pin in drawing.pins[first:] if pin[0] != "vss"]
+    bar_bottom, bar_top = sense_y + 0.33, sense_y + 0.63
+    drawing.box(METALS[M1], sense_x + 0.38, bar_bottom, box.right - 0.88, bar_top)
+    drawing.box(METALS[M1], foot.left, foot.top - 0.1, foot.left + 0.6, bar_top)
+    drawing.box(METALS[M1], foot.left, bar_bottom, sense_x + 1.0, bar_top)
+    outline += box
+
     # take the supply ends up to TopMetal1
-    for net, end in heads:
-        if net in SUPPLIES:
-            pad = db.DBox(end.left, end.bottom, end.right, end.top)
-            if net == "vss":
-                pad = db.DBox(foot.left, foot.bottom, foot.right, foot.top)
-            drawing.rails.append((net, pad, M1))
-    return db.DBox(outline.left - 0.5, y, outline.right + 0.5, outline.top + 0.5)
+    for net, pad in pads.items():
+        drawing.rails.append((net, pad, M1))
+    return db.DBox(outline.left - 0.5 - supply_reach, y, outline.right + 0.5, outline.top + 0.5)
 
 
 def capacitor(drawing, x, y, model, nets, sizes):
@@ -851,8 +862,8 @@ def part_of(entry, schematic):
     if isinstance(entry, tuple) and entry[0] == "group":
         return (lambda drawing, x, y: group(drawing, x, y, entry[1], schematic)), (), group_parts(schematic, entry[1])
     if isinstance(entry, tuple) and entry[0] == "string":
-        _, units, replicas = entry
-        return (lambda drawing, x, y: resistor_string(drawing, x, y, units, replicas, schematic)), (), [*units, *replicas]
+        _, units, replicas, sense = entry
+        return (lambda drawing, x, y: resistor_string(drawing, x, y, units, replicas, sense, schematic)), (), [*units, *replicas, sense]
     model, nets, sizes = schematic[entry]
     kinds = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "rsil": resistor, "rppd": resistor, "rhigh": resistor, "cap_cmim": capacitor}
     if model not in kinds:
@@ -879,6 +890,7 @@ def check_floorplan(schematic, floorplan):
 def mirrored(drawing, function, x, y, arguments):
     """Draw a part in a cell of its own, flip it about its centre line and flatten it into the top."""
     top, first = drawing.top, len(drawing.pins)
+    first_rail, first_label = len(drawing.rails), len(drawing.labels)
     drawing.top = drawing.layout.create_cell("mirrored")
     box = function(drawing, x, y, *arguments)
     part, drawing.top = drawing.top, top
@@ -887,6 +899,9 @@ def mirrored(drawing, function, x, y, arguments):
     instance.flatten(1)
     drawing.layout.delete_cell(part.cell_index())
     drawing.pins[first:] = [(net, snap(axis - px), py, level) for net, px, py, level in drawing.pins[first:]]
+    drawing.labels[first_label:] = [(net, snap(axis - px), py, level) for net, px, py, level in drawing.labels[first_label:]]
+    drawing.rails[first_rail:] = [(net, db.DBox(axis - rail.right, rail.bottom, axis - rail.left, rail.top), low)
+                                  for net, rail, low in drawing.rails[first_rail:]]
     return box
 
 
@@ -895,7 +910,7 @@ def draw_row(drawing, row, schematic, y, x=0.0):
     first, outline = len(drawing.pins), db.DBox()
     for entry in row:
         function, arguments, paths = part_of(entry, schematic)
-        if not isinstance(entry, str) or entry not in MIRRORED:
+        if not (isinstance(entry, str) and entry in MIRRORED or isinstance(entry, tuple) and entry[0] == "string"):
             box = function(drawing, x, y, *arguments)
         else:
             box = mirrored(drawing, function, x, y, arguments)
@@ -1017,7 +1032,7 @@ def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
     width = max(outline.right for outline, _, _ in rows)
     channels, tracks = route(drawing, rows)
     multi = sorted({net for place in channels for net in place if sum(net in other for other in channels) > 1})
-    pads = [(x, y) for _, x, y, level in drawing.pins if level == M5]
+    pads = [(x, y, max(0.5, stub_of(net)) / 2) for net, x, y, level in drawing.pins if level == M5]
     trunk_x, columns = {}, []
     for net in sorted(multi, key=lambda net: -len([1 for other, _ in tracks if other == net])):
         spans = [(min(xs), max(xs), track_y) for (other, track_y), xs in tracks.items() if other == net]
@@ -1029,7 +1044,7 @@ def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
             x = centre + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)
             if all(abs(x - other) >= TRACK + (trunk + other_width) / 2 - TRACK_WIDTH or bottom_ > high + 1 or top_ < low - 1
                    for other, bottom_, top_, other_width in columns) \
-                    and all(abs(x - px) >= 0.9 + trunk / 2 or not low - 1 <= py <= high + 1 for px, py in pads) \
+                    and all(abs(x - px) >= half + 0.4 + trunk / 2 or not low - 1 <= py <= high + 1 for px, py, half in pads) \
                     and all(x + trunk / 2 + 0.5 < box.left or x - trunk / 2 - 0.5 > box.right or box.bottom > high + 1 or box.top < low - 1
                             for box in drawing.blocked):
                 break
