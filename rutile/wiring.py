@@ -28,6 +28,9 @@ REPORT = "wiring_report.txt"
 # GDS layers, named as in the technology LEF
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+# a resistor head's contact, joined to its Metal1 with no resistance of its own
+HEAD_CONTACT_OHMS = 1e-3
+
 GDS = {"Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
        "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
 ACTIV, GATPOLY, NSD, PSD = 1, 5, 7, 14
@@ -355,6 +358,7 @@ class Piece:
     polygon: object
     net: str = ""
     contacts: list = field(default_factory=list)
+    head: bool = False
 
 
 @dataclass
@@ -506,7 +510,7 @@ class Drawing:
         head_start = len(self.pieces)
         for polygon in self.poly_con.merged().each():
             piece_grid.add(polygon.bbox(), len(self.pieces))
-            self.pieces.append(Piece(polygon, self.net_at(self.poly_con, polygon)))
+            self.pieces.append(Piece(polygon, self.net_at(self.poly_con, polygon), head=True))
 
         # find the MOS fingers
         self.parts = []
@@ -975,6 +979,8 @@ class Mesh:
                         owner.append(index)
 
     # give each device contact a node, with the contact's resistance to Metal1
+    # A resistor head's contacts are part of the kit's resistor model, which holds the head and contact
+    # resistance itself, so they join their Metal1 without a resistance of their own.
     def link_contacts(self, injections):
         nodes, cells, conductance = self.contact_links
         self.contact_nodes = {}
@@ -983,10 +989,11 @@ class Mesh:
             node = self.cells + len(self.contact_nodes)
             self.contact_nodes[contact_index] = node
             worth = self.cut_worth("Cont", contact.box)
+            ohms = HEAD_CONTACT_OHMS if self.drawing.pieces[contact.piece].head else self.tech.cut_ohms["Cont"]
             for cell, share in self.landing(0, contact.box):
                 nodes.append(node)
                 cells.append(cell)
-                conductance.append(worth / self.tech.cut_ohms["Cont"] * share)
+                conductance.append(worth / ohms * share)
         self.injections = injections
 
     def solve(self, has_pin):
@@ -1216,8 +1223,10 @@ def write_report(path, result, corner):
     lines = [
         f"rutile_lna drop check at {corner}",
         "",
-        "A drop is the static voltage between a pin and a device terminal, its contact included, from the",
-        "technology LEF's resistances (the process maxima). A ratio is current over the LEF's DC limit.",
+        "A drop is the static voltage between a pin and a device terminal, from the technology LEF's resistances",
+        "(the process maxima). A transistor's terminal is its diffusion, under its contacts; a resistor's is the",
+        "Metal1 on its head, since the kit's resistor models hold their own head and contact resistance.",
+        "A ratio is current over the LEF's DC limit.",
         "",
         "Figures",
     ]

@@ -45,6 +45,7 @@ TOPVIA2, TOPVIA2_PITCH = 0.9, 1.96
 
 SUPPLIES = ("vdd", "vss")
 RAIL = 1.8         # height of a rail under a row of strips
+SUPPLY_RAIL = 3.0  # height of a vdd or vss rail, for more rows of cuts
 SPINE = 16.0       # supply spines along the left (vss) and right (vdd) edges
 STRAP_SPACE = 5.0  # TopMetal2 space between the vdd and vss straps of a channel
 
@@ -56,7 +57,7 @@ WIDE = {net: 2.0 for net in ["spn", "spp", "xsplit.rd1", "xsplit.rd2", "xsplit.r
 WIDE.update({"vdd": 1.0, "vss": 1.0})
 
 # width of each channel's vdd and vss straps, by the row below the channel, for the current of its rows
-STRAPS = {0: (16.0, 16.0), 1: (8.0, 12.0), 2: (8.0, 8.0), 3: (8.0, 10.0), 4: (10.0, 6.0), 5: (6.0, 6.0)}
+STRAPS = {0: (16.0, 18.0), 1: (18.0, 6.0), 2: (6.0, 10.0), 3: (10.0, 6.0), 4: (6.0, 12.0), 5: (12.0, 6.0), 6: (6.0, 6.0)}
 
 # stacked transistors: tiers from the bottom, each device with its orientation and the side its pins leave by
 # A tier's top rail is the next tier's bottom rail, so the current of c2, lnaout, x and the outputs stays local.
@@ -328,15 +329,16 @@ def pmos_segments(drawing, x, y, model, nets, sizes):
 class Strip:
     """Vertical placement of a power transistor, from the bottom of its lower rail."""
 
-    def __init__(self, finger_width, iso=False):
-        self.active_bottom = RAIL + (0.9 if iso else 0.45)
+    def __init__(self, finger_width, iso=False, lower=RAIL, upper=RAIL):
+        self.lower, self.upper = lower, upper
+        self.active_bottom = lower + (0.9 if iso else 0.45)
         self.active_top = self.active_bottom + finger_width
         self.bar_bottom = self.active_top + 0.4
         self.bar_top = self.active_top + 0.8
-        self.height = self.bar_top + (1.15 if iso else 0.55) + RAIL
+        self.height = self.bar_top + (1.15 if iso else 0.55) + upper
 
 
-def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False, taps=True, iso=False):
+def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False, taps=True, iso=False, rails=(RAIL, RAIL)):
     """A transistor between two rails: sources on the lower rail, drains on the upper, the gate bar below the upper.
     Each strip is widened in Metal1 as far as its pitch allows, so that it carries its fingers' current, and only
     the drains cross the gate bar in Metal2, to keep the wiring capacitance between source and drain low.
@@ -345,7 +347,7 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
     drain, gate, source, body = nets
     pmos = model.endswith("pmos")
     finger = width / fingers
-    place = Strip(finger, iso)
+    place = Strip(finger, iso, *rails)
 
     def v(level):
         return y + (height - level if flip else level)
@@ -430,20 +432,20 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
     # tie each dummy gate down into the lower rail
     for finger_box in dummies:
         cx = snap((finger_box.left + finger_box.right) / 2)
-        a, b = v(RAIL - 0.5), (finger_box.bottom + 0.01 if not flip else finger_box.top - 0.01)
+        a, b = v(place.lower - 0.5), (finger_box.bottom + 0.01 if not flip else finger_box.top - 0.01)
         drawing.box(POLY, finger_box.left, min(a, b), finger_box.right, max(a, b))
-        rect(POLY, cx - 0.15, RAIL - 0.5, cx + 0.15, RAIL - 0.14)
-        rect(CONT, cx - 0.08, RAIL - 0.4, cx + 0.08, RAIL - 0.24)
+        rect(POLY, cx - 0.15, place.lower - 0.5, cx + 0.15, place.lower - 0.14)
+        rect(CONT, cx - 0.08, place.lower - 0.4, cx + 0.08, place.lower - 0.24)
 
     # draw the rails: Metal1 under the lower one outside an isolbox, Metal2 and Metal3 on both, joined by arrays
     first = min(centre for centre, _ in strips) - 0.14
     lower_left = x if taps and body == source else first
     lower_right = right if taps and body == source else right_strip + 0.14
-    lower = rect(METALS[M2], lower_left, 0.0, lower_right, RAIL)
+    lower = rect(METALS[M2], lower_left, 0.0, lower_right, place.lower)
     if not iso:
         drawing.box(METALS[M1], lower.left, lower.bottom, lower.right, lower.top)
         drawing.via_array(M1, lower)
-    upper = rect(METALS[M2], first, height - RAIL, right_strip + 0.14, height)
+    upper = rect(METALS[M2], first, height - place.upper, right_strip + 0.14, height)
 
     # join the gate to the drain where the device is a diode, at every drain strip that crosses the bar
     if gate == drain:
@@ -495,11 +497,20 @@ def group(drawing, x, y, name, schematic, margin=None):
     tiers = GROUPS[name]
     x0 = x + margin
 
+    def rail_heights(entry):
+        model, nets, sizes = schematic[entry["path"]]
+        level = next(n for n, tier in enumerate(tiers) if entry in tier)
+        drain, source = nets[0], nets[2]
+        low_net, high_net = (drain, source) if entry.get("flip") else (source, drain)
+        low = SUPPLY_RAIL if level == 0 and low_net in SUPPLIES else RAIL
+        high = SUPPLY_RAIL if level == len(tiers) - 1 and high_net in SUPPLIES else RAIL
+        return (high, low) if entry.get("flip") else (low, high)
+
     def draw_device(entry, target, left, bottom, height):
         model, nets, sizes = schematic[entry["path"]]
         inset = 1.05 + 0.5 if "iso" in entry else 0.0
         return power_mos(target, left + inset, bottom, model, nets, sizes, height, entry.get("flip", False),
-                         entry.get("dummy", False), entry.get("taps", True), "iso" in entry)
+                         entry.get("dummy", False), entry.get("taps", True), "iso" in entry, rail_heights(entry))
 
     # set the height of each tier from its tallest device, and each device's width from a trial drawing
     heights, widths = [], {}
@@ -507,7 +518,7 @@ def group(drawing, x, y, name, schematic, margin=None):
         tallest = 0.0
         for entry in tier:
             model, nets, sizes = schematic[entry["path"]]
-            tallest = max(tallest, Strip(sizes["w"] / int(sizes.get("ng", 1)), "iso" in entry).height)
+            tallest = max(tallest, Strip(sizes["w"] / int(sizes.get("ng", 1)), "iso" in entry, *rail_heights(entry)).height)
         heights.append(snap(tallest, 0.01))
     for tier, height in zip(tiers, heights):
         for entry in tier:
@@ -672,9 +683,11 @@ def draw_isolbox(drawing, entry, schematic, box, height, device_rails):
     if nets[1] != "vdd":
         raise SystemExit(f"{entry['iso']} ring is on {nets[1]}, not vdd")
     rim = 1.05
-    ring_bottom = box.bottom + (RAIL - rim) / 2
+    lower = min((rail for net, rail in device_rails.values()), key=lambda rail: rail.bottom)
+    upper = max((rail for net, rail in device_rails.values()), key=lambda rail: rail.top)
+    ring_bottom = snap(lower.top - 0.75, 0.01)
     size_x = snap(box.width(), 0.01)
-    size_y = snap(height - (RAIL - rim), 0.01)
+    size_y = snap(upper.bottom + 0.75 - ring_bottom, 0.01)
     wanted = tuple(sorted((sizes["l"], sizes["w"]), reverse=True))
     if (size_x, size_y) != wanted and (size_y, size_x) != wanted:
         drawing.notes.append(f"isolbox {entry['iso']} drawn {size_x:g} x {size_y:g} um, schematic {wanted[0]:g} x {wanted[1]:g} um")
@@ -684,17 +697,16 @@ def draw_isolbox(drawing, entry, schematic, box, height, device_rails):
     mode = entry.get("ring", "top")
     if mode == "top":
         # tie the ring to the vdd rail over its top side
-        upper = max((rail for net, rail in device_rails.values()), key=lambda rail: rail.top)
         for cx in cut_centres(max(box.left + 0.7, upper.left + 0.1), min(box.right - 0.7, upper.right - 0.1), CUT, CUT_PITCH):
             drawing.box(VIAS[M1], cx - 0.095, side_y - 0.095, cx + 0.095, side_y + 0.095)
     elif mode == "left":
         # bring the ring out on Metal2 from its upper left corner to the vdd rail of the device on its left
         cx, cy = snap(box.left + 0.51), snap(side_y - 0.6)
         drawing.box(VIAS[M1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        drawing.box(METALS[M2], box.left - GAP - 0.4, ring_top - RAIL + (RAIL - rim) / 2, cx + 0.25, ring_top + (RAIL - rim) / 2)
+        drawing.box(METALS[M2], box.left - GAP - 0.4, cy - 0.25, cx + 0.25, upper.top)
     else:
         # take the ring's upper left corner straight up to TopMetal1
-        corner = db.DBox(box.left, ring_top - RAIL, box.left + RAIL, ring_top)
+        corner = db.DBox(box.left, ring_top - 1.0, box.left + RAIL, ring_top + 0.8)
         drawing.rails.append(("vdd", corner, M1))
 
 
@@ -996,10 +1008,17 @@ def supply_stack(drawing, net, box, strap, low, trunks):
         jog_left, jog_right = middle - 1.0, middle + 1.0
     low, high = (strap.bottom, box.top) if strap.top < box.top else (box.bottom, strap.top)
     jog = db.DBox(jog_left, min(low, box.bottom), jog_right, max(high, box.top))
-    drawing.box(METALS[TM1], jog.left, jog.bottom, jog.right, jog.top)
-    landing = db.DBox(jog.left, strap.bottom, jog.right, strap.top)
-    drawing.via_array(TM1, landing, margin=0.5)
-    drawing.landings.append((net, landing))
+
+    # run TopMetal1 over the rail, and on to the strap in columns with slits between them (Slt.c)
+    drawing.box(METALS[TM1], box.left, box.bottom, box.right, box.top)
+    count = max(1, math.ceil((jog.width() + 2.0) / 22.0))
+    step = (jog.width() + 2.0) / count
+    for n in range(count):
+        column = db.DBox(snap(jog.left + n * step, 0.01), jog.bottom, snap(jog.left + (n + 1) * step - 2.0, 0.01) if n < count - 1 else jog.right, jog.top)
+        drawing.box(METALS[TM1], column.left, column.bottom, column.right, column.top)
+        landing = db.DBox(column.left, strap.bottom, column.right, strap.top)
+        drawing.via_array(TM1, landing, margin=0.5)
+        drawing.landings.append((net, landing))
     return jog
 
 
@@ -1109,12 +1128,17 @@ def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
             def free(cx):
                 if any(abs(cx - tx) < 1.4 + trunk / 2 and low_ - 1 <= track_y <= high_ + 1 for tx, low_, high_, trunk in columns):
                     return False
-                return all(other == net or cx + 1.0 + 1.7 < box.left or cx - 1.0 - 1.7 > box.right
+                return all(cx + 1.0 + 1.7 < box.left or cx - 1.0 - 1.7 > box.right
                            or box.bottom > jog_high + 1.7 or box.top < jog_low - 1.7 for other, box in jogs)
-            cx = next((snap(wanted + step * sign * 0.5, 0.01) for step in range(200) for sign in (1, -1)
-                       if start - 0.5 <= wanted + step * sign * 0.5 <= end + 0.5 and free(snap(wanted + step * sign * 0.5, 0.01))), None)
+            cx = next((snap(wanted + step * sign * 0.5, 0.01) for step in range(1000) for sign in (1, -1)
+                       if left_row - 2.0 <= wanted + step * sign * 0.5 <= width + 2.0 and free(snap(wanted + step * sign * 0.5, 0.01))), None)
             if cx is None:
                 raise SystemExit(f"no room to take the {net} track at {track_y:g} up to its strap")
+
+            # run the track on to its stack where the stack had to move past its ends
+            if not start <= cx <= end:
+                half = width_of(net) / 2
+                drawing.box(METALS[M3], min(cx, start) - 0.9, track_y - half, max(cx, end) + 0.9, track_y + half)
             if any(other == net and abs(box.center().x - cx) < 6.0 and box.bottom <= track_y <= box.top for other, box in jogs):
                 continue
             pad = db.DBox(cx - 0.9, track_y - 0.45, cx + 0.9, track_y + 0.45)
