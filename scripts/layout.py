@@ -64,17 +64,17 @@ STRAPS = {0: (16.0, 18.0), 1: (18.0, 6.0), 2: (6.0, 10.0), 3: (10.0, 6.0), 4: (6
 GROUPS = {
     "match": [
         [dict(path="xmatch.XM1N", exit="left"), dict(path="xbias.XMNA", exit="right", gap=3.0, after=["xmatch.XM1P"])],
-        [dict(path="xmatch.XM1P", flip=True, exit="left"), dict(path="xbias.XMP1R", flip=True, exit="right", align="xbias.XMNA")],
+        [dict(path="xmatch.XM1P", flip=True, exit="left"), dict(path="xbias.XMP1R", replica=True, flip=True, exit="right", align="xbias.XMNA")],
     ],
     "core": [
         [dict(path="xcancel.XM2", exit="left", dummy=True),
-         dict(path="xbias.XM2D", exit="right", gap=3.0), dict(path="xbias.XM2R", exit="right", join_gate=True)],
+         dict(path="xbias.XM2D", replica=True, exit="right", gap=3.0), dict(path="xbias.XM2R", replica=True, exit="right", join_gate=True)],
         [dict(path="xcancel.XMC", exit="left", align="xcancel.XM2", taps=False),
          dict(path="xbias.XMCR", exit="right", align="xbias.XM2D", taps=False, join_gate=True, drain_to_gate="xbias.XM2D"),
          dict(path="xbias.XMCRR", exit="right", align="xbias.XM2R", taps=False, join_gate=True)],
         [dict(path="xcancel.XM3", iso="xcancel.XISO", exit="left"),
          dict(path="xcancel.XM4", flip=True, exit="left"),
-         dict(path="xbias.XM4R", flip=True, exit="right", align="xbias.XMCRR"),
+         dict(path="xbias.XM4R", replica=True, flip=True, exit="right", align="xbias.XMCRR"),
          dict(path="xbias.XM3R", iso="xbias.XISOR", exit="right", ring="left")],
     ],
     "split": [
@@ -83,7 +83,7 @@ GROUPS = {
     "out": [
         [dict(path="xout.XMFP", flip=True, exit="left"), dict(path="xout.XMFN", flip=True, exit="right", mirror=True, gap=12.0)],
         [dict(path="xout.XMSP", flip=True, exit="left", join_gate=False),
-         dict(path="xbias.XMPO", flip=True, exit="left", join_gate=True, center=True),
+         dict(path="xbias.XMPO", replica=True, flip=True, exit="left", join_gate=True, center=True),
          dict(path="xout.XMSN", flip=True, exit="right", join_gate=True, mirror=True, align_right="xout.XMFN")],
     ],
 }
@@ -604,7 +604,18 @@ def group(drawing, x, y, name, schematic, margin=None):
             spans[net] = (span + box, items + [entry])
         for net, (span, items) in spans.items():
             if net in SUPPLIES:
-                drawing.rails.append((net, span, M2))
+                # take the rail up only over the main devices, so that a replica's source sits on its device's rail
+                covered = sorted((box.left, box.right) for left, right, other, box, entry in pieces
+                                 if other == net and not entry.get("replica"))
+                start = None
+                for left, right in covered:
+                    if start is not None and left <= end + GAP + 0.5:
+                        end = max(end, right)
+                        continue
+                    if start is not None:
+                        drawing.rails.append((net, db.DBox(start, span.bottom, end, span.top), M2))
+                    start, end = left, right
+                drawing.rails.append((net, db.DBox(start, span.bottom, end, span.top), M2))
                 continue
             sides = {entry.get("rail_exit", {}).get(net, entry["exit"]) for entry in items}
             side = sides.pop() if len(sides) == 1 else None
