@@ -63,9 +63,9 @@ XRU vdd vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries abo
 * about 0.34 V on RS at tt and 0.37 V at ss_hot.
 XMR vdd vb5 sense sense sg13_lv_nmos w=18u l=0.15u ng=9 $ 100 uA, 2 um fingers and the length of M5
 XISO5R sense vdd vss isolbox l=12.9u w=7.28u $ own p-well, as M5
-XRR1 sense rr1 vss rsil w=0.5u l=94u b=0 $ 5.1 kohm in four units, stacked beside the foot of RS
-XRR2 rr2 rr1 vss rsil w=0.5u l=94u b=0
-XRR3 rr2 rr3 vss rsil w=0.5u l=94u b=0
-XRR4 vss rr3 vss rsil w=0.5u l=94u b=0
+XRR1 rr1 sense vss rsil w=0.5u l=94u b=0 $ 5.1 kohm in four units, stacked over the RS units with the foot of RS as their vss
+XRR2 rr1 rr2 vss rsil w=0.5u l=94u b=0
+XRR3 rr3 rr2 vss rsil w=0.5u l=94u b=0
+XRR4 rr3 vss vss rsil w=0.5u l=94u b=0
 
 .ends lna_bias

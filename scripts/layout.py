@@ -78,7 +78,7 @@ GROUPS = {
          dict(path="xbias.XM3R", iso="xbias.XISOR", exit="right", ring="left")],
     ],
     "split": [
-        [dict(path="xsplit.XM5", iso="xsplit.XISO5", exit="left", rail_exit={"spn": "right"}, ring="point")],
+        [dict(path="xsplit.XM5", iso="xsplit.XISO5", exit="right", rail_exit={"spn": "left", "spp": "left"}, ring="point")],
     ],
     "out": [
         [dict(path="xout.XMFP", flip=True, exit="left"), dict(path="xout.XMFN", flip=True, exit="right", mirror=True, gap=12.0)],
@@ -93,11 +93,11 @@ GROUPS = {
 FLOORPLAN = [
     ["xmatch.XRB1", "xmatch.XRF", ("group", "match"), ("group", "core"), "xcancel.XRB2", "xcancel.XRB3", "xcancel.XRB4"],
     ["xmatch.XC1", "xcancel.XC2A", "xcancel.XC2B", "xcancel.XC2C", "xcancel.XC2D", "xcancel.XC3", "xcancel.XC4", "xcancel.XCC"],
-    ["xsplit.XC5", "xsplit.XRB5", ("group", "split"), ("iso", "xbias.XISO5R", ["xbias.XMR"]),
-     ("string", ["xsplit.XRD1", "xsplit.XRS1", "xsplit.XRD2", "xsplit.XRS2", "xsplit.XRD3", "xsplit.XRS3",
-                 "xsplit.XRD4", "xsplit.XRS4"], ["xbias.XRR4", "xbias.XRR3", "xbias.XRR2", "xbias.XRR1"], "xbias.XMSENSE"),
+    [("string", ["xsplit.XRD4", "xsplit.XRS1", "xsplit.XRD3", "xsplit.XRS2", "xsplit.XRD2", "xsplit.XRS3",
+                 "xsplit.XRD1", "xsplit.XRS4"], ["xbias.XRR4", "xbias.XRR3", "xbias.XRR2", "xbias.XRR1"], "xbias.XMSENSE"),
+     ("group", "split"), ("iso", "xbias.XISO5R", ["xbias.XMR"]),
      "xsplit.XCT0", "xsplit.XCT1A", "xsplit.XCT1B", "xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D",
-     "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xsplit.XCBAL", "xbias.XCV3"],
+     "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xsplit.XCBAL", "xsplit.XC5", "xsplit.XRB5", "xbias.XCV3"],
     ["xout.XRBP", "xout.XC6", "xout.XCBO", "xout.XC7", "xout.XRBN"],
     [("group", "out")],
     ["xbias.XMREF", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMBC",
@@ -716,8 +716,8 @@ def draw_isolbox(drawing, entry, schematic, box, height, device_rails):
         drawing.box(VIAS[M1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         drawing.box(METALS[M2], box.left - GAP - 0.4, cy - 0.25, cx + 0.25, upper.top)
     else:
-        # take the ring's upper left corner straight up to TopMetal1
-        corner = db.DBox(box.left, ring_top - 1.0, box.left + RAIL, ring_top + 0.8)
+        # take the ring's upper right corner straight up to TopMetal1
+        corner = db.DBox(box.right - RAIL, ring_top - 1.0, box.right, ring_top + 0.8)
         drawing.rails.append(("vdd", corner, M1))
 
 
@@ -771,25 +771,26 @@ def resistor_string(drawing, x, y, units, replicas, sense, schematic):
         drawing.box(METALS[M2], pad.left, pad.bottom, pad.right, pad.top)
         drawing.pins.append((net, snap(pad.center().x), snap(pad.center().y), M2))
 
-    # stack the replica units beside the foot, its vss end next to the foot's
+    # stack the replica units over the string, their vss end over the foot
     foot = pads["vss"]
-    x_replica = foot.right + 0.9
-    stack_bottom = y
+    column = db.DBox(foot.right - 0.92, foot.top - 0.1, foot.right - 0.08, foot.top + 0.1)
+    stack_bottom = outline.top + 1.0
     ends = []
     for path in replicas:
         model, nets, sizes = schematic[path]
         params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "ps": "0.18u"}
-        cell, trans = drawing.place(model, params, x_replica, stack_bottom, rotation=90)
+        length = drawing.layout.create_cell(model, "SG13_dev", params).dbbox().height()
+        cell, trans = drawing.place(model, params, snap(column.left - 0.4 - length, 0.01), stack_bottom, rotation=90)
         found = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
         ends.append((nets, found[0], found[-1]))
         stack_bottom = cell.dbbox().transformed(trans).top + 0.6
         outline += cell.dbbox().transformed(trans)
 
-    # join the replica units in series, alternating ends, and its vss end to the foot pad
+    # join the replica units in series, alternating ends, and their vss end across to the foot's column
     for n, (nets, left_end, right_end) in enumerate(ends):
         for net, end in ((nets[0], left_end), (nets[1], right_end)):
             if net == "vss":
-                drawing.box(METALS[M1], foot.left, end.bottom, end.right, end.top)
+                drawing.box(METALS[M1], end.left, end.bottom, column.right, end.top)
             elif not any(net in (other[0][0], other[0][1]) for k, other in enumerate(ends) if k != n):
                 drawing.pins.append((net, snap(end.center().x), snap(end.center().y), M1))
     for (nets1, left1, right1), (nets2, left2, right2) in zip(ends, ends[1:]):
@@ -802,16 +803,15 @@ def resistor_string(drawing, x, y, units, replicas, sense, schematic):
         drawing.box(METALS[M1], min(end1.left, end2.left), end1.bottom, max(end1.right, end2.right), end2.top)
         drawing.labels.append((net, snap(end1.center().x), snap(end1.center().y), M1))
 
-    # put the sense device above the stack, its source and both taps joined to the foot in Metal1
+    # put the sense device above the stack, its left tap on the column from the foot and its source on the tap
     model, nets, sizes = schematic[sense]
     first = len(drawing.pins)
-    sense_x, sense_y = x_replica, stack_bottom + 0.6
+    sense_x, sense_y = snap(column.left - 0.38, 0.01), stack_bottom + 0.6
     box = mos(drawing, sense_x, sense_y, model, nets, sizes)
     drawing.pins[first:] = [pin for pin in drawing.pins[first:] if pin[0] != "vss"]
     bar_bottom, bar_top = sense_y + 0.33, sense_y + 0.63
     drawing.box(METALS[M1], sense_x + 0.38, bar_bottom, box.right - 0.88, bar_top)
-    drawing.box(METALS[M1], foot.left, foot.top - 0.1, foot.left + 0.6, bar_top)
-    drawing.box(METALS[M1], foot.left, bar_bottom, sense_x + 1.0, bar_top)
+    drawing.box(METALS[M1], column.left, column.bottom, column.right, sense_y + 1.27)
     outline += box
 
     # take the supply ends up to TopMetal1
