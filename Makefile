@@ -10,7 +10,7 @@ BENCHES := ac noise cancel tran sparam startup loops model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps crossings noise-contributors supply oppoint
 
 all: test
 
@@ -63,6 +63,10 @@ twotone: setup layout
 # record gain, S11, NF and mu in the package beside the bare die at tt and ss_hot_bcs in doc/package.rst
 package: setup layout
 	$(PYTHON) scripts/records.py package
+
+# record the drawn supply wiring as a lump in series with vdd and vss at ss_hot_bcs in doc/supply_lumps.rst
+lumps: setup layout
+	$(PYTHON) scripts/records.py lumps
 
 # run the short benches at the corner crossings, recorded in doc/crossings.rst
 crossings: setup

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan. Rows 15 to 21 come from a review of the first cut, read as netlists and waveforms and measured with the project's testbenches and probe decks, rows 22 to 26 from a review of the revised plan and the sign-off tool, and row 27 from the first cut's review outside its rows.
+The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan. Rows 15 to 21 come from a review of the first cut, read as netlists and waveforms and measured with the project's testbenches and probe decks, rows 22 to 26 from a review of the revised plan and the sign-off tool, row 27 from the first cut's review outside its rows, and rows 28 to 32 from a review of the plan for a buildable drawing and for the modes and views. Rows 28, 30 and 31 belong to the modes and views, which are not built yet.
 
 Figures in the last column are extracted figures from ``signoff run signoff/rutile_lna.toml`` (the drawn LNA with its wiring capacitance) at the typical corner (tt, 1.2 V, 27 C), with the worst corner in parentheses where the row is judged at every corner, unless the entry names another run. Figures marked schematic come from make targets run with ``--schematic`` or on the schematic before drawing. A row marked open is listed in ``signoff/pending``.
 
@@ -177,3 +177,33 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - M3's gate is fed from vdd through an 80 kohm and 4 pF filter in lna_bias. The output figure did not improve, because RD ties spn to vdd and M1P's current follows vdd above the corner of C1; both are described in the design notes.
      - ``make supply`` at tt
      - -1.9 dB at 1 MHz, +2.8 dB at 4 MHz, -1.7 dB at 500 MHz; not improved
+   * - 28
+     - Supply rejection by an on-chip filter on RD and M1P's supply cannot reach -20 dB below about 100 MHz: at ss_hot VDS5 leaves room for about 34 ohm in series with I5, which would need about 35 nF at 1 MHz, and filtering M1P's source while its replica stays on raw vdd opens a new path.
+     - impossible aim
+     - Supply rejection stays a record at every corner at 1, 4, 100 and 500 MHz, and the datasheet will state the ripple a user must hold; rejection below about 100 MHz needs another topology.
+     - supply bench at every corner, not built yet (power-down and views)
+     - not built yet
+   * - 29
+     - A drop budget set from lumps in series with the pins lifts a device and its replica together and hides a difference between them: 10 mV between M2 and its replicas moves I2 by about 12% and lands on I3, which sets IIP3; a via stack sized by current alone drops about 30 mV.
+     - breaks iip3 and power by a hidden shift
+     - Every replica sits beside its device and takes its source from the device's rail (the rail is taken up to the top metals only over the main device); cuts are arrays along each rail; the drop check prints the largest device to replica difference, at most 1 mV.
+     - wiring bench at every corner (rows drop_vdd, drop_vss, wiring_replica, wiring_current)
+     - see ``signoff/rutile_lna.toml`` rows and the README
+   * - 30
+     - Power-down as first planned holds coupling gates at their operating level and leaves iref applied, so the sleep current reads at least 100 uA and wake-up is not faster.
+     - breaks the sleep row
+     - Every gate goes to its off rail with XRU switched, and asleep means pd high and iref off.
+     - sleep and wake benches, not built yet (power-down and views)
+     - not built yet
+   * - 31
+     - Touchstone files taken with ngspice's ports would load the operating point, and files taken from the product benches would hold the pad and loads that a user adds again.
+     - wrong view
+     - Current-driven open-circuit runs with reference planes at the pins, and a test that terminates each file again and reproduces gain and S11 within 0.1 dB.
+     - Touchstone test, not built yet (power-down and views)
+     - not built yet
+   * - 32
+     - The L-band lever named M2's drain capacitance on lnaout, but behind the cascode M2's drain is c2; lnaout carries MC's and M4's drains and M3's p-well. The project's own rows also had no place to gate CI.
+     - misleads
+     - The levers name the right nets, and the project's own rows (the drop check) sit in ``signoff/rutile_lna.toml`` as [[spec]] rows that gate CI like the locked ones.
+     - wiring rows in ``signoff run signoff/rutile_lna.toml``; the L-band record in the design notes
+     - wiring capacitance of x, lnaout, c2, spn, spp and the outputs, and the gain at 900 MHz and 1.5 GHz, recorded before and after the redraw
