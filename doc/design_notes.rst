@@ -240,7 +240,7 @@ Capacitors and well ties at the new sizes
    C6 and C7 at 86 by 86 um exceed the largest MIM device (5625 um2, MIM.g), so each is drawn as two equal units. The 480 um followers and 280 um sources were too far from a well tie (LU.a), so every PMOS array is split into segments of at most 34 um with taps.
 
 Wiring capacitance
-   The first complete drawing, with a stub from every source and drain strip and 0.5 um tracks at 1 um pitch, carried 4665 fF of wiring, with 367 fF from outp to vdd and 348 fF from spn to spp, and gave 11.59 dB of transient gain at tt against 13.12 dB on the schematic of that time. Sources joined in Metal1 and drains strapped in Metal2 brought it to 2750 fF, and 0.3 um tracks at 1.2 um pitch with trunks on the nearer side and a mirrored output row to about 1870 fF. The LNA of today carries 2690 fF; lnaout holds 180 fF (59 fF of it to c2 inside the cascode's fingers) and each output about 137 fF.
+   The first complete drawing, with a stub from every source and drain strip and 0.5 um tracks at 1 um pitch, carried 4665 fF of wiring, with 367 fF from outp to vdd and 348 fF from spn to spp, and gave 11.59 dB of transient gain at tt against 13.12 dB on the schematic of that time. Sources joined in Metal1 and drains strapped in Metal2 brought it to 2750 fF, and 0.3 um tracks at 1.2 um pitch with trunks on the nearer side and a mirrored output row to about 1870 fF. The drawing before the supply was redrawn carried 2690 fF, with 180 fF on lnaout (59 fF of it to c2 inside the cascode's fingers) and about 137 fF on each output.
 
 Gain lost to the layout
    With Rf at 500 ohm the extracted LNA gave 12.04 dB at ss_hot_bcs against 13.08 dB on the schematic. The gain chain put most of the loss in the core (-0.75 dB, from the wiring on x and lnaout), then the splitter (-0.17 dB) and the followers (-0.12 dB). C2's units were turned so that their bottom plates sit on rfin_cs, which gained 0.02 dB, and Rf was raised to 545 ohm, which gave 12.44 dB at ss_hot_bcs with S11 at -10.5 dB at ss_hot. The extracted two-tone record (``make twotone``, ``doc/twotone.rst``) still gives at least -8.98 dBm at -40 dBm per tone, at ss_hot, since the wiring also lowers the swing that reaches the splitter.
@@ -249,8 +249,80 @@ Balance after drawing
    M5 does not fit the 24 by 5 um isolbox of the schematic, so the box grew to 24.56 by 7.28 um, and spp carries about 50 fF more wiring than spn. With trim code 3 the extracted phase error was 3.1 degrees at tt and 3.9 degrees at ss_hot, and even code 0 left 2.6 degrees. The schematic now takes every isolbox at its drawn size, and a 63 fF cap_cmim (XCBAL) loads spn, so code 3 gives 0.44 degree at tt and 0.69 degree at ss_hot. A 150 fF cap overshot to -4.1 degrees.
 
 
-Supply wiring too narrow (open)
-   vdd and vss are routed like every other net, on 0.3 um Metal3 tracks with a 0.3 um Metal4 trunk for vdd, and the whole supply current of about 15 mA enters through the 0.3 um vdd pin track. The kit's technology LEF allows an average of 2 mA per um of Metal3 width (0.6 mA on such a track) and 0.4 mA per via cut, and gives 0.103 ohm/sq, so the 247 um of track from the vdd pin to its trunk is about 85 ohm. The extraction holds capacitance only, so no figure of the project shows the resulting drop or the overstress. The supply and ground wiring must be redrawn wide, with via arrays, and the rows judged again; this is not done yet.
+Supply wiring too narrow
+   The first drawing routed vdd and vss like every other net, on 0.3 um Metal3 tracks with a 0.3 um Metal4 trunk for vdd, and the whole supply current of about 15 mA entered through the 0.3 um vdd pin track. The kit's technology LEF allows an average of 2 mA per um of Metal3 width (0.6 mA on such a track) and 0.4 mA per via cut, and gives 0.103 ohm/sq, so the 247 um of track from the vdd pin to its trunk was about 85 ohm. The drop check gave 1781 mV on vdd and 2009 mV on vss at tt on that drawing, and 46.5 times the LEF limit in the Metal1 strip that carried M2's whole source current to one Via1. The drawing was redrawn for its current, as the next section describes.
+
+A drawing that can be built
+---------------------------
+
+The redrawn LNA takes vdd and vss on TopMetal2 straps in the channels between the rows, a vss strap above each row's tracks and a vdd strap below them, joined to a 16 um vss spine along the left edge and a vdd spine along the right edge. Each spine is its net's pin. The high-current devices are drawn as stacked tiers whose shared rails carry c2, lnaout, x and the outputs between neighbouring devices (M2 under MC under M3 and M4, M1N under M1P, each follower under its current source). A supply rail is taken up to TopMetal1 through full arrays of every cut and on to its strap in TopMetal1 columns, and every bias replica sits in its device's tier on the device's own rail. The drop check (the wiring testbench, ``rutile/wiring.py``) judges the result from the GDS at every corner. Figures in this section are extracted unless they say otherwise.
+
+Strips doubled in Metal2
+   The first redraw doubled every source and drain strip in Metal2 over a column of Via1 cuts. The source-to-drain coupling of the strips then took lnaout from 180 to 374 fF, c2 from 139 to 402 fF and each output from 137 to 272 fF, and the gain at tt fell to 13.54 dB (11.15 dB at 1.5 GHz). Each strip is now widened in Metal1 as far as its pitch allows, which carries its fingers' current within the LEF limit, and only the drains cross the gate bar in Metal2. lnaout came back to 212 fF and c2 to 180 fF.
+
+Cut arrays drawn twice
+   Neighbouring tiers first abutted their rails instead of sharing them, and each device drew its own cut arrays, so 5348 Via2 errors came from cuts of two arrays overlapping. Tiers now share their boundary rail, and each rail's arrays are drawn once over its whole span.
+
+PCells placed by their outline
+   The kit's MOS PCells carry poly (0.18 um) or n-well (0.31 um) beyond the active area, so placing them by their outline put the active area off the rails, which gave GatPoly and Metal1 spacing errors. Each transistor is now placed by its active area.
+
+Trunks through the supply stacks
+   The supply stacks were first drawn after the trunk search, so the Metal4 plates over the output stage's rails joined eleven bias nets, vdd and vss in one net. The stacks now leave a gap in Metal4 and its cuts wherever a trunk crosses a rail, and Metal3 and Metal5 carry the rail across it.
+
+A wide pad against a trunk
+   A 2 um pad of spp on a trim capacitor touched the vb3 trunk, because the trunk search kept 0.9 um from the centre of a capacitor pin whatever the pin's width. The extraction was refused, as spp and vb3 had become one net. The search now keeps half the pad's width plus 0.4 um.
+
+Isolbox ring off vdd
+   When the signal rails lost their Metal3 bar, the supply rails lost the Via2 array that joined their Metal2 to Metal3, and the rings of the isolboxes of M3 and its replica, tied to that rail, were left without vdd. Supply rails are now taken up from Metal2. ``scripts/extract.py`` had also put its ring label at a corner of the ring's bounding box, which fell off the metal once the ring of M5 took a supply stack at its corner, so the label now goes inside the ring's first trapezoid.
+
+TopMetal1 wider than 30 um
+   The TopMetal1 from a rail to its strap spanned the whole group, up to 90 um, which needs slits (Slt.c). It now runs in columns of at most 20 um with 2 um slits.
+
+Drop on the core's strap
+   With 8 um straps the worst drop on vdd was 13.6 mV at tt. The vdd strap over the core carried M3, M4 and M1P, about 9 mA, over 275 um to the vdd spine (about 0.5 ohm). That strap is now 18 um wide, the bottom vss strap 18 um, and the rails at the group's outer edges 3 um tall, so that each level of cuts has six rows. The worst vdd drop is now 8.14 mV at ff_cold.
+
+Replica off its device
+   M4 and its replica M4R, 15 um apart on one rail, differed by 1.25 mV at tt, and the sense device of the I5 loop, in the bias row, by 10.4 mV from the foot of RS. The replica's stretch of rail now has no cuts of its own above Metal2, so its source follows its device's rail, and RR (now four units of 94 um stacked over the RS units) and the sense device take their vss from the foot of RS in Metal1. The largest difference is 0.49 mV at ff_cold.
+
+Contact of a resistor head
+   The drop check first counted the contact resistance of each resistor head as wiring. The kit's rsil, rppd and rhigh models hold their own head and contact resistance, so a resistor's terminal is now the Metal1 on its head, while a transistor's stays its diffusion under its contacts.
+
+Gain in the L band
+   The stretch row asks for 12 dB up to 1.5 GHz. The schematic gives 12.20 dB at ss_hot_bcs. Three attempts on the redrawn LNA, each extracted and run with the ac testbench at ss_hot_bcs (the first at tt only), missed it:
+
+   1. The first redraw, strips doubled in Metal2: 13.54 dB at 900 MHz and 11.15 dB at 1.5 GHz at tt, against 13.86 and 11.78 dB on the old drawing.
+   2. Strips in Metal1, drains over the gate bar in Metal2, replicas on their devices' rails: 12.24 dB and 10.04 dB at ss_hot_bcs.
+   3. The splitter row reordered, so that the load string's signal ends face M5 and the trim bank follows it, and RR stacked over the string instead of beside it: spn fell from 172 to 141 fF and spp from 226 to 201 fF, for 12.24 dB and 10.09 dB.
+
+   Lowering the signal rails from 1.8 to 1.2 um moved no node by more than 2%, so it was not kept. The old drawing gave 12.44 dB and 10.33 dB at ss_hot_bcs. The redrawn one gives 12.24 dB and 10.09 dB, so the stretch row stays missed with its best figure of 10.09 dB. Most of what the new drawing adds is inside the devices: 73 fF between lnaout and c2 in the cascode's widened strips, and the area of the 2 um tracks that spn and spp need for 2.1 mA. Wiring capacitance by node, from the extracted netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Old drawing (fF)
+        - Redrawn (fF)
+      * - x
+        - 72.6
+        - 83.6
+      * - lnaout
+        - 180.4
+        - 225.9
+      * - c2
+        - 139.0
+        - 180.4
+      * - spn
+        - 103.2
+        - 140.9
+      * - spp
+        - 139.8
+        - 201.1
+      * - outp
+        - 137.4
+        - 161.9
+      * - outn
+        - 136.5
+        - 158.6
 
 The model
 ---------

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MAIN = "signoff/rutile_lna.toml"
 CROSSINGS = "benches/crossings.toml"
 LIMITS = ROOT / "signoff" / "rutile_lna.limits.toml"
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+LINE = re.compile(r"^(\w+) (\w+)(?: [^:]+)?: (.*)$")
 CROSSING_BENCHES = ["ac", "noise", "tran", "sparam", "startup", "loops"]
 CROSSING_FIGURES = [("ac", "gain_db"), ("ac", "s11_db"), ("noise", "nf_db"), ("ac", "imbalance_deg"),
                     ("tran", "gain_db"), ("sparam", "mu_min"), ("startup", "settle_us"),
@@ -218,7 +218,7 @@ def lumps():
            f"Put in series with vdd and vss, the two lumps leave the die {drop * 1000:.2f} mV less supply at DC,",
            f"so the ac, noise and model testbenches of the extracted LNA were run at {LUMP_CORNER} with vdd at",
            f"{vdd - drop:.4f} V instead of {vdd:g} V (``signoff sim ... --at vdd=...``). The lumps' own impedance at",
-           "RF is a fraction of an ohm and is left out here; the package record holds the bondwires' inductance.",
+           "RF is a fraction of an ohm and is left out here. The package record holds the bondwires' inductance.",
            f"The drop check's figures at this corner: vdd {checked['drop_vdd_mv']:.2f} mV, vss {checked['drop_vss_mv']:.2f} mV,",
            f"replica {checked['replica_mv']:.2f} mV, current ratio {checked['current_ratio']:.2f}."],
           table(["Figure", "Without", "With the lumps", "Change"], rows),

@@ -28,29 +28,35 @@ Every figure below is an extracted figure: the whole LNA drawn by `scripts/layou
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 13.86 dB | 12.44 dB (ss_hot_bcs) | met |
-| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.79 dB | -10.52 dB (ss_hot) | met |
-| NF, differential, 170 to 900 MHz | at most 4.5 dB | 3.11 dB | 4.05 dB (ss_hot_bcs) | met |
-| Canceling gain in NF at 500 MHz | at least 1.0 dB | 2.25 dB | tt only | met |
-| Output imbalance, trim code 3 | at most 1 dB | 0.14 dB | 0.22 dB (ss_hot) | met |
-| Output phase error, trim code 3 | at most 6 degrees | 0.44 degree | 0.69 degree (ss_hot) | met |
-| Imbalance over mismatch | at most 1 dB | | 0.23 dB (ss_hot, sample 11) | met |
-| Phase error over mismatch | at most 6 degrees | | 0.74 degree (ss_hot, sample 9) | met |
-| IIP3 at 500 MHz (model) | at least -10 dBm | -6.16 dBm | -8.63 dBm (ss_hot) | met |
+| Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 13.66 dB | 12.24 dB (ss_hot_bcs) | met |
+| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.52 dB | -10.18 dB (ss_hot) | met |
+| NF, differential, 170 to 900 MHz | at most 4.5 dB | 3.14 dB | 4.08 dB (ss_hot_bcs) | met |
+| Canceling gain in NF at 500 MHz | at least 1.0 dB | 2.28 dB | tt only | met |
+| Output imbalance, trim code 3 | at most 1 dB | 0.26 dB | 0.38 dB (ss_hot) | met |
+| Output phase error, trim code 3 | at most 6 degrees | 0.59 degree | 0.68 degree (ss_hot) | met |
+| Imbalance over mismatch | at most 1 dB | | 0.39 dB (ss_hot, sample 6) | met |
+| Phase error over mismatch | at most 6 degrees | | 0.70 degree (ss_hot, sample 18) | met |
+| IIP3 at 500 MHz (model) | at least -10 dBm | -6.00 dBm | -8.51 dBm (ss_hot) | met |
 | Supply power | at most 20 mW | 18.18 mW | tt only | met |
-| Least mu, 10 MHz to 10 GHz | above 1 | 1.30 | 1.26 (ss_hot) | met |
-| Model gain against transistors (model) | within 0.5 dB | 0.27 dB | 0.31 dB (ss_hot_bcs) | met |
-| Gain of a 500 MHz tone, transient | at least 12 dB | 14.78 dB | 13.35 dB (ss_hot_bcs) | met |
+| Least mu, 10 MHz to 10 GHz | above 1 | 1.28 | 1.24 (ss_hot) | met |
+| Model gain against transistors (model) | within 0.5 dB | 0.27 dB | 0.30 dB (ss_hot_bcs) | met |
+| Gain of a 500 MHz tone, transient | at least 12 dB | 14.59 dB | 13.15 dB (ss_hot_bcs) | met |
 | Start-up settling within 1% | at most 5 us | 2.84 us | 4.45 us (ss_cold) | met |
-| Bias loop overshoot after a 1 uA step | at most 20% | 0.009% | 1.6% (ff_cold) | met |
-| NF at typical (stretch) | at most 3.5 dB | 3.11 dB | | met |
-| Gain to 1.5 GHz (stretch) | at least 12 dB | 11.78 dB | 10.33 dB (ss_hot_bcs) | missed |
+| Bias loop overshoot after a 1 uA step | at most 20% | 0.013% | 0.035% (ss_hot_bcs) | met |
+| Static drop on vdd, pin to any device (project) | at most 10 mV | 6.05 mV | 8.14 mV (ff_cold) | met |
+| Static drop on vss, pin to any device (project) | at most 10 mV | 4.96 mV | 5.01 mV (ff_cold) | met |
+| Device against its bias replica (project) | at most 1 mV | 0.45 mV | 0.49 mV (ff_cold) | met |
+| Current over the LEF limit, any wire or cut (project) | at most 1 | 0.66 | 0.72 (ff_cold) | met |
+| NF at typical (stretch) | at most 3.5 dB | 3.14 dB | | met |
+| Gain to 1.5 GHz (stretch) | at least 12 dB | 11.53 dB | 10.09 dB (ss_hot_bcs) | missed |
 
-The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (2690 fF of wiring, 489.5 by 361.3 um with the substrate ring), and gives at least 13.35 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
+The four rows marked project are the project's own, in `signoff/rutile_lna.toml`, and gate CI like the specification's. They come from the drop check, the wiring testbench (`rutile/wiring.py`), which reads the shapes and cuts of vdd, vss and every net that carries more than 0.5 mA from the GDS, takes their resistance and current limits from the kit's technology LEF and each device's current from an operating point of the extracted LNA, and solves the wiring as a resistor mesh at each corner.
+
+The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (3699 fF of wiring, 570.3 by 461.6 um with the substrate ring) and the LEF abstract, and gives at least 13.15 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
 
 The model (`rutile/model.py`) computes the gain, NF and IIP3 at 500 MHz stage by stage from DC sweeps of each signal device at its operating point, run at the corner being judged. Its IIP3 lies 0.35 to 0.61 dB above the two-tone transient's at every corner, and its NF within 0.04 dB of the noise testbench's (`doc/twotone.rst`).
 
-The schematic of the same circuit gives 13.08 dB of gain and 3.96 dB of NF at ss_hot_bcs, so the layout costs about 0.6 dB of gain at the band edge. The two-tone intercept at 490 and 510 MHz is recorded in `doc/twotone.rst`, and the short testbenches at ten corner crossings in `doc/crossings.rst`. The circuit has 37 transistors and 82 instances in all, counting every resistor and capacitor unit.
+At 1.5 GHz the schematic gives 12.20 dB at ss_hot_bcs and the extracted LNA 10.09 dB, so the wiring costs about 2.1 dB there. Three attempts at the floorplan and the wiring capacitance of the nodes that set the roll-off are recorded in the design notes (section A drawing that can be built). The two-tone intercept at 490 and 510 MHz is recorded in `doc/twotone.rst`, and the short testbenches at ten corner crossings in `doc/crossings.rst`. The circuit has 37 transistors and 85 instances in all, counting every resistor and capacitor unit.
 
 ![layout](doc/layout.png)
 
@@ -76,13 +82,13 @@ To run one testbench at one corner while you work:
 
     signoff sim signoff/rutile_lna.toml ac --corner tt
 
-Three planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy before it redraws and extracts the layout, must make a row fail: every isolbox drawn square (imbalance_phase), M3 drawn 17.1 um wide instead of 171 um (iip3, which only the model catches), and the four RS units 27.1 um long instead of 21.7 um (imbalance_gain). This IP has no logic, since the trim bits are static pins, so there is no logic testbench, OpenROAD flow or logic fault.
+Three planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy before it redraws and extracts the layout, must make a row fail: one TopVia1 cut on each supply rail instead of an array (drop_vss, from the drop check), M3 drawn 17.1 um wide instead of 171 um (iip3, which only the model catches), and the four RS units 27.1 um long instead of 21.7 um (imbalance_gain). This IP has no logic, since the trim bits are static pins, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ### Release state
 
-Every binding row of the specification is met at every corner on the extracted LNA, and the three planted faults are caught: `signoff run signoff/rutile_lna.toml` ends `SIGNOFF PASS`. The drawn view, `signoff/rutile_lna_drawn.toml`, ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: its LVS, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. So the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.33 dB at ss_hot_bcs) and gates nothing.
+Every binding row of the specification and every row of the drop check is met at every corner on the extracted LNA, and the three planted faults are caught: `signoff run signoff/rutile_lna.toml` ends `SIGNOFF PASS`. The drawn view, `signoff/rutile_lna_drawn.toml`, ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: its LVS, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. So the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.09 dB at ss_hot_bcs) and gates nothing.
 
-The layout is not ready to build: vdd and vss run on 0.3 um Metal3 tracks that the kit rates at 0.6 mA against the LNA's 15 mA, and the extraction, which holds capacitance only, cannot show the drop. The supply wiring must be widened and the rows judged again (see the design notes).
+The drawing can now be built as far as its wiring goes. vdd and vss enter on 16 um TopMetal2 spines along the left (vss) and right (vdd) edges, reach each row on TopMetal2 straps and each device's rails through arrays of every cut, and every net that carries more than 0.5 mA is drawn for its current. The worst static drop from a pin to a device is 8.14 mV on vdd and 5.01 mV on vss (ff_cold), no wire or cut carries more than 0.72 of its LEF limit, and each bias replica sits within 0.49 mV of its device. Taken as lumps in series with the pins (0.44 and 0.34 ohm at ss_hot_bcs), the wiring costs 0.05 dB of gain, 0.02 dB of NF and 0.27 dB of the model's IIP3 there (`doc/supply_lumps.rst`, `make lumps`). The extraction holds capacitance only, so every row is judged without the wiring's resistance, and the drop check stands in for it.
 
 ## Testbenches
 
@@ -98,6 +104,7 @@ Every testbench drives rfin from an EMF through 50 ohm, a 1 nF board DC block an
 | startup | vdd and iref ramp in 100 ns, 10 us | settle_us |
 | loops | 1 uA step with a 1 ns edge into xbias.f, then into xbias.sense_drain | overshoot_pct |
 | model | a command (`python3 -m rutile.lna_model`): the LNA's operating point, .ac and .noise at 500 MHz, then DC sweeps, y-parameters and drain noise of the signal devices at drawn size | iip3_dbm, gain_db, gain_error_db, nf_db, and each stage's gain, IIP3 and share of the noise |
+| wiring | a command (`python3 -m rutile.wiring`): an operating point of the LNA with every device terminal's current, then the GDS's shapes and cuts of vdd, vss and every net above 0.5 mA solved as a resistor mesh from the technology LEF | drop_vdd_mv, drop_vss_mv, replica_mv, current_ratio, checked_nets, and a report of the worst places in its run folder |
 
 The testbenches probe nets only, so that they run unchanged on the extracted netlist. Other testbenches run from make targets and judge no row:
 
@@ -105,6 +112,7 @@ The testbenches probe nets only, so that they run unchanged on the extracted net
 |---|---|---|
 | `make twotone` | twotone: 490 and 510 MHz at -40 and -30 dBm per tone, with the model and noise testbenches, at every locked corner | IIP3, IM3 slope, model IIP3, NF and gain beside the transistors', in `doc/twotone.rst` |
 | `make package` | package_ac, package_noise and package_sparam: 1 nH on vdd and 0.5 nH on vss from an ideal board supply, with the plain ac, noise and sparam, at tt and ss_hot_bcs | gain, S11, NF and least mu in the package beside the bare die, in `doc/package.rst` |
+| `make lumps` | wiring at ss_hot_bcs, then ac, noise and model at ss_hot_bcs with and without the drop that the rails' effective resistances leave | each rail's lump and what it costs, in `doc/supply_lumps.rst` |
 | `make crossings` | the short testbenches at ten corner crossings (`benches/crossings.toml`), schematic | `doc/crossings.rst` |
 | `make noise-contributors CORNER=ss_hot_bcs` | noise_sum: .noise summary at 170, 500 and 900 MHz, schematic | each instance's share of the output noise |
 | `make supply` | supply: ripple on vdd, at tt | supply to differential output gain at 1 MHz, 4 MHz and 500 MHz |
@@ -118,6 +126,6 @@ The measurement code in `rutile/` turns the testbench files into figures. The so
 - `doc/datasheet.rst`: the datasheet, with pins, bias, operating conditions, every row at every corner and the plots.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
-- `doc/twotone.rst`, `doc/package.rst` and `doc/crossings.rst`: records generated by `make twotone`, `make package` and `make crossings`.
+- `doc/twotone.rst`, `doc/package.rst`, `doc/supply_lumps.rst` and `doc/crossings.rst`: records generated by `make twotone`, `make package`, `make lumps` and `make crossings`.
 - `doc/layout.png`: the drawn LNA, generated by `make layout-png`.
 - `doc/response_corners.png`, `doc/balance_corners.png`, `doc/twotone_tt.png`, `doc/response_tt.png` and `doc/gmid_tt.png`: gain, S11 and NF at every corner, output balance at every corner, the two-tone spectrum at tt and the typical response, all of the extracted LNA, and the gm/Id curves of single devices used for sizing, drawn by `make plots` (`scripts/plots.py`) from its own runs.
