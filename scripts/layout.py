@@ -105,9 +105,6 @@ FLOORPLAN = [
      "xbias.XMPS", "xbias.XMF"],
 ]
 
-# arrays with a dummy finger at each end
-DUMMY_ENDS = set()
-
 # parts drawn mirrored, so that the two output followers mirror each other about the centre line of the rows
 MIRRORED = {"xout.XRBN", "xout.XC7"}
 
@@ -235,12 +232,10 @@ def well_tap(drawing, x, y, in_nwell):
             drawing.box(CONT, x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
 
 
-def mos(drawing, x, y, model, nets, sizes, dummy_ends=False):
-    """A transistor with its gate fingers joined by a poly bar above the channel, and a body tap at each end.
-    With dummy_ends, one more finger at each end has its gate, source and drain on vss."""
+def mos(drawing, x, y, model, nets, sizes):
+    """A transistor with its gate fingers joined by a poly bar above the channel, and a body tap at each end."""
     width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
     drain, gate, source, body = nets
-    extra = 2 if dummy_ends else 0
     pmos = model.endswith("pmos")
 
     # draw the body tap
@@ -249,7 +244,7 @@ def mos(drawing, x, y, model, nets, sizes, dummy_ends=False):
     left = x + 2.3
 
     # draw the device and sort its strips into sources and drains
-    params = {"w": f"{width * (fingers + extra) / fingers:.4g}u", "l": f"{length:.4g}u", "ng": fingers + extra}
+    params = {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
     cell, trans = drawing.place("pmos" if pmos else "nmos", params, left, y + 0.9)
     strips = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
     strips = [box for n, box in enumerate(strips) if n == 0 or abs(box.left - strips[n - 1].left) > 0.01]
@@ -257,18 +252,11 @@ def mos(drawing, x, y, model, nets, sizes, dummy_ends=False):
     polys = [box for n, box in enumerate(polys) if n == 0 or abs(box.left - polys[n - 1].left) > 0.01]
     centres = [snap((strip.left + strip.right) / 2) for strip in strips]
     last = len(centres) - 1
-    if dummy_ends:
-        sources = [0, *range(1, last, 2), last]
-        drains = list(range(2, last - 1, 2))
-        gates, dummies = polys[1:-1], [polys[0], polys[-1]]
-        if source != "vss":
-            raise SystemExit(f"dummy fingers share the source of a device, which must be on vss, not {source}")
-    else:
-        sources, drains, gates, dummies = list(range(0, last + 1, 2)), list(range(1, last + 1, 2)), polys, []
+    sources, drains, gates = list(range(0, last + 1, 2)), list(range(1, last + 1, 2)), polys
     active = drawing.shapes(cell, trans, ACTIV)
     active_top, active_bottom = max(box.top for box in active), min(box.bottom for box in active)
 
-    # join the gates with a poly bar, clear of the dummy fingers' ends
+    # join the gates with a poly bar
     bar_bottom, bar_top = active_top + 0.4, active_top + 0.8
     gate_x = strips[-1].right + 0.6
     for finger in gates:
@@ -292,13 +280,6 @@ def mos(drawing, x, y, model, nets, sizes, dummy_ends=False):
     drawing.box(METALS[M1], centres[0] - 0.145, middle - 0.145, centres[0] + 0.145, middle + 0.145)
     drawing.pins.append((source, centres[0], middle, M1))
     drawing.pins.append((drain, centres[drains[-1]], middle, M1))
-
-    # tie each dummy gate down into the source bar
-    for finger in dummies:
-        cx = snap((finger.left + finger.right) / 2)
-        drawing.box(POLY, finger.left, active_bottom - 0.75, finger.right, finger.bottom + 0.01)
-        drawing.box(POLY, cx - 0.15, active_bottom - 0.75, cx + 0.15, active_bottom - 0.39)
-        drawing.box(CONT, cx - 0.08, active_bottom - 0.65, cx + 0.08, active_bottom - 0.49)
 
     # tap the far end too, so that no part of a wide device is far from a tie
     well_tap(drawing, gate_x + 0.6, y + 0.3, pmos)
@@ -891,8 +872,6 @@ def part_of(entry, schematic):
     kinds = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "rsil": resistor, "rppd": resistor, "rhigh": resistor, "cap_cmim": capacitor}
     if model not in kinds:
         raise SystemExit(f"{entry} is a {model}, which the floorplan cannot draw")
-    if entry in DUMMY_ENDS:
-        return (lambda drawing, x, y: mos(drawing, x, y, model, nets, sizes, dummy_ends=True)), (), [entry]
     if model == "sg13_lv_pmos":
         return (lambda drawing, x, y: pmos_segments(drawing, x, y, model, nets, sizes)), (), [entry]
     return (lambda drawing, x, y: kinds[model](drawing, x, y, model, nets, sizes)), (), [entry]
