@@ -418,7 +418,7 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
         rect(POLY, cx - 0.15, place.lower - 0.5, cx + 0.15, place.lower - 0.14)
         rect(CONT, cx - 0.08, place.lower - 0.4, cx + 0.08, place.lower - 0.24)
 
-    # draw the rails: Metal1 under the lower one outside an isolbox, Metal2 and Metal3 on both, joined by arrays
+    # draw the rails in Metal2, with Metal1 and a Via1 array under the lower one outside an isolbox
     first = min(centre for centre, _ in strips) - 0.14
     lower_left = x if taps and body == source else first
     lower_right = right if taps and body == source else right_strip + 0.14
@@ -453,7 +453,7 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
     if pmos:
         rect(NWELL, x, place.active_bottom - 0.45, right, place.active_top + 0.31)
 
-    # rail nets: lower is the source (drain when flipped, as drawn it is still the lower one in v)
+    # name the rails by their nets, as drawn before any flip
     rails = {"lower": (source, lower), "upper": (drain, upper)}
     return outline, rails, (gate, gate_bar, (gate_x, snap(v(place.bar_bottom + 0.2)))), place
 
