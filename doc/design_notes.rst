@@ -255,7 +255,7 @@ Supply wiring too narrow
 A drawing that can be built
 ---------------------------
 
-The redrawn LNA takes vdd and vss on TopMetal2 straps in the channels between the rows, a vss strap above each row's tracks and a vdd strap below them, joined to a 16 um vss spine along the left edge and a vdd spine along the right edge. Each spine is its net's pin. The high-current devices are drawn as stacked tiers whose shared rails carry c2, lnaout, x and the outputs between neighbouring devices (M2 under MC under M3 and M4, M1N under M1P, each follower under its current source). A supply rail is taken up to TopMetal1 through full arrays of every cut and on to its strap in TopMetal1 columns, and every bias replica sits in its device's tier on the device's own rail. The drop check (the wiring testbench, ``rutile/wiring.py``) judges the result from the GDS at every corner. Figures in this section are extracted unless they say otherwise.
+The redrawn LNA takes vdd and vss on TopMetal2 straps in the channels between the rows, a vss strap above each row's tracks and a vdd strap below them, joined to a 16 um vss spine along the left edge and a vdd spine along the right edge. Each spine is its net's pin. The high-current devices are drawn as stacked tiers whose shared rails carry c2, lnaout, x and the outputs between neighbouring devices (M2 under MC under M3 and M4, M1N under M1P, each follower under its current source). A supply rail is taken up to TopMetal1 through full arrays of every cut and on to its strap in TopMetal1 columns, and every bias replica sits in its device's tier on the device's own rail. The drop check (the wiring testbench, ``rutile/wiring.py``) judges the result from the GDS at every corner. It compares M2 with XM2D and XM2R, M4 with XM4R, M1P with XMP1R, MSP and MSN with XMPO, and the foot of RS with RR and the sense device. The cascodes MC, XMCR and XMCRR have their sources on c2, c2r and c2rr rather than on a rail, and stand on the vss rail through the devices under them, so they are not compared. Figures in this section are extracted unless they say otherwise.
 
 Strips doubled in Metal2
    The first redraw doubled every source and drain strip in Metal2 over a column of Via1 cuts. The source-to-drain coupling of the strips then took lnaout from 180 to 374 fF, c2 from 139 to 402 fF and each output from 137 to 272 fF, and the gain at tt fell to 13.54 dB (11.15 dB at 1.5 GHz). Each strip is now widened in Metal1 as far as its pitch allows, which carries its fingers' current within the LEF limit, and only the drains cross the gate bar in Metal2. lnaout came back to 212 fF and c2 to 180 fF.
