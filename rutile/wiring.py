@@ -28,9 +28,6 @@ REPORT = "wiring_report.txt"
 # GDS layers, named as in the technology LEF
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-# a resistor head's contact, joined to its Metal1 with no resistance of its own
-HEAD_CONTACT_OHMS = 1e-3
-
 GDS = {"Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
        "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
 ACTIV, GATPOLY, NSD, PSD = 1, 5, 7, 14
@@ -49,6 +46,9 @@ HEAVY_AMPS = 0.5e-3
 CELL_CEILING_UM = 2.0
 NODE_LIMIT = 300_000
 MATCH_TOLERANCE = 0.01
+
+# a resistor head's contact, joined to its Metal1 with no resistance of its own
+HEAD_CONTACT_OHMS = 1e-3
 
 # device and replica whose source drops must agree, on their shared rail
 REPLICAS = [
