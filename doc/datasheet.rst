@@ -3,7 +3,7 @@ rutile_lna datasheet
 
 rutile_lna is a wideband noise-canceling low-noise amplifier for a DAB Band III and DVB-H tuner, covering 170 to 900 MHz. It is built in IHP SG13G2 with sg13_lv MOS devices only and runs from one 1.2 V supply. You drive it single-ended from a 50 ohm source through a 300 fF RF pad, and it gives you a differential output for two mixer inputs of 250 fF each. A current-reuse matching stage with a feedback resistor sets the input match, and a canceling path removes the channel noise of the matching devices from the output, so the noise figure is not held to the floor of a plain resistive-feedback stage.
 
-Every transistor figure in this datasheet is an extracted figure, and the model's figures come from the same extraction. The LNA is simulated as drawn, with the wiring capacitance of its layout, by the project's testbenches. Each table and plot names the run it comes from.
+Every transistor figure in this datasheet is an extracted figure, and the model's figures come from the same extraction. The LNA is simulated as drawn, with the wiring capacitance of its layout, by the project's testbenches. The supply wiring, which the extraction holds as capacitance only, is judged from the GDS by the drop check (see Supply wiring). Each table and plot names the run it comes from.
 
 This IP has no logic, because its trim bits are static pins, and so it has no logic bench, no OpenROAD flow and no logic fault.
 
@@ -71,69 +71,80 @@ The ports of the cell rutile_lna, in the order of its subcircuit:
      - trim0 and trim1 to vdd, trim2 to vss (code 3)
    * - vdd
      - supply
-     - 1.2 V supply
-     - a decoupled 1.2 V supply
+     - 1.2 V supply, a TopMetal2 spine along the right edge
+     - a decoupled 1.2 V supply, along the whole spine
    * - vss
      - ground
-     - ground and the substrate ring around the cell
-     - ground
+     - ground, a TopMetal2 spine along the left edge, joined to the substrate ring around the cell
+     - ground, along the whole spine
 
 rfin_cs is a pin of its own only so that the canceling row can ground C2's input on the same extracted netlist. In your design it is always joined to rfin at the pad.
 
 Pin positions
 -------------
 
-The cell measures 489.5 by 361.3 um, the substrate ring on vss included. Each pin is a Metal3 track 0.3 um wide that ends at the inner edge of the substrate ring, 2 um inside the outline on the left or right side, with a pin shape 1 um long. The positions below are the centres of the pin shapes, measured from the lower left corner of the cell outline.
+The cell measures 570.3 by 461.6 um, the substrate ring on vss included. vdd and vss enter on TopMetal2 spines that run the whole height of the cell, vss along the left edge and vdd along the right edge. Each spine is 16 um wide inside the substrate ring, and its pin shape takes in the 2 um over the ring as well, so the pin is 18 um wide from the cell edge and 461.6 um tall. Each signal pin is a Metal3 track 0.3 um wide that ends at the inner edge of the substrate ring, 2 um inside the outline on the left or right side, with a pin shape 1 um long. The signal pins lie under the spines, which are on TopMetal2, so you reach them in Metal3 from the cell edge. The positions below are the centres of the pin shapes, measured from the lower left corner of the cell outline, and are the same in the GDS (build/layout/rutile_lna.gds) and the LEF abstract (build/layout/rutile_lna.lef).
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Edge
+     - Layer
      - x (um)
      - y (um)
+   * - vss
+     - left, whole height
+     - TopMetal2
+     - 9.0
+     - 230.8
    * - rfin
      - left
+     - Metal3
      - 2.5
-     - 31.9
-   * - vss
-     - left
-     - 2.5
-     - 34.3
-   * - rfin_cs
-     - left
-     - 2.5
-     - 112.9
-   * - outp
-     - left
-     - 2.5
-     - 300.4
+     - 65.9
    * - iref
      - left
+     - Metal3
      - 2.5
-     - 326.8
+     - 68.3
+   * - rfin_cs
+     - left
+     - Metal3
+     - 2.5
+     - 157.9
+   * - outp
+     - left
+     - Metal3
+     - 2.5
+     - 396.8
    * - vdd
-     - right
-     - 487.0
-     - 35.5
+     - right, whole height
+     - TopMetal2
+     - 561.3
+     - 230.8
    * - trim0
      - right
-     - 487.0
-     - 207.9
+     - Metal3
+     - 567.8
+     - 276.9
    * - trim1
      - right
-     - 487.0
-     - 209.1
+     - Metal3
+     - 567.8
+     - 278.1
    * - trim2
      - right
-     - 487.0
-     - 210.3
+     - Metal3
+     - 567.8
+     - 279.3
    * - outn
      - right
-     - 487.0
-     - 305.2
+     - Metal3
+     - 567.8
+     - 400.4
 
-rfin and rfin_cs both leave on the left edge, 81 um apart, so you join them on your way to the RF pad. The two outputs leave on opposite edges. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
+rfin and rfin_cs both leave on the left edge, 92 um apart, so you join them on your way to the RF pad. iref leaves 2.4 um above rfin, so turn its route away from the RF input at once. The two outputs leave on opposite edges. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
 
 Bias and hook-up
 ----------------
@@ -149,7 +160,7 @@ This is what you need to set on a probe station or to provide on chip. The testb
      - Note
    * - Supply, vdd
      - 1.2 V, within 1.14 to 1.26 V
-     - Decouple it well, see Supply to output gain.
+     - Feed the vdd and vss spines along their length (see Supply wiring) and decouple vdd well (see Supply to output gain).
    * - Reference, iref
      - 100 uA into the iref pin
      - Supply it from a reference current on chip or from a source meter that sources 100 uA into the pin. The pin sits at the gate voltage of an NMOS diode, below the supply.
@@ -237,12 +248,12 @@ The LNA is specified from 1.14 to 1.26 V and from -40 to 85 C. Every row is judg
      - 85
      - bcs
 
-ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for gain and NF. Ten further crossings of process, supply, temperature and passives were run on the schematic, and none of them misses a row that the record Corner crossings prints.
+ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for gain and NF. Ten further crossings of process, supply, temperature and passives were run on the schematic (``make crossings``, record Corner crossings in ``doc/crossings.rst``), and none of them misses a row that the record prints.
 
 Specification at every corner
 -----------------------------
 
-Every row of the locked specification, at every corner where it is judged, from the sign-off run of ``signoff/rutile_lna.toml`` (``signoff run``), extracted. An empty cell is a corner where the row is not judged. The rows iip3 and model_gain are model figures, from the model bench run on the extracted LNA. The mismatch rows give the worst of 20 fixed-seed samples at each corner. Bands are 170 to 900 MHz unless a row says otherwise.
+Every row of the locked specification, at every corner where it is judged, from the sign-off run of ``signoff/rutile_lna.toml`` (``signoff run``), extracted. An empty cell is a corner where the row is not judged. The rows iip3 and model_gain are model figures, from the model bench run on the extracted LNA. The mismatch rows give the worst of 20 fixed-seed samples at each corner. Bands are 170 to 900 MHz unless a row says otherwise. The project's own rows on the drawn wiring are under Supply wiring.
 
 .. list-table::
    :header-rows: 1
@@ -258,31 +269,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - Status
    * - gain: differential gain from the EMF, least in band (dB)
      - at least 12
-     - 13.86
-     - 13.83
-     - 14.90
-     - 13.67
-     - 12.44
+     - 13.66
+     - 13.64
+     - 14.70
+     - 13.46
+     - 12.24
      - met
    * - s11: S11 with the pad, greatest in band (dB)
      - at most -8
-     - -11.79
-     - -10.52
-     - -12.00
-     - -12.90
-     - -11.38
+     - -11.52
+     - -10.18
+     - -11.72
+     - -12.79
+     - -11.07
      - met
    * - nf: differential NF, greatest in band (dB)
      - at most 4.5
-     - 3.11
-     - 3.84
-     - 2.41
-     - 2.33
-     - 4.05
+     - 3.14
+     - 3.87
+     - 2.43
+     - 2.36
+     - 4.08
      - met
    * - canceling: NF with C2's input grounded less NF as built, 500 MHz (dB)
      - at least 1.0
-     - 2.25
+     - 2.28
      -
      -
      -
@@ -290,43 +301,43 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - imbalance_gain: output amplitude imbalance, trim code 3 (dB)
      - at most 1
-     - 0.140
-     - 0.222
-     - 0.104
-     - 0.071
-     - 0.156
+     - 0.258
+     - 0.378
+     - 0.204
+     - 0.148
+     - 0.276
      - met
    * - imbalance_phase: output phase error from 180 degrees, trim code 3 (degrees)
      - at most 6
+     - 0.59
+     - 0.68
      - 0.44
-     - 0.69
-     - 0.53
-     - 0.46
-     - 0.38
+     - 0.35
+     - 0.62
      - met
    * - imbalance_gain_mismatch: amplitude imbalance over mismatch (dB)
      - at most 1
-     - 0.149
-     - 0.230
-     - 0.113
-     - 0.081
+     - 0.272
+     - 0.389
+     - 0.217
+     - 0.163
      -
      - met
    * - imbalance_phase_mismatch: phase error over mismatch (degrees)
      - at most 6
-     - 0.49
-     - 0.74
-     - 0.57
-     - 0.49
+     - 0.61
+     - 0.70
+     - 0.45
+     - 0.37
      -
      - met
    * - iip3: IIP3 at 500 MHz from the model (dBm)
      - at least -10
-     - -6.16
-     - -8.63
-     - -8.36
-     - -5.11
-     - -7.18
+     - -6.00
+     - -8.51
+     - -8.20
+     - -4.92
+     - -7.00
      - met (model)
    * - power: supply power from a transient (mW)
      - at most 20
@@ -338,23 +349,23 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - stability: least mu, 10 MHz to 10 GHz
      - at least 1
-     - 1.304
-     - 1.257
-     - 1.333
-     - 1.371
-     - 1.265
+     - 1.280
+     - 1.238
+     - 1.305
+     - 1.339
+     - 1.244
      - met
    * - model_gain: model gain against the transistors at 500 MHz (dB)
      - at most 0.5
      - 0.27
-     - 0.27
+     - 0.26
      - 0.24
      - 0.27
-     - 0.31
+     - 0.30
      - met (model)
    * - function_tt: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 14.78
+     - 14.59
      -
      -
      -
@@ -362,31 +373,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - function: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 14.78
-     - 14.92
-     - 15.88
-     - 14.44
-     - 13.35
+     - 14.59
+     - 14.75
+     - 15.69
+     - 14.23
+     - 13.15
      - met
    * - startup: settling within 1% after the supply ramp (us)
      - at most 5
-     - 2.842
-     - 3.433
-     - 4.447
-     - 2.275
-     - 2.107
+     - 2.843
+     - 3.434
+     - 4.448
+     - 2.276
+     - 2.108
      - met
    * - bias_loops: overshoot of vb4 and vb5 after a 1 uA step (%)
      - at most 20
-     - 0.009
+     - 0.013
      - 0.016
-     - 1.09
-     - 1.56
+     - 0.023
      - 0.024
+     - 0.035
      - met
    * - nf_stretch: differential NF at typical, stretch (dB)
      - at most 3.5
-     - 3.11
+     - 3.14
      -
      -
      -
@@ -394,21 +405,21 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met (stretch)
    * - gain_lband_stretch: gain from the EMF, least over 170 MHz to 1.5 GHz, stretch (dB)
      - at least 12
-     - 11.78
-     - 11.37
-     - 12.74
-     - 11.91
-     - 10.33
+     - 11.53
+     - 11.09
+     - 12.49
+     - 11.67
+     - 10.08
      - missed (stretch) at four corners
 
-Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 1.05 GHz at ss_hot_bcs and above 1.37 to 1.48 GHz at tt, ss_hot and ff_cold, so do not count on 12 dB in the L band.
+Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 0.98 GHz at ss_hot_bcs and above 1.31 to 1.40 GHz at tt, ss_hot and ff_cold (ac testbench of the same run, extracted), so do not count on 12 dB in the L band. At ss_hot_bcs the gain row itself is met by 0.24 dB at 900 MHz.
 
-In the canceling row the NF at 500 MHz and tt is 2.87 dB as built and 5.12 dB with C2's input grounded, so the canceling path is worth 2.25 dB there.
+In the canceling row the NF at 500 MHz and tt is 2.89 dB as built and 5.17 dB with C2's input grounded, so the canceling path is worth 2.28 dB there (cancel testbench of the same run, extracted).
 
 Two-tone intermodulation
 ------------------------
 
-The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.68 and -7.07 dBm.
+The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.55 and -6.91 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -418,32 +429,32 @@ The locked IIP3 row is judged on the model (see Model and transistors). The tran
      - IIP3 at -30 dBm per tone (dBm)
      - IM3 slope (dB per dB)
    * - tt
-     - -6.68
-     - -7.07
-     - 3.07
+     - -6.55
+     - -6.91
+     - 3.06
    * - ss_hot
-     - -8.98
-     - -10.18
-     - 3.22
+     - -8.88
+     - -10.04
+     - 3.21
    * - ss_cold
-     - -8.83
-     - -10.75
-     - 3.36
+     - -8.69
+     - -10.57
+     - 3.35
    * - ff_cold
-     - -5.73
-     - -5.83
+     - -5.57
+     - -5.65
      - 3.01
    * - ss_hot_bcs
-     - -7.56
-     - -8.26
-     - 3.13
+     - -7.41
+     - -8.07
+     - 3.12
 
 At ss_hot and ss_cold IM3 rises by 3.2 to 3.4 dB for each dB of tone level, so the intercept falls as the tones rise. At -30 dBm per tone it is 1.2 to 1.9 dB lower there than at -40 dBm, and under -10 dBm. Take the -30 dBm column when you plan for strong blockers.
 
 Model and transistors
 ---------------------
 
-The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 and model_gain at every corner, in the same sign-off run. In one run it takes the LNA's operating point from its nets, an .ac and a .noise of the whole extracted LNA at 500 MHz, and then DC sweeps of the eleven signal devices (M1N, M1P, M2, the cascode MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L at those voltages. The sweeps give each drain current's derivatives to third order in gate and drain voltage, cross terms included. With the devices' capacitances and drain noise, the passives at their drawn sizes and the wiring capacitance of the extraction, the model solves gain, NF and IIP3 stage by stage. The table sets its figures beside the transistors' at 500 MHz. Transistor gain is from the model bench's own .ac of the extracted LNA, transistor NF from the noise testbench and transistor IIP3 from the two-tone transient at -40 dBm per tone, all extracted (record Two-tone intermodulation and the model).
+The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 and model_gain at every corner, in the same sign-off run. In one run it takes the LNA's operating point from its nets, an .ac and a .noise of the whole extracted LNA at 500 MHz, and then DC sweeps of the eleven signal devices (M1N, M1P, M2, the cascode MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L at those voltages. The sweeps give each drain current's derivatives to third order in gate and drain voltage, cross terms included. With the devices' capacitances and drain noise, the passives at their drawn sizes and the wiring capacitance of the extraction, the model solves gain, NF and IIP3 stage by stage. The table sets its figures beside the transistors' at 500 MHz. Transistor gain is from the model bench's own .ac of the extracted LNA, transistor NF from the noise testbench and transistor IIP3 from the two-tone transient at -40 dBm per tone, all extracted. ``make twotone`` reran the model and noise benches and gave the same figures as the sign-off run (record Two-tone intermodulation and the model).
 
 .. list-table::
    :header-rows: 1
@@ -457,47 +468,47 @@ The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 
      - IIP3, transistors (dBm)
      - IIP3, model (dBm)
    * - tt
-     - 14.78
-     - 15.05
+     - 14.59
+     - 14.86
      - 0.27
-     - 2.87
-     - 2.85
-     - -6.68
-     - -6.16
+     - 2.89
+     - 2.86
+     - -6.55
+     - -6.00
    * - ss_hot
-     - 14.93
-     - 15.19
-     - 0.27
-     - 3.56
-     - 3.53
-     - -8.98
-     - -8.63
+     - 14.75
+     - 15.01
+     - 0.26
+     - 3.57
+     - 3.55
+     - -8.88
+     - -8.51
    * - ss_cold
-     - 15.88
-     - 16.12
+     - 15.70
+     - 15.94
      - 0.24
+     - 2.23
      - 2.21
-     - 2.20
-     - -8.83
-     - -8.36
+     - -8.69
+     - -8.20
    * - ff_cold
-     - 14.45
-     - 14.72
+     - 14.23
+     - 14.50
      - 0.27
+     - 2.17
      - 2.15
-     - 2.13
-     - -5.73
-     - -5.11
+     - -5.57
+     - -4.92
    * - ss_hot_bcs
-     - 13.36
-     - 13.66
-     - 0.31
-     - 3.76
-     - 3.72
-     - -7.56
-     - -7.18
+     - 13.16
+     - 13.46
+     - 0.30
+     - 3.79
+     - 3.75
+     - -7.41
+     - -7.00
 
-The model's gain is at most 0.31 dB above the transistors', within the 0.5 dB of the specification, mostly because it holds the cascode gate vbc at AC ground while lnaout's swing moves it a little. Its IIP3 lies 0.35 to 0.61 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.39 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
+The model's gain is at most 0.30 dB above the transistors', within the 0.5 dB of the specification. The model holds the cascode gate vbc at AC ground while lnaout's swing moves it a little, and it leaves out the wiring capacitance on the inner nets of resistors and switches. Its IIP3 lies 0.37 to 0.66 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.36 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
 
 Taken stage by stage, with only one stage's devices nonlinear, the model puts the intercept mostly in the splitter:
 
@@ -511,24 +522,24 @@ Taken stage by stage, with only one stage's devices nonlinear, the model puts th
      - Followers (dBm)
      - Whole LNA (dBm)
    * - tt
-     - +2.26
-     - -0.37
-     - -3.79
-     - +9.51
-     - -6.16
+     - +2.32
+     - -0.08
+     - -3.68
+     - +9.53
+     - -6.00
    * - ss_hot
-     - +0.68
-     - -1.29
-     - -7.08
-     - +8.62
-     - -8.63
+     - +0.77
+     - -1.02
+     - -6.98
+     - +8.58
+     - -8.51
 
-With the drain and cross terms removed, so that each device keeps a constant gds, the same model would give -4.65 dBm at ss_hot, 4 dB above the figure with them. Most of that is M5, whose drain swings with spn: with a constant gds in M5 alone the model gives -6.19 dBm at ss_hot. The cascode keeps M2's drain still, so the drain terms of M2 and MC move the figure by less than 0.01 dB there.
+With the drain and cross terms removed, so that each device keeps a constant gds, the same model gives -4.18 dBm at tt and -4.62 dBm at ss_hot, 3.9 dB above the figure with them at ss_hot. The split of that difference by device comes from a separate probe of the model, which has not been repeated on the redrawn LNA (Design notes, The model).
 
 Stability, start-up and bias loops
 ----------------------------------
 
-These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracted.
+These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracted (sparam, startup and loops testbenches).
 
 .. list-table::
    :header-rows: 1
@@ -539,46 +550,97 @@ These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracte
      - Overshoot of vb4 (%)
      - Overshoot of vb5 (%)
    * - tt
-     - 1.304
-     - 2.842
-     - 0.009
-     - 0.009
+     - 1.280
+     - 2.843
+     - 0.013
+     - 0.008
    * - ss_hot
-     - 1.257
-     - 3.433
-     - 0.004
+     - 1.238
+     - 3.434
+     - 0.007
      - 0.016
    * - ss_cold
-     - 1.333
-     - 4.447
-     - 1.090
+     - 1.305
+     - 4.448
+     - 0.002
      - 0.023
    * - ff_cold
-     - 1.371
-     - 2.275
-     - 1.559
-     - 0.135
-   * - ss_hot_bcs
-     - 1.265
-     - 2.107
+     - 1.339
+     - 2.276
      - 0.024
+     - 0.004
+   * - ss_hot_bcs
+     - 1.244
+     - 2.108
+     - 0.035
      - 0.005
 
 mu is taken for the differential-mode two-port, port 1 at the board side of the DC block at 50 ohm and port 2 across the outputs at 100 ohm, from 10 MHz to 10 GHz. It is above 1 over the whole span at every corner, so the LNA is unconditionally stable there. Its least value sits at 10 GHz, the top of the span, at every corner, and the LNA has not been simulated above 10 GHz.
 
 Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 4.45 us against a limit of 5 us.
 
-The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 1.56%, on vb4 at ff_cold, against a limit of 20%.
+The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 0.035%, on vb4 at ss_hot_bcs, against a limit of 20%.
+
+Supply wiring
+-------------
+
+vdd and vss enter on the two TopMetal2 spines and reach the devices on wide TopMetal2 straps in the channels between the rows, a vss strap above each row's tracks and a vdd strap below them. The high-current devices are drawn as stacked tiers with shared rails, and each bias replica sits on its device's own rail. The extracted netlist holds no wiring resistance, so the project's drop check (the wiring testbench, ``rutile/wiring.py``) judges the drawn wiring on its own. It solves each corner's operating currents through the metal and the via cuts of the GDS with the technology LEF's resistances. By this check the static drop from the pins to any device terminal is at most 10 mV at every corner.
+
+The figures below are from the wiring testbench in the sign-off run of ``signoff/rutile_lna.toml``, on the GDS with the extracted LNA's operating point. Every row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+   * - drop_vdd: static drop on vdd, pin to the worst device terminal (mV)
+     - at most 10
+     - 6.05
+     - 4.92
+     - 7.06
+     - 8.14
+     - 6.35
+   * - drop_vss: static drop on vss, pin to the worst device terminal (mV)
+     - at most 10
+     - 4.96
+     - 4.92
+     - 4.90
+     - 5.01
+     - 4.92
+   * - wiring_replica: largest difference in mean source drop between a bias device and its replica (mV)
+     - at most 1
+     - 0.45
+     - 0.41
+     - 0.39
+     - 0.49
+     - 0.41
+   * - wiring_current: largest current over the LEF's DC limit, every wire and cut on vdd, vss and each net above 0.5 mA
+     - at most 1
+     - 0.66
+     - 0.60
+     - 0.63
+     - 0.72
+     - 0.60
+
+The replica row compares M2, M4, M1P, the follower sources and the foot of RS with the replicas that bias them, since a drop that lifts a device and not its replica moves its current. The check holds each spine at its supply over the whole of its area, so these figures assume that you feed each spine along its length, for example from a supply ring or from straps over it. A feed at one point adds the drop along the spine, which the check does not count.
+
+The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn wiring at ss_hot_bcs in series with vdd and vss as lumps of 0.44 and 0.34 ohm. It lowers the supply at the devices by 11.3 mV, which costs 0.05 dB of gain in band, adds 0.02 dB of NF and lowers the model's IIP3 by 0.27 dB. The record ``doc/package.rst`` (``make package``, extracted) runs the LNA with 1 nH in series with vdd and 0.5 nH in series with vss at tt and ss_hot_bcs. There the gain in band falls by 0.10 and 0.12 dB, the NF rises by 0.21 and 0.23 dB, to 4.31 dB at ss_hot_bcs, and the least mu stays above 1.24. No row judges either record.
 
 Supply to output gain
 ---------------------
 
-``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.9 dB at 1 MHz, +2.8 dB at 4 MHz and -1.7 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 14.78 dB, ripple on vdd acts like a source EMF 16.5 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, section Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
+``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. It has not been run on the redrawn LNA, so this datasheet gives no figure for the supply rejection. Ripple on vdd reaches the output along two paths, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
 
 What the figures leave out
 --------------------------
 
-The extraction holds the wiring capacitance of the layout, 2690 fF in all, but no wiring resistance, so no figure includes a voltage drop along the supply wiring. That drop is not small: vdd and vss run on 0.3 um Metal3 tracks, which the kit rates at 0.6 mA of average current against the LNA's 15 mA, so the supply wiring of this layout must be widened before it is built (Design notes, section Supply wiring too narrow). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
+The extraction holds the wiring capacitance of the layout, 3699 fF in all by the count of ``scripts/extract.py``, but no wiring resistance, so no simulated figure includes the static drop along the supply wiring. The drop check bounds that drop, and the lump record gives its effect at ss_hot_bcs (see Supply wiring). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
 
 Plots
 -----
@@ -599,4 +661,4 @@ The plots are drawn by ``make plots`` from its own runs of ``signoff/rutile_lna.
 
 .. figure:: layout.png
 
-   The drawn LNA, 489.5 by 361.3 um with its substrate ring, as extracted for every figure above.
+   The drawn LNA, 570.3 by 461.6 um with its substrate ring, as extracted for every figure above. The vss spine runs up the left edge and the vdd spine up the right edge, and the hatched TopMetal2 straps between the rows join them to the devices.

@@ -848,7 +848,7 @@ def isolated(drawing, x, y, well_nets, wanted, parts, schematic):
     long_side, short_side = sorted((wanted["l"], wanted["w"]), reverse=True)
     size_x = snap(max(content.right - x + 0.5 + rim, long_side), 0.01)
     size_y = snap(max(content.top - y + 0.5 + rim, short_side), 0.01)
-    if (size_x, size_y) != (long_side, short_side):
+    if abs(size_x - long_side) > 0.005 or abs(size_y - short_side) > 0.005:
         drawing.notes.append(f"isolbox around {', '.join(parts)} grown from {long_side:g} x {short_side:g} to {size_x:g} x {size_y:g} um to hold it")
     drawing.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, x, y)
     drawing.pins.append((ring, x + size_x - rim / 2, y + size_y - rim / 2, M1))

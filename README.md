@@ -54,7 +54,7 @@ The four rows marked project are the project's own, in `signoff/rutile_lna.toml`
 
 The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC with no violation, accepts the project's extraction (3699 fF of wiring, 570.3 by 461.6 um with the substrate ring) and the LEF abstract, and gives at least 13.15 dB of transient gain at every corner. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
 
-The model (`rutile/model.py`) computes the gain, NF and IIP3 at 500 MHz stage by stage from DC sweeps of each signal device at its operating point, run at the corner being judged. Its IIP3 lies 0.35 to 0.61 dB above the two-tone transient's at every corner, and its NF within 0.04 dB of the noise testbench's (`doc/twotone.rst`).
+The model (`rutile/model.py`) computes the gain, NF and IIP3 at 500 MHz stage by stage from DC sweeps of each signal device at its operating point, run at the corner being judged. Its IIP3 lies 0.37 to 0.66 dB above the two-tone transient's at every corner, and its NF within 0.04 dB of the noise testbench's (`doc/twotone.rst`, `make twotone`).
 
 At 1.5 GHz the schematic gives 12.20 dB at ss_hot_bcs and the extracted LNA 10.09 dB, so the wiring costs about 2.1 dB there. Three attempts at the floorplan and the wiring capacitance of the nodes that set the roll-off are recorded in the design notes (section A drawing that can be built). The two-tone intercept at 490 and 510 MHz is recorded in `doc/twotone.rst`, and the short testbenches at ten corner crossings in `doc/crossings.rst`. The circuit has 37 transistors and 85 instances in all, counting every resistor and capacitor unit.
 
