@@ -635,7 +635,7 @@ The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn w
 Supply to output gain
 ---------------------
 
-``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. It has not been run on the redrawn LNA, so this datasheet gives no figure for the supply rejection. Ripple on vdd reaches the output along two paths, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
+``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.9 dB at 1 MHz, +2.6 dB at 4 MHz and -1.9 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 14.59 dB (ac testbench, tt), ripple on vdd acts like a source EMF 16.5 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
 
 What the figures leave out
 --------------------------
