@@ -72,7 +72,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run took 9 minutes 49 s on 8 cores with an empty HOME: the spec check of the extracted LNA took about 6 minutes, its three planted faults 23 s, and the drawn view about 3 minutes.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 20 minutes 5 s on 8 cores with an empty HOME: the spec check of the extracted LNA took about 12 minutes (the drop check adds one run a corner), its three planted faults 93 s, and the drawn view about 6 minutes.
 
 ## Sign-off
 
