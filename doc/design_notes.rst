@@ -287,6 +287,9 @@ Replica off its device
 Contact of a resistor head
    The drop check first counted the contact resistance of each resistor head as wiring. The kit's rsil, rppd and rhigh models hold their own head and contact resistance, so a resistor's terminal is now the Metal1 on its head, while a transistor's stays its diffusion under its contacts.
 
+Planted layout fault
+   The old planted layout fault drew every isolbox square in the plain isolbox part, which made M5's p-well about three times as large and failed imbalance_phase. M5's isolbox is now drawn with its tier, and only the bias replica MR keeps the plain part, so that patch could no longer unbalance the splitter and was removed. The layout fault is now one TopVia1 cut on each supply rail instead of an array, which the drop check's vss row catches at every corner.
+
 Gain in the L band
    The stretch row asks for 12 dB up to 1.5 GHz. The schematic gives 12.20 dB at ss_hot_bcs. Three attempts on the redrawn LNA, each extracted and run with the ac testbench at ss_hot_bcs (the first at tt only), missed it:
 
