@@ -183,13 +183,12 @@ def deck_net(net, extracted):
 
 # write and run the decks
 
-def lna_deck(header, netlist, nets, extracted):
-    names = {net: f"op_{index}" for index, net in enumerate(nets)}
-    lines = [
-        "rutile_lna model bench: operating point, gain and noise of the whole LNA",
-        f".include {header}",
-        f".include {netlist}",
-        f"xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 {TOP}",
+def bench_lines(title, includes, cell=TOP):
+    """The title, includes and the bench around the LNA, as every transistor bench places it."""
+    return [
+        title,
+        *[f".include {path}" for path in includes],
+        f"xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 {cell}",
         f"cpad rfin 0 {PAD_FARADS}",
         f".include {TRIM_CODE}",
         f"cloadp outp 0 {LOAD_FARADS}",
@@ -200,6 +199,13 @@ def lna_deck(header, netlist, nets, extracted):
         f"rsrc emf port {SOURCE_OHMS} noisy=0",
         f"cblock port rfin {BLOCK_FARADS}",
         "vjoin rfin_cs rfin 0",
+    ]
+
+
+def lna_deck(header, netlist, nets, extracted):
+    names = {net: f"op_{index}" for index, net in enumerate(nets)}
+    lines = [
+        *bench_lines("rutile_lna model bench: operating point, gain and noise of the whole LNA", [header, netlist]),
         ".control",
         "op",
         *[f"let {name} = v({deck_net(net, extracted)})" for net, name in names.items() if net != "vss"],

@@ -16,8 +16,7 @@ import scipy.sparse as sparse
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
-from rutile.lna_model import (BLOCK_FARADS, IREF_AMPS, LOAD_FARADS, NGSPICE_ERROR, PAD_FARADS, SOURCE_OHMS,
-                               TRIM_CODE, read_subcircuit)
+from rutile.lna_model import NGSPICE_ERROR, bench_lines, read_subcircuit
 from rutile.model import ModelError
 
 CELL = "rutile_lna"
@@ -249,21 +248,8 @@ def probed_subcircuit(ports, lines, name):
 
 def op_deck(header, netlist, probed):
     lines = [
-        "rutile_lna drop check: operating point of every device terminal",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {probed}",
-        f"xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 {CELL}_probed",
-        f"cpad rfin 0 {PAD_FARADS}",
-        f".include {TRIM_CODE}",
-        f"cloadp outp 0 {LOAD_FARADS}",
-        f"cloadn outn 0 {LOAD_FARADS}",
-        "vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF_AMPS}",
-        "vemf emf 0 dc 0 ac 1",
-        f"rsrc emf port {SOURCE_OHMS} noisy=0",
-        f"cblock port rfin {BLOCK_FARADS}",
-        "vjoin rfin_cs rfin 0",
+        *bench_lines("rutile_lna drop check: operating point of every device terminal",
+                     [header, netlist, probed], f"{CELL}_probed"),
         ".control",
         "op",
         "set filetype=ascii",
