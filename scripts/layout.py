@@ -458,7 +458,7 @@ def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False
     return outline, rails, (gate, gate_bar, (gate_x, snap(v(place.bar_bottom + 0.2)))), place
 
 
-def group_parts(schematic, name):
+def group_parts(name):
     paths = []
     for tier in GROUPS[name]:
         for entry in tier:
@@ -557,7 +557,7 @@ def group(drawing, x, y, name, schematic, margin=None):
             else:
                 outline, device_rails, gate, place = draw_device(entry, drawing, box.left, bottom, height)
             if "iso" in entry:
-                draw_isolbox(drawing, entry, schematic, db.DBox(box.left, bottom, box.right, bottom + height), height, device_rails)
+                draw_isolbox(drawing, entry, schematic, db.DBox(box.left, bottom, box.right, bottom + height), device_rails)
             lower_key, upper_key = ("upper", "lower") if entry.get("flip") else ("lower", "upper")
             rails.append((level, *device_rails[lower_key], entry))
             rails.append((level + 1, *device_rails[upper_key], entry))
@@ -667,14 +667,13 @@ def group(drawing, x, y, name, schematic, margin=None):
     return db.DBox(x, y, right_edge, top), {"left": x0 - columns["left"] + 0.6}
 
 
-def draw_isolbox(drawing, entry, schematic, box, height, device_rails):
+def draw_isolbox(drawing, entry, schematic, box, device_rails):
     """An isolbox around a group's device, its ring under the middle of both rails, tied to vdd."""
     model, nets, sizes = schematic[entry["iso"]]
     if model != "isolbox":
         raise SystemExit(f"{entry['iso']} is a {model}, not an isolbox")
     if nets[1] != "vdd":
         raise SystemExit(f"{entry['iso']} ring is on {nets[1]}, not vdd")
-    rim = 1.05
     lower = min((rail for net, rail in device_rails.values()), key=lambda rail: rail.bottom)
     upper = max((rail for net, rail in device_rails.values()), key=lambda rail: rail.top)
     ring_bottom = snap(lower.top - 0.75, 0.01)
@@ -864,7 +863,7 @@ def part_of(entry, schematic):
             raise SystemExit(f"{box} is a {model}, not an isolbox")
         return isolated, (nets, sizes, inside, schematic), [box, *inside]
     if isinstance(entry, tuple) and entry[0] == "group":
-        return (lambda drawing, x, y: group(drawing, x, y, entry[1], schematic)), (), group_parts(schematic, entry[1])
+        return (lambda drawing, x, y: group(drawing, x, y, entry[1], schematic)), (), group_parts(entry[1])
     if isinstance(entry, tuple) and entry[0] == "string":
         _, units, replicas, sense = entry
         return (lambda drawing, x, y: resistor_string(drawing, x, y, units, replicas, sense, schematic)), (), [*units, *replicas, sense]
