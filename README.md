@@ -88,7 +88,7 @@ Three planted faults, each a patch under `tests/faults/` that the sign-off appli
 
 Every binding row of the specification and every row of the drop check is met at every corner on the extracted LNA, and the three planted faults are caught: `signoff run signoff/rutile_lna.toml` ends `SIGNOFF PASS`. The drawn view, `signoff/rutile_lna_drawn.toml`, ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, because one item stands in `signoff/pending`: its LVS, which signoff 1.6c cannot run on a schematic holding an isolbox. The project's device-by-device comparison of its own extraction with the schematic stands in for it. So the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.09 dB at ss_hot_bcs) and gates nothing.
 
-The drawing can now be built as far as its wiring goes. vdd and vss enter on 16 um TopMetal2 spines along the left (vss) and right (vdd) edges, reach each row on TopMetal2 straps and each device's rails through arrays of every cut, and every net that carries more than 0.5 mA is drawn for its current. The worst static drop from a pin to a device is 8.14 mV on vdd and 5.01 mV on vss (ff_cold), no wire or cut carries more than 0.72 of its LEF limit, and each bias replica sits within 0.49 mV of its device. Taken as lumps in series with the pins (0.44 and 0.34 ohm at ss_hot_bcs), the wiring costs 0.05 dB of gain, 0.02 dB of NF and 0.27 dB of the model's IIP3 there (`doc/supply_lumps.rst`, `make lumps`). The extraction holds capacitance only, so every row is judged without the wiring's resistance, and the drop check stands in for it.
+The drawing can now be built as far as its wiring goes. vdd and vss enter on 16 um TopMetal2 spines along the left (vss) and right (vdd) edges, reach each row on TopMetal2 straps and each device's rails through arrays of every cut, and every net that carries more than 0.5 mA is drawn for its current. By the drop check in `signoff run signoff/rutile_lna.toml`, on the drawn GDS with the extracted LNA's operating currents, the worst static drop from a pin to a device is 8.14 mV on vdd and 5.01 mV on vss (ff_cold), no wire or cut carries more than 0.72 of its LEF limit, and each bias replica sits within 0.49 mV of its device. Taken as lumps in series with the pins (0.44 and 0.34 ohm at ss_hot_bcs), the wiring costs 0.05 dB of gain, 0.02 dB of NF (extracted) and 0.27 dB of IIP3 (model) there (`doc/supply_lumps.rst`, `make lumps`). The extraction holds capacitance only, so every row is judged without the wiring's resistance, and the drop check stands in for it.
 
 ## Testbenches
 
