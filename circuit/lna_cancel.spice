@@ -2,7 +2,7 @@
 .subckt lna_cancel rfin_cs x lnaout vb2 vb3 vb4 vbc vdd vss
 
 * drive lnaout from the input through M2
-XM2 c2 g2 vss vss sg13_lv_nmos w=540u l=0.13u ng=108 $ 108x the vb2 replica, 7.4 mA at gm/Id 12, gm2 89 mS
+XM2 c2 g2 vss vss sg13_lv_nmos w=540u l=0.13u ng=135 $ 108x the vb2 replica's width, 7.4 mA at gm/Id 12, gm2 89 mS; 4 um fingers hold its gate poly under 1 ohm
 XC2A g2 rfin_cs cap_cmim w=52.5u l=52.5u $ four units, 16.5 pF, over twenty times the 0.7 pF gate load of M2, bottom plate on the driven side
 XC2B g2 rfin_cs cap_cmim w=52.5u l=52.5u
 XC2C g2 rfin_cs cap_cmim w=52.5u l=52.5u
@@ -11,12 +11,12 @@ XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, just under 0.5 us with C2
 
 * cascode M2
 * The cascode takes M2's drain conductance off lnaout and its Miller charge off rfin.
-XMC lnaout vbc c2 vss sg13_lv_nmos w=540u l=0.13u ng=108 $ as wide as M2, so c2 sits 70 mV over M2's saturation voltage
+XMC lnaout vbc c2 vss sg13_lv_nmos w=540u l=0.13u ng=135 $ as wide as M2 and in step with its fingers, so c2 sits 70 mV over M2's saturation voltage
 XCC vbc vss cap_cmim w=50u l=50u $ 3.8 pF, holds the cascode gate still against its Cgs
 
 * follow x in M3, in its own p-well
 * Tie the p-well to lnaout so that M3 has no body effect, which buys about 0.1 V at lnaout.
-XM3 vdd g3 lnaout lnaout sg13_lv_nmos w=171u l=0.13u ng=36 $ 2.7 mA at gm/Id 11, low VGS for cascode headroom
+XM3 vdd g3 lnaout lnaout sg13_lv_nmos w=171u l=0.13u ng=57 $ 2.7 mA at gm/Id 11, low VGS for cascode headroom; 3 um fingers for its gate poly
 XISO lnaout vdd vss isolbox l=26.51u w=9.3u $ isolated p-well around M3, as drawn
 XC3 x g3 cap_cmim w=25u l=25u $ 0.95 pF, well above the bootstrapped M3 gate load
 XRB3 vb3 g3 vss rhigh w=1u l=42u b=0 $ 60 kohm, its noise at 170 MHz stays under 0.02 of F at bcs

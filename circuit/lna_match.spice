@@ -2,11 +2,11 @@
 .subckt lna_match rfin x vbp1 vdd vss
 
 * share the stage current in M1N and M1P
-XM1N x rfin vss vss sg13_lv_nmos w=100u l=0.18u ng=25 $ gm/Id about 11 at 1.5 mA, L above minimum to raise the resistance at x
-XM1P x gp vdd vdd sg13_lv_pmos w=120u l=0.18u ng=30 $ 30x the vbp1 diode, 1.5 mA, gm/Id about 8 so gm1 is near 28 mS
+XM1N x rfin vss vss sg13_lv_nmos w=100u l=0.18u ng=80 $ gm/Id about 11 at 1.5 mA, L above minimum to raise the resistance at x; 1.25 um fingers hold its gate poly under 1 ohm
+XM1P x gp vdd vdd sg13_lv_pmos w=120u l=0.18u ng=60 $ 30x the vbp1 diode's width, 1.5 mA, gm/Id about 8 so gm1 is near 28 mS; 2 um fingers for its gate poly
 
 * close the shunt feedback
-XRF rfin x vss rppd w=4u l=8.2u b=0 $ about 545 ohm, sets rfin at the DC level of x and the gain at x
+XRF rfin x vss rppd w=8u l=16.65u b=0 $ about 545 ohm, sets rfin at the DC level of x and the gain at x; 8 um wide for a low-resistance via stack on its rfin head
 
 * couple and bias the M1P gate
 XC1 rfin gp cap_cmim w=55u l=55u $ 4.5 pF, nine times the M1P gate load with its Miller part

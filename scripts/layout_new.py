@@ -1,0 +1,706 @@
+# rutile_lna layout
+
+import argparse
+import atexit
+import math
+import os
+import re
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# give the kit's PCell library a temporary folder of its own
+# It writes and deletes fixed file names in the temporary folder, so two layouts drawn at
+# once (the sign-off builds its planted faults in parallel) would delete each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rutile_pcell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ACTIV, POLY, PSD, NWELL, CONT, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0), (36, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+M1, M2, M3, M4, M5, TM1, TM2 = range(7)
+TEXT, PIN = 25, 2
+SUPPLIES = ("vdd", "vss")
+
+# cut sizes and pitches; arrays keep the wider spacing that the LEF asks of adjacent cuts
+CUT, CUT_PITCH = 0.19, 0.48
+TOPVIA1, TOPVIA1_PITCH = 0.42, 0.84
+TOPVIA2, TOPVIA2_PITCH = 0.9, 1.96
+CUTS = {M5: (TOPVIA1, TOPVIA1_PITCH), TM1: (TOPVIA2, TOPVIA2_PITCH)}
+
+# a transistor between two rails: the gate band on one side, its Metal1 bar and
+# manifold BAND tall, the active GAP from the rail on the other side
+GAP = 0.45
+GAP_ISO = 0.9
+BAND = 2.2
+BAND_RAIL = 0.25
+RAIL = 1.8
+SUPPLY_RAIL = 3.0
+SEGMENT = 34.0     # widest PMOS between well taps (LU.a)
+TAP = 2.3          # room for a body tap at a device's end
+MIM_AREA = 5625.0  # largest MIM device (MIM.g)
+
+PORTS = "rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd vss".split()
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.lower())
+    return float(match[1]) * scale.get(match[2][:1], 1)
+
+
+def read_schematic(folder, top="rutile_lna"):
+    """Every kit device of the top cell, flattened: {path: (model, nets, sizes)}."""
+    blocks = {}
+    for path in sorted(folder.glob("*.spice")):
+        name = None
+        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name, blocks[words[1]] = words[1], (words[2:], [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                sizes = dict(word.split("=", 1) for word in words if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                blocks[name][1].append((words[0], nodes[:-1], nodes[-1], sizes))
+
+    devices = {}
+    for instance, nodes, block, _ in blocks[top][1]:
+        ports, elements = blocks[block]
+        outer = dict(zip(ports, nodes))
+        for name, inner, model, sizes in elements:
+            nets = [outer.get(net) or f"{instance}.{net}" for net in inner]
+            sizes = {key: number(value) * (1e6 if key in ("w", "l") else 1) for key, value in sizes.items()}
+            devices[f"{instance}.{name}"] = (model, nets, sizes)
+    return devices
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+def net_name(net):
+    """The label of a net: xbias.f is written xbias_f, as signoff names it in an extracted netlist."""
+    return net.replace(".", "_")
+
+
+def cut_centres(low, high, size, pitch):
+    """Centres of as many cuts as fit between low and high, spread evenly."""
+    count = max(0, int((high - low - size) / pitch + 1e-6) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [snap(start + n * pitch) for n in range(count)]
+
+
+def span(*boxes):
+    outline = db.DBox()
+    for box in boxes:
+        outline += box
+    return outline
+
+
+class Drawing:
+    def __init__(self, name, schematic):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.schematic = schematic
+        self.placed = set()
+        self.notes = []
+        self.stubs = []   # (net, box): where a line from the bias row lands
+        self.ties = []    # (net, box): TopMetal1 pads that a supply strap takes through TopVia2
+        self.top_of_band = 180.0
+
+
+    def box(self, layer, left, bottom, right, top):
+        box = db.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
+        self.top.shapes(self.layout.layer(*layer)).insert(box)
+        return box
+
+    def rect(self, layer, box):
+        return self.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def device(self, path):
+        if path in self.placed:
+            raise SystemExit(f"{path} is drawn twice")
+        self.placed.add(path)
+        return self.schematic[path]
+
+    def place(self, pcell, params, x, y, rotation=0, anchor=None):
+        """Place a PCell with the lower left corner of its outline, or of its shapes on anchor, at x, y."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        trans = db.DCplxTrans(1, rotation, False, 0, 0)
+        if anchor is None:
+            reference = cell.dbbox().transformed(trans)
+        else:
+            reference = span(*(shape.dbbox() for shape in cell.each_shape(self.layout.layer(*anchor)))).transformed(trans)
+        trans = db.DCplxTrans(1, rotation, False, x - reference.left, y - reference.bottom)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    def shapes(self, cell, trans, layer):
+        boxes = [shape.dbbox().transformed(trans) for shape in cell.each_shape(self.layout.layer(*layer))
+                 if shape.is_box() or shape.is_polygon()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    def cuts(self, level, box, margin=0.06):
+        """Fill a box with cuts between metal level and the one above, inside a margin."""
+        size, pitch = CUTS.get(level, (CUT, CUT_PITCH))
+        xs = cut_centres(box.left + margin, box.right - margin, size, pitch)
+        ys = cut_centres(box.bottom + margin, box.top - margin, size, pitch)
+        for cx in xs:
+            for cy in ys:
+                self.box(VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        return len(xs) * len(ys)
+
+    def stack(self, low, high, box):
+        """The same box on every metal from low to high, joined by full arrays of cuts."""
+        for level in range(low, high + 1):
+            self.rect(METALS[level], box)
+        for level in range(low, high):
+            margin = {M5: 0.1, TM1: 0.5}.get(level, 0.06)
+            self.cuts(level, box.enlarged(-0.32, -0.32) if level == M5 else box, margin)
+        return box
+
+    def line(self, net, level, x, bottom, top, width=0.4):
+        """A vertical line on one metal, with its top end left for the bias row to reach."""
+        box = self.box(METALS[level], x - width / 2, bottom, x + width / 2, top)
+        self.stubs.append((net, level, box))
+        return box
+
+    def label(self, net, level, x, y):
+        self.top.shapes(self.layout.layer(METALS[level][0], TEXT)).insert(db.DText(net_name(net), snap(x), snap(y)))
+
+    def pin(self, net, level, box):
+        self.rect(METALS[level], box)
+        self.rect((METALS[level][0], PIN), box)
+        self.label(net, level, box.center().x, box.center().y)
+
+
+# parts
+
+def well_tap(d, x, y, in_nwell):
+    """A 1 um tap. The kit's ntap1 brings nBuLay, which Magic reads as a deep n-well on the whole well."""
+    if not in_nwell:
+        d.place("ptap1", {"w": "1u", "l": "1u"}, x - 0.03, y - 0.03)
+        return db.DBox(x, y, x + 1.0, y + 1.0)
+    d.box(ACTIV, x, y, x + 1.0, y + 1.0)
+    d.box(METALS[M1], x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+    for cx in (0.16, 0.5, 0.84):
+        for cy in (0.16, 0.5, 0.84):
+            d.box(CONT, x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
+    return db.DBox(x, y, x + 1.0, y + 1.0)
+
+
+
+def row_height(d, *paths, iso=()):
+    """Height between the rails of a row of transistors: gap, finger, gate band."""
+    heights = []
+    for path in paths:
+        sizes = d.schematic[path][2]
+        heights.append((GAP_ISO if path in iso else GAP) + sizes["w"] / int(sizes.get("ng", 1)) + 0.2 + BAND + BAND_RAIL)
+    return snap(max(heights), 0.01)
+
+
+class Fet:
+    def __init__(self, **items):
+        self.__dict__.update(items)
+
+
+def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False):
+    """A transistor between two rails, its active GAP from the near rail's inner edge at y = near.
+    up puts the gate band and the far rail above the active. The terminal on the near rail reaches
+    it straight from the active; the one on the far rail crosses the gate band in Metal2 between
+    islands that lift the band's Metal1 bar to a Metal3 to Metal5 manifold."""
+    model, nets, sizes = d.device(path)
+    drain, gate, source, body = nets
+    if near_net not in (drain, source):
+        raise SystemExit(f"{path} has no terminal on {near_net}")
+    far_net = source if near_net == drain else drain
+    pmos = model.endswith("pmos")
+    width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
+    finger = width / fingers
+    active = (gap, gap + finger)
+    band = (active[1] + 0.2, active[1] + 0.2 + BAND)
+    sign = 1 if up else -1
+
+    def y(u):
+        return near + sign * u
+
+    def strip(layer, left, u0, right, u1):
+        return d.box(layer, left, y(u0), right, y(u1))
+
+    def cut(level, cx, u):
+        d.box(VIAS[level], cx - CUT / 2, y(u) - CUT / 2, cx + CUT / 2, y(u) + CUT / 2)
+
+    # split a wide PMOS into segments with a tap column between them
+    per_segment = max(1, int(SEGMENT / (length + 0.38))) if pmos else fingers
+    count = math.ceil(fingers / per_segment)
+    shares = [fingers // count + (n < fingers % count) for n in range(count)]
+    cursor, taps_x, bars = x + TAP, [x + 0.3], []
+    for share in shares:
+        params = {"w": f"{finger * share:.4g}u", "l": f"{length:.4g}u", "ng": share}
+        cell, trans = d.place("pmos" if pmos else "nmos", params, cursor, min(y(active[0]), y(active[1])), anchor=ACTIV)
+        strips = sorted({snap((box.left + box.right) / 2) for box in d.shapes(cell, trans, METALS[M1])})
+        polys = sorted({(snap(box.left), snap(box.right)) for box in d.shapes(cell, trans, POLY)})
+        pitch = strips[1] - strips[0]
+        half = min(0.115, (pitch - 0.28) / 2 - 0.01)
+
+        # take the far strips into Metal2 at the band's end of the active, the near strips straight out
+        for k, cx in enumerate(strips):
+            strip(METALS[M1], cx - half, active[0] if k % 2 == 0 else (-0.4 if near_metal == M1 else active[0]), cx + half, active[1])
+            if k % 2 == 0:
+                ends = [active[1] - 0.2] + ([active[1] - 0.68] if finger >= 1.0 else [])
+                for u in ends:
+                    cut(M1, cx, u)
+                strip(METALS[M2], cx - 0.1, ends[-1] - 0.15, cx + 0.1, height + 0.4)
+            elif near_metal == M2:
+                cut(M1, cx, active[0] + 0.2)
+                strip(METALS[M2], cx - 0.1, -0.4, cx + 0.1, active[0] + 0.35)
+
+        # join the fingers with a poly bar contacted over each finger, under a Metal1 bar
+        rows = [0.25, 0.59][:contacts]
+        left, right = polys[0][0] - 0.1, polys[-1][1] + 0.1
+        strip(POLY, left, active[1] + 0.18, right, active[1] + rows[-1] + 0.23)
+        for a, b in polys:
+            for u in rows:
+                strip(CONT, (a + b) / 2 - 0.08, active[1] + u, (a + b) / 2 + 0.08, active[1] + u + 0.16)
+        bars.append(strip(METALS[M1], strips[0] - 0.2, band[0], strips[-1] + 0.2, band[1]))
+
+        # lift the bar through islands between the far strips
+        for k, cx in enumerate(strips):
+            if k % 2 == 1:
+                strip(METALS[M2], cx - 0.145, band[0] + 0.1, cx + 0.145, band[1] - 0.07)
+                for u in cut_centres(band[0] + 0.15, band[1] - 0.12, CUT, CUT_PITCH):
+                    cut(M1, cx, u)
+                    cut(M2, cx, u)
+        cursor = strips[-1] + 0.6
+        taps_x.append(cursor + 0.15)
+        cursor += TAP
+    right = taps_x[-1] + 1.3
+
+    # run the manifold over the whole band, across the tap columns
+    manifold = span(*bars)
+    for level in (M3, M4, M5):
+        d.rect(METALS[level], manifold)
+    d.cuts(M3, manifold)
+    d.cuts(M4, manifold)
+    if tm1:
+        # strap the manifold in TopMetal1 on its side nearer the active, clear of the far rail's TopMetal1
+        edge = manifold.bottom if up else manifold.top
+        strap = d.box(METALS[TM1], manifold.left, edge, manifold.right, edge + sign * 1.64)
+        d.cuts(M5, strap, margin=0.61)
+
+    # tie the body to the rail of its net at each end and between segments
+    if taps:
+        if body not in (near_net, far_net):
+            raise SystemExit(f"{path}: its body {body} is on neither rail")
+        to_near = body == near_net
+        end = y(-0.4) if to_near else y(height + 0.4)
+        for tx in taps_x:
+            tap = well_tap(d, tx, (y(active[0]) + y(active[1])) / 2 - 0.5, pmos)
+            centre = tap.center().y
+            if (near_metal if to_near else far_metal) == M2:
+                d.box(VIAS[M1], tx + 0.405, centre - 0.095, tx + 0.595, centre + 0.095)
+                d.box(METALS[M2], tx + 0.25, centre + (0.25 if end < centre else -0.25), tx + 0.75, end)
+            else:
+                d.box(METALS[M1], tx + 0.08, centre, tx + 0.92, end)
+    if pmos:
+        strip(NWELL, x, active[0] - 0.31, right, active[1] + 0.31)
+    outline = db.DBox(x, min(y(0), y(height)), right, max(y(0), y(height)))
+    return Fet(path=path, outline=outline, band=manifold, near=near_net, far=far_net, gate=gate,
+               left=x, right=right, inner=(x + TAP - 0.2, taps_x[-1] - 0.3))
+
+
+def rail(d, bottom, top, pieces, metals=(M1, M2), name=True):
+    """A rail of Metal1 and Metal2 joined by Via1, one piece for each run of a net: [(net, left, right)].
+    Returns {net: [box, ...]}."""
+    runs = []
+    for net, left, right in sorted(pieces, key=lambda piece: piece[1]):
+        if runs and runs[-1][0] == net and left <= runs[-1][2] + 3.0:
+            runs[-1][2] = max(runs[-1][2], right)
+        elif runs and left < runs[-1][2] + 0.3:
+            raise SystemExit(f"rail at {bottom:g} um: {runs[-1][0]} and {net} overlap")
+        else:
+            runs.append([net, left, right])
+    found = {}
+    for net, left, right in runs:
+        box = db.DBox(left, bottom, right, top)
+        for level in metals:
+            d.rect(METALS[level], box)
+        if M1 in metals and M2 in metals:
+            d.cuts(M1, box)
+        if name:
+            d.label(net, M2, box.center().x, box.center().y)
+        found.setdefault(net, []).append(box)
+    return found
+
+
+def isolbox(d, path, left, bottom, right, top):
+    """An isolbox of the drawn size, its outer edge at the middle of the rails it lies under."""
+    model, nets, sizes = d.device(path)
+    if model != "isolbox" or nets[1] != "vdd":
+        raise SystemExit(f"{path} is not an isolbox with its ring on vdd")
+    size_x, size_y = snap(right - left, 0.01), snap(top - bottom, 0.01)
+    wanted = tuple(sorted((sizes["l"], sizes["w"]), reverse=True))
+    if tuple(sorted((size_x, size_y), reverse=True)) != wanted:
+        d.notes.append(f"{path} drawn {size_x:g} x {size_y:g} um, schematic {wanted[0]:g} x {wanted[1]:g} um")
+    d.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, left, bottom)
+    return db.DBox(left, bottom, right, top)
+
+
+def isolated(d, path, box_path, x, near, up, height, near_net, rails, far_metal=M1):
+    """A transistor in its own p-well: the isolbox spans the device from the middle of one rail to
+    the middle of the other, and the device sits inside its rim."""
+    rim = 1.05 + 0.5
+    fet = transistor(d, path, x + rim, near, up, height, near_net, near_metal=M2, far_metal=far_metal, gap=GAP_ISO)
+    near_rail, far_rail = rails
+    sign = 1 if up else -1
+    a, b = near - sign * near_rail / 2, near + sign * (height + far_rail / 2)
+    box = isolbox(d, box_path, x, min(a, b), fet.right + rim, max(a, b))
+    fet.outline, fet.left, fet.right = db.DBox(box.left, fet.outline.bottom, box.right, fet.outline.top), box.left, box.right
+    return fet
+
+
+
+def capacitor(d, path, x, y):
+    """A MIM with its bottom plate's lower left corner at x, y. One larger than the kit allows (MIM.g)
+    is drawn as equal square units side by side. Returns the TopMetal1 and Metal5 plates of each unit."""
+    model, nets, sizes = d.device(path)
+    units = math.ceil(sizes["w"] * sizes["l"] / MIM_AREA)
+    side = snap(math.sqrt(sizes["w"] * sizes["l"] / units), 0.01) if units > 1 else None
+    plates = []
+    for _ in range(units):
+        params = {"w": f"{side or sizes['w']:.4g}u", "l": f"{side or sizes['l']:.4g}u"}
+        cell, trans = d.place("cmim", params, x, y)
+        top, bottom = d.shapes(cell, trans, METALS[TM1])[0], d.shapes(cell, trans, METALS[M5])[0]
+        plates.append((top, bottom))
+        x = bottom.right + 2.0
+    return plates
+
+
+def resistor(d, path, x, y, across=False, reverse=False):
+    """A resistor with the lower left corner of its outline at x, y, its heads at the bottom and top,
+    or at the left and right with across. Returns each head's Metal1 in node order, and the outline."""
+    model, nets, sizes = d.device(path)
+    params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "ps": "0.18u"}
+    if model != "rsil":
+        params["b"] = 0
+    cell, trans = d.place(model, params, x, y, rotation=(90 if reverse else 270) if across else (180 if reverse else 0))
+    heads = sorted(d.shapes(cell, trans, METALS[M1]), key=lambda box: box.left if across else box.bottom)
+    return ([heads[-1], heads[0]] if reverse else [heads[0], heads[-1]]), cell.dbbox().transformed(trans)
+
+
+
+def inputs(d, x, y, edge):
+    """C2 on rfin_cs at the bottom, and the matching pair above it on x with C1 and Rf on rfin between
+    the pair and the pins, which leave by the left edge at x = edge."""
+    gap = 2.0
+
+    # draw C2 as four units in two rows, bottom plates joined in Metal5 and top plates in TopMetal1
+    plates = []
+    for n, path in enumerate(("xcancel.XC2A", "xcancel.XC2B", "xcancel.XC2C", "xcancel.XC2D")):
+        plates += capacitor(d, path, x + (n % 2) * (53.7 + gap), y + (n // 2) * (53.7 + gap))
+    for a, b in ((0, 1), (2, 3), (0, 2), (1, 3)):
+        (top_a, bottom_a), (top_b, bottom_b) = plates[a], plates[b]
+        if b == a + 1:
+            middle = bottom_a.center().y
+            d.box(METALS[M5], bottom_a.right - 1.0, middle - 10.0, bottom_b.left + 1.0, middle + 10.0)
+            d.box(METALS[TM1], top_a.right - 1.0, middle - 10.0, top_b.left + 1.0, middle + 10.0)
+        else:
+            middle = bottom_a.center().x
+            d.box(METALS[M5], middle - 10.0, bottom_a.top - 1.0, middle + 10.0, bottom_b.bottom + 1.0)
+            d.box(METALS[TM1], middle - 10.0, top_a.top - 1.0, middle + 10.0, top_b.bottom + 1.0)
+    c2_top = plates[2][1].top
+
+    # feed the bottom plates from the rfin_cs pin at the top left corner
+    corner = plates[2][1]
+    feed = db.DBox(edge, corner.top - 8.0, corner.left + 1.0, corner.top)
+    d.rect(METALS[M5], feed)
+    d.box(METALS[TM1], edge, feed.bottom, corner.left - 1.0, feed.top)
+    d.cuts(M5, db.DBox(edge + 0.5, feed.bottom, corner.left - 1.0, feed.top), margin=0.5)
+    d.pin("rfin_cs", TM1, db.DBox(edge, feed.bottom, edge + 2.0, feed.top))
+
+    # draw C1 above C2, Rf across to its right with a via stack on its rfin head, then the pair
+    y_m = c2_top + 3.0
+    (c1_top, c1_bottom), = capacitor(d, "xmatch.XC1", x, y_m)
+    rf_heads, rf_box = resistor(d, "xmatch.XRF", c1_bottom.right + 9.0, y_m + 1.0, across=True)
+    rf_in, rf_x = rf_heads
+    pad = d.stack(M1, M5, db.DBox(rf_in.left - 6.0, rf_in.bottom, rf_in.right, rf_in.top))
+    mx = rf_box.right + 1.0
+    h_n = row_height(d, "xmatch.XM1N")
+    h_p = row_height(d, "xmatch.XM1P", "xbias.XMP1R")
+    x_bottom = y_m + SUPPLY_RAIL + h_n
+    x_top = x_bottom + RAIL
+    m1n = transistor(d, "xmatch.XM1N", mx, x_bottom, False, h_n, "x", tm1=True)
+    m1p = transistor(d, "xmatch.XM1P", mx, x_top, True, h_p, "x")
+    m1pr = transistor(d, "xbias.XMP1R", m1n.right + 1.0, x_top, True, h_p, "vbp1")
+    vdd_bottom = x_top + h_p
+
+    # draw the rails, x from Rf's head on, stacked to Metal5
+    rails = {"vss": rail(d, y_m, y_m + SUPPLY_RAIL, [("vss", m1n.left, m1pr.right)])["vss"][0],
+             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", m1p.left, m1pr.right)])["vdd"][0]}
+    levels = rail(d, x_bottom, x_top, [("x", rf_x.left, m1n.right), ("vbp1", m1pr.left, m1pr.right)])
+    x_rail = levels["x"][0]
+    d.stack(M2, M5, x_rail)
+
+    # close the diode of the M1P replica in Metal3 at its right end
+    vbp1 = levels["vbp1"][0]
+    link = d.box(METALS[M3], m1pr.band.right - 0.8, vbp1.bottom, m1pr.band.right, m1pr.band.top)
+    d.cuts(M2, db.DBox(link.left, vbp1.bottom, link.right, vbp1.top))
+
+    # join rfin in TopMetal1: the pin into C1's plate, C1 over Rf's head stack onto M1N's gate band
+    d.pin("rfin", TM1, db.DBox(edge, c1_top.bottom, edge + 2.0, c1_top.bottom + 7.0))
+    d.box(METALS[TM1], edge, c1_top.bottom, c1_top.left + 1.0, c1_top.bottom + 7.0)
+    bridge = d.box(METALS[TM1], c1_top.right - 1.0, y_m + 2.0, m1n.band.left + 6.0, x_bottom - 0.6)
+    d.cuts(M5, db.DBox(pad.left, max(pad.bottom, bridge.bottom), pad.right, min(pad.top, bridge.top)), margin=0.5)
+
+    # join gp in Metal5: C1's bottom plate onto M1P's gate band
+    d.box(METALS[M5], c1_bottom.right - 1.0, m1p.band.bottom, m1p.band.left + 1.0, m1p.band.top)
+    return {"rails": rails, "c2": plates, "x": x_rail, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
+            "right": m1pr.right, "top": vdd_bottom + SUPPLY_RAIL, "vbp1": vbp1}
+
+def core(d, x, y, rail_left):
+    """M2 with its cascode MC above it on c2, the follower M3 and the bleed M4 above them on lnaout,
+    and the replicas that set I2 and I3 at the right end of each row. Rows from vss at y up to vdd."""
+    iso = ("xcancel.XM3", "xbias.XM3R")
+    h1 = row_height(d, "xcancel.XM2", "xbias.XM2D", "xbias.XM2R")
+    h2 = row_height(d, "xcancel.XMC", "xbias.XMCR", "xbias.XMCRR")
+    h3 = row_height(d, "xcancel.XM3", "xcancel.XM4", "xbias.XM4R", "xbias.XM3R", iso=iso)
+    c2_bottom = y + SUPPLY_RAIL + h1
+    out_bottom = c2_bottom + RAIL + h2
+    vdd_bottom = out_bottom + RAIL + h3
+
+    # draw M2 and its replicas with their gate bands down on vss, and MC and its replicas over them on c2
+    m2 = transistor(d, "xcancel.XM2", x, c2_bottom, False, h1, "xcancel.c2")
+    m2d = transistor(d, "xbias.XM2D", m2.right + 3.0, c2_bottom, False, h1, "xbias.c2r")
+    m2r = transistor(d, "xbias.XM2R", m2d.right + 1.0, c2_bottom, False, h1, "xbias.c2rr")
+    mc = transistor(d, "xcancel.XMC", x, c2_bottom + RAIL, True, h2, "xcancel.c2", taps=False)
+    mcr = transistor(d, "xbias.XMCR", m2d.left, c2_bottom + RAIL, True, h2, "xbias.c2r", taps=False)
+    mcrr = transistor(d, "xbias.XMCRR", m2r.left, c2_bottom + RAIL, True, h2, "xbias.c2rr", taps=False)
+
+    # draw M3 in its p-well and M4 on lnaout, and the I3 replicas on lr, gate bands up under vdd
+    m3 = isolated(d, "xcancel.XM3", "xcancel.XISO", x, out_bottom + RAIL, True, h3, "lnaout", (RAIL, SUPPLY_RAIL))
+    m4 = transistor(d, "xcancel.XM4", m3.right + 1.0, out_bottom + RAIL, True, h3, "lnaout")
+    m4r = transistor(d, "xbias.XM4R", mcrr.left, out_bottom + RAIL, True, h3, "xbias.lr")
+    m3r = isolated(d, "xbias.XM3R", "xbias.XISOR", m4r.right + 1.0, out_bottom + RAIL, True, h3, "xbias.lr", (RAIL, SUPPLY_RAIL))
+
+    # draw the rails
+    rails = {}
+    rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", rail_left, m2r.right)])["vss"][0]
+    rail(d, c2_bottom, c2_bottom + RAIL, [(fet.near, fet.left, fet.right) for fet in (m2, m2d, m2r)])
+    levels = rail(d, out_bottom, out_bottom + RAIL, [("lnaout", x, mc.right), ("vb2", mcr.left, mcr.right),
+                                                    ("xbias.lr", mcrr.left, m3r.inner[1])], metals=(M2,))
+    for fet in (m4, m4r):
+        rail(d, out_bottom, out_bottom + RAIL, [(fet.near, fet.left + 0.3, fet.right - 0.3)], metals=(M1, M2), name=False)
+    vdd_top = vdd_bottom + SUPPLY_RAIL
+    rails["vdd"] = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m3r.left + 0.8)])["vdd"][0]
+    rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
+
+    # join the cascode gates in Metal1 across the gaps between their bands
+    for first, second in ((mc, mcr), (mcr, mcrr)):
+        low, high = max(first.band.bottom, second.band.bottom), min(first.band.top, second.band.top)
+        d.box(METALS[M1], first.band.right - 0.1, low, second.band.left + 0.1, high)
+
+    # join the replica gates of M2
+    d.box(METALS[M1], m2d.band.right - 0.1, max(m2d.band.bottom, m2r.band.bottom), m2r.band.left + 0.1, min(m2d.band.top, m2r.band.top))
+
+    # stack lnaout in Metal2 to Metal5 along M3 and M4, and on to the right end of the rows over the replicas
+    lnaout = levels["lnaout"][0]
+    d.stack(M2, M5, lnaout)
+    exit_box = db.DBox(lnaout.right - 0.5, lnaout.bottom, m3r.right + 2.0, lnaout.top)
+    for level in (M4, M5):
+        d.rect(METALS[level], exit_box)
+    d.cuts(M4, db.DBox(lnaout.right + 0.3, lnaout.bottom, exit_box.right, lnaout.top))
+
+    # take vb2 from the cascode replica's drain down to the replica gates of M2 in Metal3
+    vb2 = levels["vb2"][0]
+    column = db.DBox(m2.right + 0.6, m2d.band.bottom, m2.right + 1.4, vb2.top)
+    d.rect(METALS[M3], column)
+    d.rect(METALS[M3], db.DBox(column.left, vb2.bottom, vb2.right, vb2.top))
+    d.cuts(M2, vb2)
+    d.rect(METALS[M3], db.DBox(column.left, m2d.band.bottom, m2d.band.left + 1.0, m2d.band.top))
+    return {"rails": rails, "m2": m2, "mc": mc, "m3": m3, "m4": m4, "m2d": m2d, "mcr": mcr, "m4r": m4r, "m3r": m3r,
+            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 2.0}
+
+
+
+def string(d, units, x, y, pitch=5.6):
+    """rsil units lying across, stacked from y up, each given as (path, net on its left head), joined
+    row to row where they share a net by Metal1 and Metal2 pads that reach out past the heads.
+    Returns {net: head} of the heads that no link joins, and the outline."""
+    rows, outline = [], db.DBox()
+    for k, (path, left_net) in enumerate(units):
+        nets = d.schematic[path][1][:2]
+        pair, box = resistor(d, path, x, y + k * pitch, across=True, reverse=nets[0] != left_net)
+        rows.append(dict(zip(nets, pair)))
+        outline += box
+    free = {}
+    for k, heads in enumerate(rows):
+        for net, head in heads.items():
+            partner = [other[net] for other in rows[max(0, k - 1):k] if net in other]
+            if partner:
+                low, high = partner[0], head
+                left = head.center().x < outline.center().x
+                pad = db.DBox(low.left - 3.0 if left else low.left, low.bottom, low.right if left else low.right + 3.0, high.top)
+                d.stack(M1, M2, pad)
+            elif not any(net in other for other in rows[k + 1:k + 2]):
+                free[net] = head
+    return free, outline
+
+
+def end_pad(d, head, rail_box):
+    """A head's Metal1 and Metal2 pad, reaching out to the left and on to the near edge of a rail."""
+    toward = rail_box.top if rail_box.top < head.bottom else rail_box.bottom
+    pad = db.DBox(head.left - 3.0, min(head.bottom, toward), head.right, max(head.top, toward))
+    for level in (M1, M2):
+        d.rect(METALS[level], pad)
+    d.cuts(M1, pad, margin=0.2)
+    return pad
+
+
+def splitter(d, x, y, lnaout):
+    """M5 in its p-well between its loads, RD above on spn and RS below on spp, with C5 on its left
+    from lnaout and the trim bank on its right. Rows from vss at y up to vdd."""
+    (c5_top, c5_bottom), = capacitor(d, "xsplit.XC5", x, y)
+    corridor = c5_bottom.right
+    xs = corridor + 18.0
+
+    # draw the strings and M5 between them, each string's ends on the left towards its rails
+    rs, rs_box = string(d, [("xsplit.XRS4", "vss"), ("xsplit.XRS3", "xsplit.rs2"), ("xsplit.XRS2", "xsplit.rs2"),
+                            ("xsplit.XRS1", "spp")], xs, y + SUPPLY_RAIL + 0.6)
+    spp_bottom = rs_box.top + 0.6
+    h5 = row_height(d, "xsplit.XM5", iso=("xsplit.XM5",))
+    spn_bottom = spp_bottom + RAIL + h5
+    m5 = isolated(d, "xsplit.XM5", "xsplit.XISO5", xs, spn_bottom, False, h5, "spn", (RAIL, RAIL), far_metal=M2)
+    rd, rd_box = string(d, [("xsplit.XRD4", "spn"), ("xsplit.XRD3", "xsplit.rd2"), ("xsplit.XRD2", "xsplit.rd2"),
+                            ("xsplit.XRD1", "vdd")], xs, spn_bottom + RAIL + 0.6)
+    vdd_bottom = rd_box.top + 0.6
+
+    # draw the rails: spn and spp in Metal2 over M5's ring, stacked to Metal5 on to the outputs
+    right = m5.right + 40.0
+    rails = {}
+    spp = rail(d, spp_bottom, spp_bottom + RAIL, [("spp", xs - 3.2, right)], metals=(M2,))["spp"][0]
+    spn = rail(d, spn_bottom, spn_bottom + RAIL, [("spn", xs - 3.2, right)], metals=(M2,))["spn"][0]
+    for box in (spp, spn):
+        d.stack(M2, M5, db.DBox(m5.right + 0.5, box.bottom, box.right, box.top))
+        for level in (M3, M4, M5):
+            d.rect(METALS[level], db.DBox(xs - 3.2, box.bottom, m5.right + 1.0, box.top))
+        d.cuts(M2, db.DBox(xs - 3.2, box.bottom, xs + 0.2, box.top))
+        d.cuts(M3, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
+        d.cuts(M4, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
+
+    # join each string's ends to its rails
+    end_pad(d, rs["spp"], spp)
+    end_pad(d, rd["spn"], spn)
+
+    # tie M5's isolbox ring to vdd at the middle of its right side, for a strap above to take
+    ring = m5.outline
+    cy = (spp.top + spn.bottom) / 2
+    d.box(VIAS[M1], ring.right - 0.605, cy - 0.095, ring.right - 0.415, cy + 0.095)
+    tie = d.stack(M2, M5, db.DBox(ring.right - 0.8, cy - 0.9, ring.right + 1.6, cy + 0.9))
+    d.rect(METALS[TM1], db.DBox(tie.left, cy - 1.1, tie.right, cy + 1.1))
+    d.cuts(M5, db.DBox(tie.left + 0.32, cy - 0.9, tie.right - 0.32, cy + 0.9), margin=0.1)
+    d.ties.append(("vdd", db.DBox(tie.left, cy - 1.1, tie.right, cy + 1.1)))
+
+    # draw the trim bank under spp: binary units switched to vss, their top plates up onto spp
+    units = [("xsplit.XCT0",), ("xsplit.XCT1A", "xsplit.XCT1B"), ("xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D")]
+    switches = ["xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2"]
+    h_t = row_height(d, *switches) + 1.55
+    piece_bottom = y + SUPPLY_RAIL + h_t
+    cursor = ring.right + 3.0
+    for n, (group, switch) in enumerate(zip(units, switches)):
+        fet = transistor(d, switch, cursor, piece_bottom, False, h_t, d.schematic[switch][1][0], gap=2.0)
+        piece = rail(d, piece_bottom, piece_bottom + RAIL, [(fet.near, fet.left, fet.right)])[fet.near][0]
+        plates = []
+        for n, path in enumerate(group):
+            plates += capacitor(d, path, fet.left + n * 5.0, piece.top + 1.5)
+        bottom = span(*(plate[1] for plate in plates))
+        d.rect(METALS[M5], bottom)
+        d.stack(M2, M5, db.DBox(piece.left + 0.3, piece.bottom, piece.left + 2.2, bottom.bottom + 1.0))
+        for top_plate, _ in plates:
+            tab = d.box(METALS[TM1], top_plate.center().x - 0.82, top_plate.top - 0.5, top_plate.center().x + 0.82, spp.top + 0.4)
+            d.cuts(M5, db.DBox(tab.left + 0.32, spp.bottom, tab.right - 0.32, spp.top), margin=0.1)
+
+        # take the trim gate up from its band in Metal3 and out to the left in Metal4, between the switches and their pieces
+        level_y = piece_bottom - 0.7 - 0.5 * n
+        riser = d.box(METALS[M3], fet.band.left, fet.band.bottom, fet.band.left + 0.6, level_y + 0.3)
+        d.box(VIAS[M3], riser.left + 0.205, level_y - 0.095, riser.left + 0.395, level_y + 0.095)
+        d.box(METALS[M4], corridor + 0.85 + 0.7 * n, level_y - 0.1, riser.right, level_y + 0.1)
+        d.line(d.schematic[switch][1][1], M4, corridor + 1.0 + 0.7 * n, level_y - 0.1, d.top_of_band, width=0.3)
+        cursor = max(fet.right, bottom.right) + 1.5
+
+    # draw the sense device beside the foot of RS, and RR under the vss rail from the foot on
+    sense = transistor(d, "xbias.XMSENSE", corridor + 3.3, y + SUPPLY_RAIL + h_t, False, h_t, "xbias.sense_drain", gap=2.0)
+    rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", sense.left, cursor)])["vss"][0]
+    end_pad(d, rs["vss"], rails["vss"])
+    rr, rr_box = string(d, [("xbias.XRR1", "xbias.sense"), ("xbias.XRR2", "xbias.rr2"), ("xbias.XRR3", "xbias.rr2"),
+                            ("xbias.XRR4", "vss")], xs, y - 7.2, pitch=1.6)
+    end_pad(d, rr["vss"], rails["vss"])
+    drain = rail(d, sense.outline.top, sense.outline.top + RAIL, [("xbias.sense_drain", sense.left, sense.right)])
+    drain = drain["xbias.sense_drain"][0]
+
+    # take sense, sense_drain and vb5 up the corridor between C5 and the strings
+    lines = {net: corridor + 10.5 + 0.7 * k for k, net in enumerate(("xbias.sense", "xbias.sense_drain", "vb5"))}
+    head = rr["xbias.sense"]
+    d.stack(M1, M4, db.DBox(head.left - 3.0, head.bottom - 0.1, head.left - 1.6, head.top + 0.1))
+    d.box(METALS[M4], lines["xbias.sense"] - 0.15, head.bottom - 0.1, head.left - 1.6, head.top + 0.1)
+    d.line("xbias.sense", M4, lines["xbias.sense"], head.bottom - 0.1, d.top_of_band, width=0.3)
+    d.box(METALS[M3], sense.band.right - 0.6, sense.band.bottom, sense.band.right, sense.band.top + 0.6)
+    d.box(METALS[M3], sense.band.right - 0.6, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6)
+    d.cuts(M3, db.DBox(lines["xbias.sense"] - 0.15, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6), margin=0.0)
+    d.cuts(M2, db.DBox(drain.right - 0.8, drain.bottom, drain.right, drain.top))
+    d.box(METALS[M3], drain.right - 0.8, drain.bottom, lines["xbias.sense_drain"] + 0.15, drain.top)
+    d.line("xbias.sense_drain", M3, lines["xbias.sense_drain"], drain.bottom, d.top_of_band, width=0.3)
+
+    # bias M5's gate from vb5 through RB5, standing in the corridor on the gate band's strip
+    (g5_head, vb5_head), rb5_box = resistor(d, "xsplit.XRB5", corridor + 4.0, m5.band.top + 0.6)
+    d.stack(M1, M5, db.DBox(g5_head.left, m5.band.bottom, g5_head.right, g5_head.top))
+    d.stack(M1, M3, db.DBox(vb5_head.left, vb5_head.bottom, vb5_head.right, vb5_head.top + 0.6))
+    d.box(METALS[M3], vb5_head.left, vb5_head.top, lines["vb5"] + 0.15, vb5_head.top + 0.6)
+    d.line("vb5", M3, lines["vb5"], vb5_head.bottom, d.top_of_band, width=0.3)
+
+    # put CBAL on spn under the vdd rail, its bottom plate up into the rail
+    (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
+    rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, cbal_bottom.right)])["vdd"][0]
+    end_pad(d, rd["vdd"], rails["vdd"])
+    d.stack(M2, M5, db.DBox(cbal_bottom.left, vdd_bottom, cbal_bottom.right, vdd_bottom + SUPPLY_RAIL))
+    d.rect(METALS[M5], db.DBox(cbal_bottom.left, cbal_bottom.top - 1.0, cbal_bottom.right, vdd_bottom + 0.5))
+    tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom - 0.4, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
+    d.cuts(M5, db.DBox(tab.left + 0.32, spn.bottom, tab.right - 0.32, spn.top), margin=0.1)
+
+    # take lnaout onto C5's top plate in TopMetal1, and C5's bottom plate onto M5's gate band in Metal5
+    d.box(METALS[TM1], lnaout.left + 2.0, lnaout.bottom - 0.4, c5_top.left + 1.0, lnaout.top + 2.0)
+    d.cuts(M5, db.DBox(lnaout.left + 2.0, lnaout.bottom, c5_bottom.left - 1.0, lnaout.top), margin=0.1)
+    d.box(METALS[M5], c5_bottom.right - 1.0, m5.band.bottom, m5.band.left + 1.0, m5.band.top)
+    return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL,
+            "c5": (c5_top, c5_bottom), "xs": xs}
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build/layout/rutile_lna.gds"))
+    args = parser.parse_args()
+    schematic = read_schematic(ROOT / "circuit")
+    d = Drawing("rutile_lna", schematic)
+    found = inputs(d, 10.0, 22.0, 2.0)
+    middle = core(d, found["c2"][1][1].right + 6.0, 22.0, found["c2"][1][1].right + 6.0)
+    splitter(d, middle["right"] + 8.0, 22.0, middle["lnaout"])
+    for note in d.notes:
+        print(f"note: {note}")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    d.layout.write(args.out)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
