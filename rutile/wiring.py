@@ -651,15 +651,15 @@ def group_name(key):
     return f"{model} with gate {gate} between {ends}" if gate else f"{model} between {ends}"
 
 
-def attribute(drawing, devices, names=None):
-    """Match drawn parts to netlist devices and give every contact its share of the current.
-    Returns the groups and each net's current on gates, bodies, wells and MIMs."""
+def match(drawing, devices, names=None, origin="netlist", parts=None):
+    """Group the devices by key and give each group its drawn parts (all of the drawing's by default),
+    checking widths and lengths. origin names where the devices come from, in the messages."""
     names = names or {}
     groups = {}
     for device in devices:
         if device.key is not None:
             groups.setdefault(device.key, Group(device.key)).devices.append(device)
-    for part in drawing.parts:
+    for part in drawing.parts if parts is None else parts:
         ends = frozenset(drawing.pieces[index].net for index, _ in part.sides)
         if part.model in MOS_MODELS:
             part.key = (part.model, part.gate, ends, round(part.l / 0.005))
@@ -668,26 +668,50 @@ def attribute(drawing, devices, names=None):
         if part.key not in groups:
             where = microns((part.box.center().x * drawing.dbu, part.box.center().y * drawing.dbu))
             raise WiringError(f"the drawn {group_name(part.key)} (L {part.l:.3f} um) at {where} um "
-                              f"matches no device of the netlist")
+                              f"matches no device of the {origin}")
         groups[part.key].parts.append(part)
 
     # check the widths and lengths
     for key, group in groups.items():
         group.name = names.get(key, group_name(key))
         if not group.parts:
-            raise WiringError(f"the netlist's {group.name} ({group.devices[0].name}) is not in the drawing")
+            raise WiringError(f"the {origin}'s {group.name} ({group.devices[0].name}) is not in the drawing")
         netlist_w = sum(device.w for device in group.devices)
         if abs(group.drawn_w - netlist_w) > MATCH_TOLERANCE * netlist_w + 0.01:
             raise WiringError(f"{group.name}: the drawing has {group.drawn_w:.3f} um of width, "
-                              f"the netlist {netlist_w:.3f} um")
+                              f"the {origin} {netlist_w:.3f} um")
         if key[0] in RESISTOR_MODELS:
             netlist_l = sum(device.l for device in group.devices)
             drawn_l = sum(part.l for part in group.parts)
             if abs(drawn_l - netlist_l) > MATCH_TOLERANCE * netlist_l + 0.01:
                 raise WiringError(f"{group.name}: the drawing has {drawn_l:.3f} um of length, "
-                                  f"the netlist {netlist_l:.3f} um")
+                                  f"the {origin} {netlist_l:.3f} um")
+    return groups
 
-    # share each group's current among its parts by width, then among each side's contacts
+
+def spread(drawing, group, net, total):
+    """{contact index: share} of a total split over a group's contacts on one net,
+    among its parts by width, then evenly among each side's contacts."""
+    shares = defaultdict(float)
+    for part in group.parts:
+        sides = [index for index, _ in part.sides if drawing.pieces[index].net == net]
+        share = total * part.w / group.drawn_w / len(sides)
+        for index in sides:
+            piece = drawing.pieces[index]
+            if not piece.contacts:
+                where = microns(drawing.um(inner_point(piece.polygon)))
+                raise WiringError(f"{group.name}: the terminal on {net} at {where} um has no contact")
+            for contact in piece.contacts:
+                shares[contact] += share / len(piece.contacts)
+    return shares
+
+
+def attribute(drawing, devices, names=None):
+    """Match drawn parts to netlist devices and give every contact its share of the current.
+    Returns the groups and each net's current on gates, bodies, wells and MIMs."""
+    groups = match(drawing, devices, names)
+
+    # share each group's current among its contacts
     minor = defaultdict(float)
     for device in devices:
         if len(device.currents) != len(device.nets):
@@ -701,18 +725,10 @@ def attribute(drawing, devices, names=None):
             total = sum(current for device in group.devices
                         for terminal, (other, current) in enumerate(zip(device.nets, device.currents))
                         if terminal in MAIN_TERMINALS[device.kind] and other == net)
-            for part in group.parts:
-                sides = [index for index, _ in part.sides if drawing.pieces[index].net == net]
-                share = total * part.w / group.drawn_w / len(sides)
-                for index in sides:
-                    piece = drawing.pieces[index]
-                    if not piece.contacts:
-                        where = microns(drawing.um(inner_point(piece.polygon)))
-                        raise WiringError(f"{group.name}: the terminal on {net} at {where} um has no contact")
-                    for contact in piece.contacts:
-                        item = drawing.contacts[contact]
-                        item.current += share / len(piece.contacts)
-                        item.shares[key] = item.shares.get(key, 0.0) + share / len(piece.contacts)
+            for contact, share in spread(drawing, group, net, total).items():
+                item = drawing.contacts[contact]
+                item.current += share
+                item.shares[key] = item.shares.get(key, 0.0) + share
     return groups, minor
 
 
@@ -779,8 +795,20 @@ class NetResult:
         return max(abs(level) for level in levels) if self.has_pin else max(levels) - min(levels)
 
 
+def network_matrices(a, b, g, size):
+    """Adjacency and Laplacian of a resistor network, given as node pairs and their conductances."""
+    adjacency = sparse.coo_matrix((g, (a, b)), shape=(size, size)).tocsr()
+    adjacency = adjacency + adjacency.T
+    return adjacency, sparse.diags(np.asarray(adjacency.sum(axis=1)).ravel()) - adjacency
+
+
 class Mesh:
     def __init__(self, drawing, tech, net, injections, fixed_pins):
+        self.build(drawing, tech, net, drawing.net_pins.get(net, []) if fixed_pins else [])
+        self.link_contacts(injections)
+
+    def build(self, drawing, tech, net, held):
+        """The net's metal as cells and cuts; held: (metal, box or polygon) areas at the reference."""
         self.drawing, self.tech, self.net = drawing, tech, net
         self.dbu = drawing.dbu
         self.rects = []
@@ -788,13 +816,12 @@ class Mesh:
         self.cut_links = ([], [], [], [])   # lower cell, upper cell, conductance, cut
         self.cut_boxes = []                 # (via, box, cuts' worth)
         self.contact_links = ([], [], [])   # contact node, cell, conductance
-        self.build_rects(fixed_pins)
+        self.build_rects(held)
         self.link_rects()
         self.link_cuts()
-        self.link_contacts(injections)
 
-    # cut each layer of the net into rectangles, pins apart
-    def build_rects(self, fixed_pins):
+    # cut each layer of the net into rectangles, held areas apart
+    def build_rects(self, held):
         db = self.drawing.db
         pieces = []
         for layer, metal in enumerate(METALS):
@@ -802,9 +829,9 @@ class Mesh:
             if shapes.is_empty():
                 continue
             pins = db.Region()
-            for pin_metal, box in self.drawing.net_pins.get(self.net, []):
-                if pin_metal == metal and fixed_pins:
-                    pins.insert(box)
+            for pin_metal, area in held:
+                if pin_metal == metal:
+                    pins.insert(area)
             for region, fixed in ((shapes - pins, False), (shapes & pins, True)):
                 for polygon in region.merged().each():
                     if not is_manhattan(polygon):
@@ -990,9 +1017,7 @@ class Mesh:
         a = np.concatenate([np.array(low, int), np.array(lower, int), np.array(nodes, int)])
         b = np.concatenate([np.array(high, int), np.array(upper, int), np.array(cells, int)])
         g = np.concatenate([np.array(g_planar, float), np.array(g_cut, float), np.array(g_contact, float)])
-        adjacency = sparse.coo_matrix((g, (a, b)), shape=(size, size)).tocsr()
-        adjacency = adjacency + adjacency.T
-        laplacian = sparse.diags(np.asarray(adjacency.sum(axis=1)).ravel()) - adjacency
+        adjacency, laplacian = network_matrices(a, b, g, size)
 
         fixed = np.zeros(size, bool)
         for rect in self.rects:
