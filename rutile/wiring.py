@@ -745,6 +745,12 @@ class Rect:
     ny: int = 1
     base: int = 0
     fixed: bool = False
+    port: int = None    # the tied area that holds the rectangle as one node, if any
+
+    @property
+    def whole(self):
+        """True where every cell stands at one level: a held or a tied area."""
+        return self.fixed or self.port is not None
 
     @property
     def dx(self):
@@ -807,8 +813,9 @@ class Mesh:
         self.build(drawing, tech, net, drawing.net_pins.get(net, []) if fixed_pins else [])
         self.link_contacts(injections)
 
-    def build(self, drawing, tech, net, held):
-        """The net's metal as cells and cuts; held: (metal, box or polygon) areas at the reference."""
+    def build(self, drawing, tech, net, held, tied=()):
+        """The net's metal as cells and cuts. held: (metal, box or polygon) areas at the reference;
+        tied: lists of such areas, each cut out in rectangles of its own to be joined as one node."""
         self.drawing, self.tech, self.net = drawing, tech, net
         self.dbu = drawing.dbu
         self.rects = []
@@ -816,12 +823,12 @@ class Mesh:
         self.cut_links = ([], [], [], [])   # lower cell, upper cell, conductance, cut
         self.cut_boxes = []                 # (via, box, cuts' worth)
         self.contact_links = ([], [], [])   # contact node, cell, conductance
-        self.build_rects(held)
+        self.build_rects(held, tied)
         self.link_rects()
         self.link_cuts()
 
-    # cut each layer of the net into rectangles, held areas apart
-    def build_rects(self, held):
+    # cut each layer of the net into rectangles, held and tied areas apart
+    def build_rects(self, held, tied=()):
         db = self.drawing.db
         pieces = []
         for layer, metal in enumerate(METALS):
@@ -832,14 +839,25 @@ class Mesh:
             for pin_metal, area in held:
                 if pin_metal == metal:
                     pins.insert(area)
-            for region, fixed in ((shapes - pins, False), (shapes & pins, True)):
+            ports = []
+            for areas in tied:
+                ports.append(db.Region())
+                for port_metal, area in areas:
+                    if port_metal == metal:
+                        ports[-1].insert(area)
+            rest = shapes - pins
+            for region in ports:
+                rest -= region
+            parts = [(rest, False, None), (shapes & pins, True, None)]
+            parts += [((shapes & region) - pins, False, port) for port, region in enumerate(ports)]
+            for region, fixed, port in parts:
                 for polygon in region.merged().each():
                     if not is_manhattan(polygon):
                         raise WiringError(f"{self.net}: a {metal} shape at "
                                           f"{microns(self.drawing.um(polygon.bbox().center()))} um is not Manhattan")
                     for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                         box = part.bbox()
-                        pieces.append(Rect(layer, box.left, box.bottom, box.right, box.top, fixed=fixed))
+                        pieces.append(Rect(layer, box.left, box.bottom, box.right, box.top, fixed=fixed, port=port))
         if not pieces:
             raise WiringError(f"{self.net} has no metal in the drawing")
 
@@ -929,7 +947,7 @@ class Mesh:
         if min(span_a[1], span_b[1]) <= max(span_a[0], span_b[0]):
             return
         # A pin cell is held at the supply on its whole area, so only the far cell's half length counts.
-        distance = (0 if first.fixed else depth_a / 2) + (0 if second.fixed else depth_b / 2)
+        distance = (0 if first.whole else depth_a / 2) + (0 if second.whole else depth_b / 2)
         if distance == 0:
             return
         for i in range(span_a[3]):
@@ -1324,12 +1342,30 @@ def resolve_lengths(keys, devices):
     return resolved
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rutile.wiring")
+def kit_file(given, relative, what):
+    """A file given on the command line, or else the kit's under $PDK_ROOT; it must exist."""
+    if given:
+        path = Path(given)
+    elif "PDK_ROOT" in os.environ:
+        path = Path(os.environ["PDK_ROOT"]) / relative
+    else:
+        raise WiringError(f"PDK_ROOT is not set, so the {what} cannot be found")
+    if not path.is_file():
+        raise WiringError(f"the {what} {path} does not exist")
+    return path
+
+
+def bench_arguments(program):
+    """The options that every check of the drawing takes."""
+    parser = argparse.ArgumentParser(prog=program)
     parser.add_argument("--gds", default=str(DEFAULT_GDS))
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--lef", help="technology LEF (default: the kit's under $PDK_ROOT)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = bench_arguments("python3 -m rutile.wiring").parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -1340,14 +1376,7 @@ def main(argv=None):
         return 2
 
     try:
-        if args.lef:
-            lef = Path(args.lef)
-        elif "PDK_ROOT" in os.environ:
-            lef = Path(os.environ["PDK_ROOT"]) / LEF
-        else:
-            raise WiringError("PDK_ROOT is not set, so the technology LEF cannot be found")
-        if not lef.is_file():
-            raise WiringError(f"the technology LEF {lef} does not exist")
+        lef = kit_file(args.lef, LEF, "technology LEF")
         if not Path(args.gds).is_file():
             raise WiringError(f"the GDS {args.gds} does not exist; run make layout")
 
