@@ -87,7 +87,7 @@ oppoint: setup
 # run the measurement tests, then the whole sign-off on every configuration
 test: pytest signoff pending
 
-pytest: setup
+pytest: setup layout
 	$(PYTHON) -m pytest -v tests
 
 signoff: setup layout
