@@ -14,6 +14,6 @@ XMFN vss gn outn outn sg13_lv_pmos w=480u l=0.15u ng=192 $ own n-well, 23 mS at 
 XMSN outn vbo vdd vdd sg13_lv_pmos w=280u l=0.5u ng=70 $ 70 fingers of the vbo replica, gm/Id 7
 
 * decouple the source gates
-XCBO vbo vdd cap_cmim w=30u l=30u $ 1.35 pF, holds vbo against output feedthrough
+XCBO vbo vdd cap_cmim w=45u l=20u $ 1.35 pF, holds vbo against output feedthrough; low enough to sit between the gate feeds
 
 .ends lna_out

@@ -46,6 +46,8 @@ RAIL = 1.8
 SUPPLY_RAIL = 3.0
 SEGMENT = 34.0     # widest PMOS between well taps (LU.a)
 TAP = 2.3          # room for a body tap at a device's end
+SPINE = 16.0       # height of the vss and vdd spines along the bottom and top edges
+RING = 2.0
 MIM_AREA = 5625.0  # largest MIM device (MIM.g)
 
 PORTS = "rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd vss".split()
@@ -97,7 +99,7 @@ def net_name(net):
 
 def cut_centres(low, high, size, pitch):
     """Centres of as many cuts as fit between low and high, spread evenly."""
-    count = max(0, int((high - low - size) / pitch + 1e-6) + 1)
+    count = max(0, math.floor((high - low - size) / pitch + 1e-6) + 1)
     start = (low + high) / 2 - (count - 1) * pitch / 2
     return [snap(start + n * pitch) for n in range(count)]
 
@@ -119,7 +121,8 @@ class Drawing:
         self.notes = []
         self.stubs = []   # (net, box): where a line from the bias row lands
         self.ties = []    # (net, box): TopMetal1 pads that a supply strap takes through TopVia2
-        self.top_of_band = 180.0
+        self.top_of_band = 193.0
+        self.rails = []   # [net, box, highest metal stacked along it] of every supply rail
 
 
     def box(self, layer, left, bottom, right, top):
@@ -342,8 +345,17 @@ def rail(d, bottom, top, pieces, metals=(M1, M2), name=True):
             d.cuts(M1, box)
         if name:
             d.label(net, M2, box.center().x, box.center().y)
+        if net in SUPPLIES and M2 in metals:
+            d.rails.append([net, box, M2])
         found.setdefault(net, []).append(box)
     return found
+
+
+def raise_rail(d, box, high):
+    """Stack a supply rail from Metal2 up to metal high along its length."""
+    entry = next(entry for entry in d.rails if entry[1] == box)
+    d.stack(M2, high, box)
+    entry[2] = high
 
 
 def isolbox(d, path, left, bottom, right, top):
@@ -453,6 +465,10 @@ def inputs(d, x, y, edge):
     levels = rail(d, x_bottom, x_top, [("x", rf_x.left, m1n.right), ("vbp1", m1pr.left, m1pr.right)])
     x_rail = levels["x"][0]
     d.stack(M2, M5, x_rail)
+    x_exit = db.DBox(x_rail.right - 0.5, x_rail.bottom, m1pr.right + 1.0, x_rail.top)
+    for level in (M4, M5):
+        d.rect(METALS[level], x_exit)
+    d.cuts(M4, db.DBox(x_rail.right + 0.3, x_rail.bottom, x_exit.right, x_rail.top))
 
     # close the diode of the M1P replica in Metal3 at its right end
     vbp1 = levels["vbp1"][0]
@@ -467,8 +483,17 @@ def inputs(d, x, y, edge):
 
     # join gp in Metal5: C1's bottom plate onto M1P's gate band
     d.box(METALS[M5], c1_bottom.right - 1.0, m1p.band.bottom, m1p.band.left + 1.0, m1p.band.top)
-    return {"rails": rails, "c2": plates, "x": x_rail, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
-            "right": m1pr.right, "top": vdd_bottom + SUPPLY_RAIL, "vbp1": vbp1}
+
+    # bias M1P's gate from vbp1 through RB1 over the vdd rail, its gp head down across the rail in Metal5
+    top = vdd_bottom + SUPPLY_RAIL
+    (gp_head, vbp1_head), _ = resistor(d, "xmatch.XRB1", m1p.band.left + 2.0, top + 1.0, across=True)
+    d.stack(M1, M5, db.DBox(gp_head.left - 0.2, gp_head.bottom, gp_head.right + 0.2, gp_head.top))
+    d.box(METALS[M5], gp_head.left - 0.2, m1p.band.bottom, gp_head.right + 0.2, gp_head.top)
+    d.stack(M1, M3, vbp1_head)
+    d.line("vbp1", M3, vbp1_head.center().x, vbp1_head.bottom, d.top_of_band)
+    d.line("vbp1", M3, m1pr.band.left + 0.4, m1pr.band.bottom, d.top_of_band, width=0.8)
+    return {"rails": rails, "c2": plates, "x": x_exit, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
+            "right": m1pr.right, "top": top}
 
 def core(d, x, y, rail_left):
     """M2 with its cascode MC above it on c2, the follower M3 and the bleed M4 above them on lnaout,
@@ -504,8 +529,10 @@ def core(d, x, y, rail_left):
     for fet in (m4, m4r):
         rail(d, out_bottom, out_bottom + RAIL, [(fet.near, fet.left + 0.3, fet.right - 0.3)], metals=(M1, M2), name=False)
     vdd_top = vdd_bottom + SUPPLY_RAIL
-    rails["vdd"] = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m3r.left + 0.8)])["vdd"][0]
-    rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
+    rails["vdd"] = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m4.right)])["vdd"][0]
+    rail(d, vdd_bottom, vdd_top, [("vdd", m4.right + 0.3, m3r.left + 0.8)])
+    levels_f = rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
+
 
     # join the cascode gates in Metal1 across the gaps between their bands
     for first, second in ((mc, mcr), (mcr, mcrr)):
@@ -530,8 +557,67 @@ def core(d, x, y, rail_left):
     d.rect(METALS[M3], db.DBox(column.left, vb2.bottom, vb2.right, vb2.top))
     d.cuts(M2, vb2)
     d.rect(METALS[M3], db.DBox(column.left, m2d.band.bottom, m2d.band.left + 1.0, m2d.band.top))
+    d.line("vb2", M3, column.center().x + 5.0, vb2.bottom, d.top_of_band, width=0.6)
+    d.box(METALS[M3], column.left, vb2.bottom, column.center().x + 5.3, vb2.top)
+
+    # put C3 over M3, its bottom plate down across the vdd rail onto the band, and C4 over M4 with its top plate so
+    (c3_top, c3_bottom), = capacitor(d, "xcancel.XC3", m3.left + 3.0, vdd_top + 1.5)
+    d.box(METALS[M5], max(c3_bottom.left, m3.band.left), m3.band.bottom, min(c3_bottom.right, m3.band.right), c3_bottom.bottom + 1.0)
+    (c4_top, c4_bottom), = capacitor(d, "xcancel.XC4", m4.left, vdd_top + 1.5)
+    strap = d.box(METALS[TM1], m4.band.left, m4.band.bottom - 0.4, m4.band.left + 8.0, c4_top.bottom + 1.0)
+    d.cuts(M5, db.DBox(strap.left + 0.4, m4.band.bottom, strap.right - 0.4, m4.band.top), margin=0.1)
+    raise_rail(d, rails["vdd"], M4)
+    d.stack(M4, M5, db.DBox(m4.left + 16.0, vdd_bottom, m4.left + 25.5, vdd_top))
+    d.box(METALS[M5], m4.left + 16.0, vdd_top - 1.0, m4.left + 25.5, c4_bottom.bottom + 1.0)
+
+    # bias M3's and M4's gates through RB3 between C3 and C4 and RB4 on C4's right
+    (g3_head, vb3_head), _ = resistor(d, "xcancel.XRB3", c3_bottom.right + 1.5, c3_bottom.bottom)
+    d.stack(M1, M5, db.DBox(c3_bottom.right - 1.0, g3_head.bottom, g3_head.right, g3_head.top + 1.0))
+    d.line("vb3", M3, vb3_head.center().x, vb3_head.bottom, d.top_of_band)
+    d.cuts(M1, vb3_head, margin=0.0)
+    d.box(VIAS[M2], vb3_head.center().x - 0.095, vb3_head.center().y - 0.095, vb3_head.center().x + 0.095, vb3_head.center().y + 0.095)
+    d.box(METALS[M2], vb3_head.left, vb3_head.bottom, vb3_head.right, vb3_head.top)
+    (vb4_head, g4_head), _ = resistor(d, "xcancel.XRB4", c4_bottom.right + 1.5, c4_top.top - 8.0, reverse=True)
+    d.stack(M1, M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.top))
+    d.box(METALS[M5], c4_top.right - 1.0, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9)
+    tab = d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.8, g4_head.right + 0.4, g4_head.bottom + 1.3)
+    d.cuts(M5, db.DBox(c4_bottom.right + 0.2, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9), margin=0.1)
+    d.stack(M1, M3, vb4_head)
+    d.line("vb4", M3, vb4_head.center().x, vb4_head.bottom, d.top_of_band)
+
+    # take the replica gates vb3 and vb4 and the replica drain f up to the bias row
+    for fet, net in ((m4r, "vb4"), (m3r, "vb3")):
+        d.line(net, M3, fet.band.left + 0.4, fet.band.bottom, d.top_of_band, width=0.8)
+    f = levels_f["xbias.f"][0]
+    d.cuts(M2, db.DBox(f.right - 1.0, f.bottom, f.right, f.top))
+    d.line("xbias.f", M3, f.right - 0.5, f.bottom, d.top_of_band, width=0.8)
+
+    # put CC under the core, fed from MC's gate band at its left end in Metal3 and Metal4, and take vbc up at the right end
+    (cc_top, cc_bottom), = capacitor(d, "xcancel.XCC", x - 4.0, y - 53.0)
+    pad = db.DBox(x - 4.0, cc_top.top + 1.9, x + 1.0, cc_top.top + 4.9)
+    d.rect(METALS[TM1], db.DBox(pad.left, cc_top.top - 1.0, pad.right, pad.top))
+    d.stack(M3, M5, pad)
+    d.cuts(M5, pad, margin=0.45)
+    for level in (M3, M4):
+        d.box(METALS[level], x - 4.0, pad.bottom, x - 1.5, mc.band.top)
+        d.box(METALS[level], x - 4.0, mc.band.bottom, mc.band.left + 1.0, mc.band.top)
+    d.cuts(M3, db.DBox(x - 4.0, pad.top, x - 1.5, mc.band.top))
+    d.stack(M2, M5, db.DBox(cc_bottom.right - 12.0, y, cc_bottom.right, y + SUPPLY_RAIL))
+    d.box(METALS[M5], cc_bottom.right - 12.0, cc_bottom.top - 1.0, cc_bottom.right, y + 1.0)
+    for level in (M1, M3):
+        d.box(METALS[level], mcrr.band.right - 0.1, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top)
+    d.cuts(M1, db.DBox(m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top))
+    d.cuts(M2, db.DBox(m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top))
+    d.box(METALS[M2], m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top)
+    d.line("vbc", M3, m3r.right + 2.1, mcrr.band.bottom, d.top_of_band, width=1.0)
+
+    # bias M2's gate from vb2 through RB2 under the vss rail, each head up across the rail in Metal3
+    (g2_head, vb2_head), _ = resistor(d, "xcancel.XRB2", m2d.band.left + 1.0 - 21.6, y - 2.2, across=True)
+    for head, band in ((g2_head, m2.band), (vb2_head, m2d.band)):
+        d.stack(M1, M3, db.DBox(head.left - 0.2, head.bottom, head.right + 0.2, head.top))
+        d.box(METALS[M3], head.left - 0.2, head.bottom, head.right + 0.2, band.top)
     return {"rails": rails, "m2": m2, "mc": mc, "m3": m3, "m4": m4, "m2d": m2d, "mcr": mcr, "m4r": m4r, "m3r": m3r,
-            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 2.0}
+            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom)}
 
 
 
@@ -587,8 +673,8 @@ def splitter(d, x, y, lnaout):
                             ("xsplit.XRD1", "vdd")], xs, spn_bottom + RAIL + 0.6)
     vdd_bottom = rd_box.top + 0.6
 
-    # draw the rails: spn and spp in Metal2 over M5's ring, stacked to Metal5 on to the outputs
-    right = m5.right + 40.0
+    # draw the rails: spn and spp in Metal2 over M5's ring, stacked to Metal5 on past the trim bank to the outputs
+    right = m5.right + 52.0
     rails = {}
     spp = rail(d, spp_bottom, spp_bottom + RAIL, [("spp", xs - 3.2, right)], metals=(M2,))["spp"][0]
     spn = rail(d, spn_bottom, spn_bottom + RAIL, [("spn", xs - 3.2, right)], metals=(M2,))["spn"][0]
@@ -609,9 +695,10 @@ def splitter(d, x, y, lnaout):
     cy = (spp.top + spn.bottom) / 2
     d.box(VIAS[M1], ring.right - 0.605, cy - 0.095, ring.right - 0.415, cy + 0.095)
     tie = d.stack(M2, M5, db.DBox(ring.right - 0.8, cy - 0.9, ring.right + 1.6, cy + 0.9))
-    d.rect(METALS[TM1], db.DBox(tie.left, cy - 1.1, tie.right, cy + 1.1))
+    d.rect(METALS[TM1], db.DBox(tie.left, cy - 1.1, ring.right + 23.0, cy + 1.1))
     d.cuts(M5, db.DBox(tie.left + 0.32, cy - 0.9, tie.right - 0.32, cy + 0.9), margin=0.1)
-    d.ties.append(("vdd", db.DBox(tie.left, cy - 1.1, tie.right, cy + 1.1)))
+    tie = db.DBox(ring.right + 17.0, cy - 1.1, ring.right + 23.0, cy + 1.1)
+    d.ties.append(("vdd", tie))
 
     # draw the trim bank under spp: binary units switched to vss, their top plates up onto spp
     units = [("xsplit.XCT0",), ("xsplit.XCT1A", "xsplit.XCT1B"), ("xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D")]
@@ -629,8 +716,8 @@ def splitter(d, x, y, lnaout):
         d.rect(METALS[M5], bottom)
         d.stack(M2, M5, db.DBox(piece.left + 0.3, piece.bottom, piece.left + 2.2, bottom.bottom + 1.0))
         for top_plate, _ in plates:
-            tab = d.box(METALS[TM1], top_plate.center().x - 0.82, top_plate.top - 0.5, top_plate.center().x + 0.82, spp.top + 0.4)
-            d.cuts(M5, db.DBox(tab.left + 0.32, spp.bottom, tab.right - 0.32, spp.top), margin=0.1)
+            tab = d.box(METALS[TM1], top_plate.center().x - 0.82, top_plate.top - 0.5, top_plate.center().x + 0.82, spp.top - 0.2)
+            d.cuts(M5, db.DBox(tab.left + 0.32, spp.center().y - 0.21, tab.right - 0.32, spp.center().y + 0.21), margin=0.0)
 
         # take the trim gate up from its band in Metal3 and out to the left in Metal4, between the switches and their pieces
         level_y = piece_bottom - 0.7 - 0.5 * n
@@ -638,7 +725,9 @@ def splitter(d, x, y, lnaout):
         d.box(VIAS[M3], riser.left + 0.205, level_y - 0.095, riser.left + 0.395, level_y + 0.095)
         d.box(METALS[M4], corridor + 0.85 + 0.7 * n, level_y - 0.1, riser.right, level_y + 0.1)
         d.line(d.schematic[switch][1][1], M4, corridor + 1.0 + 0.7 * n, level_y - 0.1, d.top_of_band, width=0.3)
-        cursor = max(fet.right, bottom.right) + 1.5
+        cursor = max(fet.right, bottom.right) + 2.5
+    if cursor > right - 8.0:
+        raise SystemExit(f"the trim bank reaches {cursor:g} um, past the end of spp")
 
     # draw the sense device beside the foot of RS, and RR under the vss rail from the foot on
     sense = transistor(d, "xbias.XMSENSE", corridor + 3.3, y + SUPPLY_RAIL + h_t, False, h_t, "xbias.sense_drain", gap=2.0)
@@ -672,19 +761,195 @@ def splitter(d, x, y, lnaout):
 
     # put CBAL on spn under the vdd rail, its bottom plate up into the rail
     (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
-    rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, cbal_bottom.right)])["vdd"][0]
+    rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, m5.right + 23.0)])["vdd"][0]
     end_pad(d, rd["vdd"], rails["vdd"])
     d.stack(M2, M5, db.DBox(cbal_bottom.left, vdd_bottom, cbal_bottom.right, vdd_bottom + SUPPLY_RAIL))
     d.rect(METALS[M5], db.DBox(cbal_bottom.left, cbal_bottom.top - 1.0, cbal_bottom.right, vdd_bottom + 0.5))
-    tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom - 0.4, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
-    d.cuts(M5, db.DBox(tab.left + 0.32, spn.bottom, tab.right - 0.32, spn.top), margin=0.1)
+    tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom + 0.2, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
+    d.cuts(M5, db.DBox(tab.left + 0.32, spn.center().y - 0.21, tab.right - 0.32, spn.center().y + 0.21), margin=0.0)
 
     # take lnaout onto C5's top plate in TopMetal1, and C5's bottom plate onto M5's gate band in Metal5
     d.box(METALS[TM1], lnaout.left + 2.0, lnaout.bottom - 0.4, c5_top.left + 1.0, lnaout.top + 2.0)
-    d.cuts(M5, db.DBox(lnaout.left + 2.0, lnaout.bottom, c5_bottom.left - 1.0, lnaout.top), margin=0.1)
+    d.cuts(M5, db.DBox(lnaout.left + 2.4, lnaout.bottom, lnaout.right, lnaout.top), margin=0.1)
     d.box(METALS[M5], c5_bottom.right - 1.0, m5.band.bottom, m5.band.left + 1.0, m5.band.top)
-    return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL,
+    return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL, "tie": tie,
+
             "c5": (c5_top, c5_bottom), "xs": xs}
+
+def outputs(d, x, y, spn, spp, edge):
+    """The follower pair: outn's follower and source under a shared vdd rail and outp's mirrored over it,
+    C7 under the pair feeding outn's follower along its gate band and C6 over it feeding outp's, and CBO
+    on vbo at the rail's left end. Both outputs leave by the right edge at x = edge; C7 starts at y."""
+    h_f = row_height(d, "xout.XMFP")
+    h_s = row_height(d, "xout.XMSP", "xbias.XMPO")
+    gx = x + 58.0
+
+    # draw C7 at the bottom, the rows over it from vss: MFN, outn, MSN, vdd, MSP with its replica, outp, MFP, vss
+    c7 = capacitor(d, "xout.XC7", gx - 10.0, y)
+    bottom = c7[0][1].top + 0.3
+    outn_bottom = bottom + SUPPLY_RAIL + h_f
+    vdd_bottom = outn_bottom + RAIL + h_s
+    outp_bottom = vdd_bottom + SUPPLY_RAIL + h_s
+    top = outp_bottom + RAIL + h_f
+    mfn = transistor(d, "xout.XMFN", gx, outn_bottom, False, h_f, "outn", tm1=True)
+    msn = transistor(d, "xout.XMSN", gx, outn_bottom + RAIL, True, h_s, "outn", tm1=True)
+    mpo = transistor(d, "xbias.XMPO", gx - 8.0, outp_bottom, False, h_s, "vbo", tm1=True)
+    msp = transistor(d, "xout.XMSP", gx, outp_bottom, False, h_s, "outp", tm1=True)
+    mfp = transistor(d, "xout.XMFP", gx, outp_bottom + RAIL, True, h_f, "outp", tm1=True)
+    c6 = capacitor(d, "xout.XC6", gx - 10.0, top + SUPPLY_RAIL + 0.3)
+    right = max(mfn.right, mfp.right)
+
+    # draw the rails: vss under Metal5 so that the gate feeds cross it, vdd and the outputs stacked to Metal5
+    rails = {"vss": [rail(d, bottom, bottom + SUPPLY_RAIL, [("vss", gx, edge - 2.0)])["vss"][0],
+                     rail(d, top, top + SUPPLY_RAIL, [("vss", gx, edge - 2.0)])["vss"][0]],
+             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", mpo.left, edge - 2.0)])["vdd"][0]}
+    for box in rails["vss"]:
+        raise_rail(d, box, M4)
+    raise_rail(d, rails["vdd"], M5)
+
+    outs = {}
+    for net, low in (("outn", outn_bottom), ("outp", outp_bottom)):
+        rail(d, low, low + RAIL, [(net, gx, right)])
+        exit_box = db.DBox(gx, low - 0.4, edge, low + RAIL + 0.4)
+        d.stack(M2, M5, db.DBox(gx, low, right, low + RAIL))
+        d.rect(METALS[M5], db.DBox(right - 1.0, low, edge, low + RAIL))
+        d.rect(METALS[TM1], db.DBox(right - 6.5, exit_box.bottom, edge, exit_box.top))
+        d.cuts(M5, db.DBox(right - 6.0, low, right, low + RAIL), margin=0.1)
+        d.pin(net, TM1, db.DBox(edge - 2.0, exit_box.bottom, edge, exit_box.top))
+        outs[net] = exit_box
+    vbo = rail(d, outp_bottom, outp_bottom + RAIL, [("vbo", mpo.left, mpo.right)])["vbo"][0]
+
+    # close the replica's diode, and join its gate band to MSP's
+    link = d.box(METALS[M3], mpo.band.left, mpo.band.bottom, mpo.band.left + 0.8, vbo.top)
+    d.cuts(M2, db.DBox(link.left, vbo.bottom, link.right, vbo.top))
+    d.box(METALS[M1], mpo.band.right - 0.1, max(mpo.band.bottom, msp.band.bottom), msp.band.left + 0.1, min(mpo.band.top, msp.band.top))
+
+    # put CBO at the left end of the vdd rail, its bottom plate on the rail and its top plate on both vbo bands
+    (cbo_top, cbo_bottom), = capacitor(d, "xout.XCBO", mpo.left - 48.0, vdd_bottom + SUPPLY_RAIL / 2 - 10.6)
+    d.stack(M2, M5, db.DBox(cbo_bottom.right - 1.0, vdd_bottom, mpo.left - 0.6, vdd_bottom + SUPPLY_RAIL))
+    for level in (M2, M3, M4, M5):
+        d.box(METALS[level], mpo.left - 1.0, vdd_bottom, mpo.left + 0.5, vdd_bottom + SUPPLY_RAIL)
+
+    for band in (msn.band, mpo.band):
+        d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 1.0, band.top)
+
+    # join each cap's units, feed its bottom plates across the vss rail onto the gate band, and its top plates from the splitter
+    for plates, band, rail_box, up in ((c7, mfn.band, spp, True), (c6, mfp.band, spn, False)):
+        (top_a, bottom_a), (top_b, bottom_b) = plates
+        d.box(METALS[M5], bottom_a.right - 1.0, bottom_a.center().y - 10.0, bottom_b.left + 1.0, bottom_a.center().y + 10.0)
+        d.box(METALS[TM1], top_a.right - 1.0, top_a.center().y - 10.0, top_b.left + 1.0, top_a.center().y + 10.0)
+        edge_y = bottom_a.top if up else bottom_a.bottom
+        d.box(METALS[M5], band.left, edge_y - (1.0 if up else -1.0), min(band.right, bottom_b.right), band.top if up else band.bottom)
+        riser = d.box(METALS[TM1], rail_box.right - 6.5, rail_box.bottom - 0.4, rail_box.right - 2.5, top_a.center().y)
+        d.cuts(M5, db.DBox(riser.left + 0.4, rail_box.bottom, riser.right - 0.4, rail_box.top), margin=0.1)
+        d.box(METALS[TM1], riser.left, top_a.center().y - 10.0, top_a.left + 1.0, top_a.center().y + 10.0)
+
+    # return the follower gates to vss through RBP and RBN at the right end of their gate bands
+    for path, band, rail_box in (("xout.XRBP", mfp.band, rails["vss"][1]), ("xout.XRBN", mfn.band, rails["vss"][0])):
+        (gate_head, vss_head), _ = resistor(d, path, right + 1.0, band.center().y - 0.45, across=True)
+        d.box(METALS[M1], band.right - 0.5, gate_head.bottom, gate_head.right, gate_head.top)
+        d.box(METALS[M1], vss_head.left, min(vss_head.bottom, rail_box.bottom + 0.5), vss_head.right, max(vss_head.top, rail_box.top - 0.5))
+
+    # take vbo up from CBO's top plate on the left of C6
+    tab = d.box(METALS[TM1], cbo_top.left - 4.0, cbo_top.top - 3.0, cbo_top.left + 1.0, cbo_top.top)
+    pad = d.stack(M4, M5, db.DBox(tab.left, tab.bottom, tab.left + 3.0, tab.top))
+    d.cuts(M5, pad, margin=0.45)
+    d.line("vbo", M4, pad.left + 0.5, pad.bottom, d.top_of_band, width=1.0)
+    return {"rails": rails, "outs": outs, "vbo": vbo, "right": right, "top": c6[0][1].top}
+
+
+
+def supply(d, width, height, straps):
+    """vss along the bottom edge and vdd along the top edge on TopMetal2, each its net's pin, and straps
+    up from vss or down from vdd, each taken onto every rail of its net that it crosses."""
+    spines = {"vss": db.DBox(0.0, 0.0, width, SPINE), "vdd": db.DBox(0.0, height - SPINE, width, height)}
+    plates = []
+    for net, box in spines.items():
+        d.pin(net, TM2, box)
+        plates.append((net, box))
+    for net, left, right, reach in straps:
+        low, high = (SPINE - 1.0, reach) if net == "vss" else (reach, height - SPINE + 1.0)
+        plates.append((net, d.box(METALS[TM2], left, low, right, high)))
+    for net, box in d.ties:
+        strap = next((plate for other, plate in plates if other == net and plate.contains(box.center())), None)
+        if strap is None:
+            raise SystemExit(f"no {net} strap over the tie at {box.center()}")
+        d.cuts(TM1, box, margin=0.5)
+
+    # take each rail up to TopMetal1 where a strap of its net crosses it, its TopMetal1 clear of other nets'
+    existing = db.Region(d.top.begin_shapes_rec(d.layout.layer(*METALS[TM1])))
+    for net, rail_box, high in d.rails:
+        for other, plate in plates:
+            tie = rail_box & plate
+            if other != net or tie.empty() or tie.width() < 2.0:
+                continue
+            area = db.Region(tie.to_itype(d.layout.dbu))
+            free = area - existing.not_interacting(area).sized(int(1.7 / d.layout.dbu))
+            pieces = sorted(free.each(), key=lambda polygon: -polygon.area())
+            top = pieces[0].bbox().to_dtype(d.layout.dbu) if pieces else None
+            if top is None or top.height() < 2.0:
+                raise SystemExit(f"no room to take the {net} rail at {tie.center()} up to its strap")
+            for level in range(high, M5):
+                d.rect(METALS[level + 1], tie)
+                d.cuts(level, tie)
+            d.rect(METALS[TM1], top)
+            d.cuts(M5, top.enlarged(-0.32, -0.32), margin=0.1)
+            d.cuts(TM1, top, margin=0.5)
+
+
+
+def ring(d, width, height):
+    """Tie the substrate all round with a ring, joined to the vss spine along the bottom edge."""
+    outer = db.DBox(0.0, 0.0, width, height)
+    inner = outer.enlarged(-RING, -RING)
+    for layer, shrink in ((PSD, 0.0), (ACTIV, 0.1), (METALS[M1], 0.15)):
+        region = db.Region(outer.enlarged(-shrink, -shrink).to_itype(0.001)) - db.Region(inner.enlarged(shrink, shrink).to_itype(0.001))
+        d.top.shapes(d.layout.layer(*layer)).insert(region)
+    for side in (db.DBox(0.3, 0.3, width - 0.3, RING - 0.3), db.DBox(0.3, height - RING + 0.3, width - 0.3, height - 0.3),
+                 db.DBox(0.3, RING + 0.3, RING - 0.3, height - RING - 0.3), db.DBox(width - RING + 0.3, RING + 0.3, width - 0.3, height - RING - 0.3)):
+        for cx in [side.left + 0.08 + 0.5 * n for n in range(int((side.width() - 0.16) / 0.5) + 1)]:
+            for cy in [side.bottom + 0.08 + 0.5 * n for n in range(int((side.height() - 0.16) / 0.5) + 1)]:
+                d.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    for cx in [8.0 + 12.0 * n for n in range(int((width - 16.0) / 12.0) + 1)]:
+        tie = d.stack(M1, TM1, db.DBox(cx - 1.2, 0.2, cx + 1.2, RING + 0.8))
+        d.cuts(TM1, tie, margin=0.5)
+
+
+def build(d):
+    """Place the blocks in signal order from the left edge, then the bias row along the top and the supply."""
+    edge = RING
+    found = inputs(d, 10.0, 22.0, edge)
+    middle = core(d, found["c2"][1][1].right + 7.0, 70.0, found["c2"][1][1].right + 7.0)
+
+    # join g2 from C2's right column onto M2's gate band, and x from the matching pair down onto C3
+    plates = found["c2"]
+    band = middle["m2"].band
+    d.box(METALS[TM1], plates[1][0].right - 2.0, band.bottom - 0.5, band.right + 0.4, band.top + 10.0)
+    d.cuts(M5, band, margin=0.1)
+    x_exit, (c3_top, _) = found["x"], middle["c3"]
+    drop = d.box(METALS[TM1], x_exit.right - 6.0, c3_top.top - 1.0, x_exit.right, x_exit.top + 0.4)
+    d.cuts(M5, db.DBox(drop.left + 0.4, x_exit.bottom, drop.right - 0.4, x_exit.top), margin=0.1)
+
+    split = splitter(d, middle["right"] + 6.0, 50.0, middle["lnaout"])
+    width = split["right"] + 8.0 + 220.0
+    out = outputs(d, split["right"] + 8.0, 22.0, split["spn"], split["spp"], width - edge)
+    height = d.top_of_band + 47.0 + SPINE
+
+    # feed every block's rails from straps between and beside the RF paths
+    gap_left = plates[1][1].right + 1.0
+    straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 6.0),
+              ("vdd", found["m1pr"].right - 20.0, found["m1pr"].right - 16.0, found["rails"]["vdd"].bottom),
+              ("vss", middle["m2"].left + 16.0, middle["m2"].left + 25.5, middle["rails"]["vss"].top),
+              ("vss", middle["m2d"].left + 0.5, middle["m2d"].left + 10.0, middle["rails"]["vss"].top),
+              ("vdd", middle["m4"].left + 16.0, middle["m4"].left + 25.5, middle["rails"]["vdd"].bottom),
+              ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["rails"]["vss"].top),
+              ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
+              ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
+              ("vss", width - 24.5, width - 15.0, d.top_of_band + 6.0)]
+    supply(d, width, height, straps)
+    ring(d, width, height)
+    return width, height
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -692,14 +957,12 @@ def main():
     args = parser.parse_args()
     schematic = read_schematic(ROOT / "circuit")
     d = Drawing("rutile_lna", schematic)
-    found = inputs(d, 10.0, 22.0, 2.0)
-    middle = core(d, found["c2"][1][1].right + 6.0, 22.0, found["c2"][1][1].right + 6.0)
-    splitter(d, middle["right"] + 8.0, 22.0, middle["lnaout"])
+    width, height = build(d)
     for note in d.notes:
         print(f"note: {note}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     d.layout.write(args.out)
-    print(f"wrote {args.out}")
+    print(f"wrote {args.out}: {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":
