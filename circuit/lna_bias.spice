@@ -31,7 +31,7 @@ XMPF f pl vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 75 uA, I3 over 36
 XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of M2
 XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of MC
 XM3R f vb3 lr lr sg13_lv_nmos w=4.75u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
-XISOR lr vdd vss isolbox l=8.66u w=10.5u $ own p-well, as M3
+XISOR lr vdd vss isolbox l=11.5u w=8.11u $ own p-well, as M3
 XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ M4 at one thirty-sixth
 
 * shift f down to vb4

@@ -12,7 +12,7 @@ XM5 spn g5 spp spp sg13_lv_nmos w=62u l=0.15u ng=31 $ 2.1 mA, 2 um fingers as th
 
 * Put M5 in its own p-well tied to spp. Without body effect each side gains
 * about 0.4 dB, and the well junction supplies most of the source-side cap.
-XISO5 spp vdd vss isolbox l=24.58u w=6.35u $ well junction to vdd, as drawn around M5, balanced by the trim bank
+XISO5 spp vdd vss isolbox l=24.03u w=7.35u $ well junction to vdd, as drawn around M5, balanced by the trim bank
 
 * load the drain with four 40 ohm units
 XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.34 V at 2.1 mA

@@ -23,93 +23,34 @@ atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-ACTIV, POLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
+ACTIV, POLY, PSD, NWELL, CONT, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0), (36, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 TEXT, PIN = 25, 2
-
-TRACK = 1.2       # pitch of the channel tracks
-TRACK_WIDTH = 0.3
-STUB_WIDTH = 0.26
-GAP = 2.0         # space between parts in a row
-CHANNEL_GAP = 1.5  # space between a row and its channel
-
-MIM_AREA = 5625.0  # largest MIM device, MIM.g
-SEGMENT = 34.0     # widest PMOS between well taps
+SUPPLIES = ("vdd", "vss")
 
 # cut sizes and pitches; arrays keep the wider spacing that the LEF asks of adjacent cuts
 CUT, CUT_PITCH = 0.19, 0.48
 TOPVIA1, TOPVIA1_PITCH = 0.42, 0.84
 TOPVIA2, TOPVIA2_PITCH = 0.9, 1.96
+CUTS = {M5: (TOPVIA1, TOPVIA1_PITCH), TM1: (TOPVIA2, TOPVIA2_PITCH)}
 
-SUPPLIES = ("vdd", "vss")
-RAIL = 1.8         # height of a rail under a row of strips
-SUPPLY_RAIL = 3.0  # height of a vdd or vss rail, for more rows of cuts
-SPINE = 16.0       # supply spines along the left (vss) and right (vdd) edges
-STRAP_SPACE = 5.0  # TopMetal2 space between the vdd and vss straps of a channel
+# a transistor between two rails: the gate band on one side, its Metal1 bar and
+# manifold BAND tall, the active GAP from the rail on the other side
+GAP = 0.45
+GAP_ISO = 0.9
+BAND = 2.2
+BAND_RAIL = 0.25
+RAIL = 1.8
+SUPPLY_RAIL = 3.0
+SEGMENT = 34.0     # widest PMOS between well taps (LU.a)
+TAP = 2.3          # room for a body tap at a device's end
+SPINE = 16.0       # height of the vss and vdd spines along the bottom and top edges
+RING = 2.0
+MIM_AREA = 5625.0  # largest MIM device (MIM.g)
 
 PORTS = "rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd vss".split()
-
-# nets that carry a milliamp or more in a channel: width of their tracks and stubs in um
-WIDE = {net: 2.0 for net in ["spn", "spp", "xsplit.rd1", "xsplit.rd2", "xsplit.rd3",
-                             "xsplit.rs1", "xsplit.rs2", "xsplit.rs3"]}
-WIDE.update({"vdd": 1.0, "vss": 1.0})
-
-# width of each channel's vdd and vss straps, by the row below the channel, for the current of its rows
-STRAPS = {0: (16.0, 18.0), 1: (18.0, 6.0), 2: (6.0, 10.0), 3: (10.0, 6.0), 4: (6.0, 12.0), 5: (12.0, 6.0), 6: (6.0, 6.0)}
-
-# stacked transistors: tiers from the bottom, each device with its orientation and the side its pins leave by
-# A tier's top rail is the next tier's bottom rail, so the current of c2, lnaout, x and the outputs stays local.
-GROUPS = {
-    "match": [
-        [dict(path="xmatch.XM1N", exit="left"), dict(path="xbias.XMNA", exit="right", gap=3.0, after=["xmatch.XM1P"])],
-        [dict(path="xmatch.XM1P", flip=True, exit="left"), dict(path="xbias.XMP1R", replica=True, flip=True, exit="right", align="xbias.XMNA")],
-    ],
-    "core": [
-        [dict(path="xcancel.XM2", exit="left", dummy=True),
-         dict(path="xbias.XM2D", replica=True, exit="right", gap=3.0), dict(path="xbias.XM2R", replica=True, exit="right", join_gate=True)],
-        [dict(path="xcancel.XMC", exit="left", align="xcancel.XM2", taps=False),
-         dict(path="xbias.XMCR", exit="right", align="xbias.XM2D", taps=False, join_gate=True, drain_to_gate="xbias.XM2D"),
-         dict(path="xbias.XMCRR", exit="right", align="xbias.XM2R", taps=False, join_gate=True)],
-        [dict(path="xcancel.XM3", iso="xcancel.XISO", exit="left"),
-         dict(path="xcancel.XM4", flip=True, exit="left"),
-         dict(path="xbias.XM4R", replica=True, flip=True, exit="right", align="xbias.XMCRR"),
-         dict(path="xbias.XM3R", iso="xbias.XISOR", exit="right", ring="left")],
-    ],
-    "split": [
-        [dict(path="xsplit.XM5", iso="xsplit.XISO5", exit="right", rail_exit={"spn": "left", "spp": "left"}, ring="point")],
-    ],
-    "out": [
-        [dict(path="xout.XMFP", flip=True, exit="left"), dict(path="xout.XMFN", flip=True, exit="right", mirror=True, gap=12.0)],
-        [dict(path="xout.XMSP", flip=True, exit="left", join_gate=False),
-         dict(path="xbias.XMPO", replica=True, flip=True, exit="left", join_gate=True, center=True),
-         dict(path="xout.XMSN", flip=True, exit="right", join_gate=True, mirror=True, align_right="xout.XMFN")],
-    ],
-}
-
-# place every instance: rows from the bottom, each a list of parts from the left
-# A part is an instance path, ("iso", isolbox path, [instance paths]), ("group", name) or ("string", ...).
-FLOORPLAN = [
-    ["xmatch.XRB1", "xmatch.XRF", ("group", "match"), ("group", "core"), "xcancel.XRB2", "xcancel.XRB3", "xcancel.XRB4"],
-    ["xmatch.XC1", "xcancel.XC2A", "xcancel.XC2B", "xcancel.XC2C", "xcancel.XC2D", "xcancel.XC3", "xcancel.XC4", "xcancel.XCC"],
-    [("string", ["xsplit.XRD4", "xsplit.XRS1", "xsplit.XRD3", "xsplit.XRS2", "xsplit.XRD2", "xsplit.XRS3",
-                 "xsplit.XRD1", "xsplit.XRS4"], ["xbias.XRR4", "xbias.XRR3", "xbias.XRR2", "xbias.XRR1"], "xbias.XMSENSE"),
-     ("group", "split"), ("iso", "xbias.XISO5R", ["xbias.XMR"]),
-     "xsplit.XCT0", "xsplit.XCT1A", "xsplit.XCT1B", "xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D",
-     "xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2", "xsplit.XCBAL", "xsplit.XC5", "xsplit.XRB5", "xbias.XCV3"],
-    ["xout.XRBP", "xout.XC6", "xout.XCBO", "xout.XC7", "xout.XRBN"],
-    [("group", "out")],
-    ["xbias.XMREF", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XMBC",
-     "xbias.XMLS", "xbias.XCF", "xbias.XRU", "xbias.XRV3", "xbias.XMPB", "xbias.XMPC", "xbias.XMPL", "xbias.XMPF",
-     "xbias.XMPS", "xbias.XMF"],
-]
-
-# parts drawn mirrored, so that the two output followers mirror each other about the centre line of the rows
-MIRRORED = {"xout.XRBN", "xout.XC7"}
-
-# nets that benches probe inside the cell
-PROBED = ["lnaout", "x", "spn", "spp", "xbias.f", "xbias.sense_drain", "xcancel.c2"]
 
 
 def number(text):
@@ -124,8 +65,7 @@ def read_schematic(folder, top="rutile_lna"):
     for path in sorted(folder.glob("*.spice")):
         name = None
         for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
-            line = line.split("$")[0].strip()
-            words = line.split()
+            words = line.split("$")[0].split()
             if not words or words[0].startswith("*"):
                 continue
             if words[0].lower() == ".subckt":
@@ -159,50 +99,66 @@ def net_name(net):
 
 def cut_centres(low, high, size, pitch):
     """Centres of as many cuts as fit between low and high, spread evenly."""
-    count = max(0, int((high - low - size) / pitch + 1e-6) + 1)
-    if count == 0:
-        return []
+    count = max(0, math.floor((high - low - size) / pitch + 1e-6) + 1)
     start = (low + high) / 2 - (count - 1) * pitch / 2
     return [snap(start + n * pitch) for n in range(count)]
 
 
+def span(*boxes):
+    outline = db.DBox()
+    for box in boxes:
+        outline += box
+    return outline
+
+
 class Drawing:
-    def __init__(self, name):
+    def __init__(self, name, schematic):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.pins = []    # (net, x, y, metal index) for the channel router
-        self.rails = []   # (net, box) on Metal2, taken up to TopMetal1 and on to a strap
-        self.blocked = []  # boxes on Metal4 that no trunk may cross
-        self.labels = []  # (net, x, y, metal index) of nets that no channel reaches
-        self.landings = []  # (net, box) where TopMetal1 meets a strap through TopVia2
+        self.schematic = schematic
+        self.placed = set()
         self.notes = []
+        self.stubs = []   # (net, box): where a line from the bias row lands
+        self.ties = []    # (net, box): TopMetal1 pads that a supply strap takes through TopVia2
+        self.top_of_band = 193.0
+        self.rails = []   # [net, box, highest metal stacked along it] of every supply rail
+
 
     def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+        box = db.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
+        self.top.shapes(self.layout.layer(*layer)).insert(box)
+        return box
 
-    def place(self, pcell, params, x, y, rotation=0, flip=False):
+    def rect(self, layer, box):
+        return self.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def device(self, path):
+        if path in self.placed:
+            raise SystemExit(f"{path} is drawn twice")
+        self.placed.add(path)
+        return self.schematic[path]
+
+    def place(self, pcell, params, x, y, rotation=0, anchor=None):
+        """Place a PCell with the lower left corner of its outline, or of its shapes on anchor, at x, y."""
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        trans = db.DCplxTrans(1, rotation, flip, 0, 0)
-        bbox = cell.dbbox().transformed(trans)
-        trans = db.DCplxTrans(1, rotation, flip, x - bbox.left, y - bbox.bottom)
+        trans = db.DCplxTrans(1, rotation, False, 0, 0)
+        if anchor is None:
+            reference = cell.dbbox().transformed(trans)
+        else:
+            reference = span(*(shape.dbbox() for shape in cell.each_shape(self.layout.layer(*anchor)))).transformed(trans)
+        trans = db.DCplxTrans(1, rotation, False, x - reference.left, y - reference.bottom)
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
 
     def shapes(self, cell, trans, layer):
-        index = self.layout.layer(*layer)
-        return [shape.dbbox().transformed(trans) for shape in cell.each_shape(index) if shape.is_box() or shape.is_polygon()]
+        boxes = [shape.dbbox().transformed(trans) for shape in cell.each_shape(self.layout.layer(*layer))
+                 if shape.is_box() or shape.is_polygon()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
-    def via_stack(self, x, y, low, high):
-        """Vias from metal low up to metal high at one point, with a pad on each metal between."""
-        for level in range(low, high):
-            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for level in range(low + 1, high):
-            self.box(METALS[level], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-    def via_array(self, level, box, margin=0.06):
+    def cuts(self, level, box, margin=0.06):
         """Fill a box with cuts between metal level and the one above, inside a margin."""
-        size, pitch = {M5: (TOPVIA1, TOPVIA1_PITCH), TM1: (TOPVIA2, TOPVIA2_PITCH)}.get(level, (CUT, CUT_PITCH))
+        size, pitch = CUTS.get(level, (CUT, CUT_PITCH))
         xs = cut_centres(box.left + margin, box.right - margin, size, pitch)
         ys = cut_centres(box.bottom + margin, box.top - margin, size, pitch)
         for cx in xs:
@@ -210,999 +166,792 @@ class Drawing:
                 self.box(VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
         return len(xs) * len(ys)
 
-    def bar(self, low, high, box):
+    def stack(self, low, high, box):
         """The same box on every metal from low to high, joined by full arrays of cuts."""
         for level in range(low, high + 1):
-            self.box(METALS[level], box.left, box.bottom, box.right, box.top)
+            self.rect(METALS[level], box)
         for level in range(low, high):
-            self.via_array(level, box)
+            margin = {M5: 0.1, TM1: 0.5}.get(level, 0.06)
+            self.cuts(level, box.enlarged(-0.32, -0.32) if level == M5 else box, margin)
+        return box
+
+    def line(self, net, level, x, bottom, top, width=0.4):
+        """A vertical line on one metal, with its top end left for the bias row to reach."""
+        box = self.box(METALS[level], x - width / 2, bottom, x + width / 2, top)
+        self.stubs.append((net, level, box))
+        return box
+
+    def label(self, net, level, x, y):
+        self.top.shapes(self.layout.layer(METALS[level][0], TEXT)).insert(db.DText(net_name(net), snap(x), snap(y)))
+
+    def pin(self, net, level, box):
+        self.rect(METALS[level], box)
+        self.rect((METALS[level][0], PIN), box)
+        self.label(net, level, box.center().x, box.center().y)
 
 
 # parts
 
-def well_tap(drawing, x, y, in_nwell):
+def well_tap(d, x, y, in_nwell):
     """A 1 um tap. The kit's ntap1 brings nBuLay, which Magic reads as a deep n-well on the whole well."""
     if not in_nwell:
-        drawing.place("ptap1", {"w": "1u", "l": "1u"}, x - 0.03, y - 0.03)
-        return
-    drawing.box(ACTIV, x, y, x + 1.0, y + 1.0)
-    drawing.box(METALS[M1], x + 0.08, y + 0.03, x + 0.92, y + 0.97)
+        d.place("ptap1", {"w": "1u", "l": "1u"}, x - 0.03, y - 0.03)
+        return db.DBox(x, y, x + 1.0, y + 1.0)
+    d.box(ACTIV, x, y, x + 1.0, y + 1.0)
+    d.box(METALS[M1], x + 0.08, y + 0.03, x + 0.92, y + 0.97)
     for cx in (0.16, 0.5, 0.84):
         for cy in (0.16, 0.5, 0.84):
-            drawing.box(CONT, x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
+            d.box(CONT, x + cx - 0.08, y + cy - 0.08, x + cx + 0.08, y + cy + 0.08)
+    return db.DBox(x, y, x + 1.0, y + 1.0)
 
 
-def mos(drawing, x, y, model, nets, sizes):
-    """A transistor with its gate fingers joined by a poly bar above the channel, and a body tap at each end."""
-    width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
+
+def row_height(d, *paths, iso=()):
+    """Height between the rails of a row of transistors: gap, finger, gate band."""
+    heights = []
+    for path in paths:
+        sizes = d.schematic[path][2]
+        heights.append((GAP_ISO if path in iso else GAP) + sizes["w"] / int(sizes.get("ng", 1)) + 0.2 + BAND + BAND_RAIL)
+    return snap(max(heights), 0.01)
+
+
+class Fet:
+    def __init__(self, **items):
+        self.__dict__.update(items)
+
+
+def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False):
+    """A transistor between two rails, its active GAP from the near rail's inner edge at y = near.
+    up puts the gate band and the far rail above the active. The terminal on the near rail reaches
+    it straight from the active; the one on the far rail crosses the gate band in Metal2 between
+    islands that lift the band's Metal1 bar to a Metal3 to Metal5 manifold."""
+    model, nets, sizes = d.device(path)
     drain, gate, source, body = nets
+    if near_net not in (drain, source):
+        raise SystemExit(f"{path} has no terminal on {near_net}")
+    far_net = source if near_net == drain else drain
     pmos = model.endswith("pmos")
-
-    # draw the body tap
-    well_tap(drawing, x + 0.3, y + 0.3, pmos)
-    drawing.pins.append((body, x + 0.8, y + 0.8, M1))
-    left = x + 2.3
-
-    # draw the device and sort its strips into sources and drains
-    params = {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
-    cell, trans = drawing.place("pmos" if pmos else "nmos", params, left, y + 0.9)
-    strips = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
-    strips = [box for n, box in enumerate(strips) if n == 0 or abs(box.left - strips[n - 1].left) > 0.01]
-    polys = sorted(drawing.shapes(cell, trans, POLY), key=lambda box: box.left)
-    polys = [box for n, box in enumerate(polys) if n == 0 or abs(box.left - polys[n - 1].left) > 0.01]
-    centres = [snap((strip.left + strip.right) / 2) for strip in strips]
-    last = len(centres) - 1
-    sources, drains, gates = list(range(0, last + 1, 2)), list(range(1, last + 1, 2)), polys
-    active = drawing.shapes(cell, trans, ACTIV)
-    active_top, active_bottom = max(box.top for box in active), min(box.bottom for box in active)
-
-    # join the gates with a poly bar
-    bar_bottom, bar_top = active_top + 0.4, active_top + 0.8
-    gate_x = strips[-1].right + 0.6
-    for finger in gates:
-        drawing.box(POLY, finger.left, finger.top - 0.01, finger.right, bar_bottom)
-    drawing.box(POLY, gates[0].left - 0.1, bar_bottom, gate_x + 0.2, bar_top)
-    contacts = [(finger.left + finger.right) / 2 for finger in gates] + [gate_x]
-    for cx in dict.fromkeys(round(c, 3) for c in contacts):
-        drawing.box(CONT, cx - 0.08, bar_bottom + 0.12, cx + 0.08, bar_bottom + 0.28)
-    drawing.box(METALS[M1], min(contacts) - 0.15, bar_bottom + 0.05, gate_x + 0.15, bar_bottom + 0.35)
-    drawing.pins.append((gate, gate_x, bar_bottom + 0.2, M1))
-
-    # join the sources below the channel in Metal1 and the drains across it in Metal2
-    middle = snap((active_bottom + active_top) / 2)
-    for n in sources:
-        drawing.box(METALS[M1], centres[n] - 0.08, active_bottom - 0.75, centres[n] + 0.08, active_bottom + 0.1)
-    drawing.box(METALS[M1], centres[sources[0]] - 0.08, active_bottom - 0.75, centres[sources[-1]] + 0.08, active_bottom - 0.45)
-    for n in drains:
-        drawing.box(METALS[M1], centres[n] - 0.145, middle - 0.145, centres[n] + 0.145, middle + 0.145)
-        drawing.box(VIAS[M1], centres[n] - 0.095, middle - 0.095, centres[n] + 0.095, middle + 0.095)
-    drawing.box(METALS[M2], centres[drains[0]] - 0.145, middle - 0.13, centres[drains[-1]] + 0.145, middle + 0.13)
-    drawing.box(METALS[M1], centres[0] - 0.145, middle - 0.145, centres[0] + 0.145, middle + 0.145)
-    drawing.pins.append((source, centres[0], middle, M1))
-    drawing.pins.append((drain, centres[drains[-1]], middle, M1))
-
-    # tap the far end too, so that no part of a wide device is far from a tie
-    well_tap(drawing, gate_x + 0.6, y + 0.3, pmos)
-    drawing.pins.append((body, gate_x + 1.1, y + 0.8, M1))
-
-    right, top = gate_x + 1.9, bar_top + 0.3
-    if pmos:
-        drawing.box(NWELL, x, y, right, top)
-    return db.DBox(x, y, right, top)
-
-
-def pmos_segments(drawing, x, y, model, nets, sizes):
-    """A wide PMOS in segments of at most SEGMENT um, each with its well taps, so that no part is far from a tie (LU.a)."""
-    fingers = int(sizes.get("ng", 1))
-    per_segment = max(1, int(SEGMENT / (sizes["l"] + 0.38)))
-    count = math.ceil(fingers / per_segment)
-    outline = db.DBox()
-    for n in range(count):
-        share = fingers // count + (n < fingers % count)
-        part = {"w": sizes["w"] * share / fingers, "l": sizes["l"], "ng": share}
-        outline += mos(drawing, x, y, model, nets, part)
-        x = outline.right
-    return outline
-
-
-# stacked power transistors
-
-class Strip:
-    """Vertical placement of a power transistor, from the bottom of its lower rail."""
-
-    def __init__(self, finger_width, iso=False, lower=RAIL, upper=RAIL):
-        self.lower, self.upper = lower, upper
-        self.active_bottom = lower + (0.9 if iso else 0.45)
-        self.active_top = self.active_bottom + finger_width
-        self.bar_bottom = self.active_top + 0.4
-        self.bar_top = self.active_top + 0.8
-        self.height = self.bar_top + (1.15 if iso else 0.55) + upper
-
-
-def power_mos(drawing, x, y, model, nets, sizes, height, flip=False, dummy=False, taps=True, iso=False, rails=(RAIL, RAIL)):
-    """A transistor between two rails: sources on the lower rail, drains on the upper, the gate bar below the upper.
-    Each strip is widened in Metal1 as far as its pitch allows, so that it carries its fingers' current, and only
-    the drains cross the gate bar in Metal2, to keep the wiring capacitance between source and drain low.
-    With flip the drawing is mirrored about the middle of its height, so that the drains sit on the lower rail."""
     width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
-    drain, gate, source, body = nets
-    pmos = model.endswith("pmos")
     finger = width / fingers
-    place = Strip(finger, iso, *rails)
+    active = (gap, gap + finger)
+    band = (active[1] + 0.2, active[1] + 0.2 + BAND)
+    sign = 1 if up else -1
 
-    def v(level):
-        return y + (height - level if flip else level)
+    def y(u):
+        return near + sign * u
 
-    def rect(layer, left, low, right, high):
-        a, b = sorted((v(low), v(high)))
-        drawing.box(layer, left, a, right, b)
-        return db.DBox(left, a, right, b)
+    def strip(layer, left, u0, right, u1):
+        return d.box(layer, left, y(u0), right, y(u1))
+
+    def cut(level, cx, u):
+        d.box(VIAS[level], cx - CUT / 2, y(u) - CUT / 2, cx + CUT / 2, y(u) + CUT / 2)
 
     # split a wide PMOS into segments with a tap column between them
-    per_segment = max(1, int(SEGMENT / (length + 0.38))) if pmos else fingers + 2
+    per_segment = max(1, int(SEGMENT / (length + 0.38))) if pmos else fingers
     count = math.ceil(fingers / per_segment)
     shares = [fingers // count + (n < fingers % count) for n in range(count)]
-    tap_x = [x + 0.3]
-    strips, polys, dummies, cursor = [], [], [], x + 2.3
-    for n, share in enumerate(shares):
-        extra = 2 if dummy else 0
-        params = {"w": f"{finger * (share + extra):.4g}u", "l": f"{length:.4g}u", "ng": share + extra}
-        cell = drawing.layout.create_cell("pmos" if pmos else "nmos", "SG13_dev", params)
-        active = db.DBox()
-        for shape in cell.each_shape(drawing.layout.layer(*ACTIV)):
-            active += shape.dbbox()
-        bbox = cell.dbbox()
-        if not flip:
-            trans = db.DCplxTrans(1, 0, False, cursor - bbox.left, v(place.active_bottom) - active.bottom)
-        else:
-            trans = db.DCplxTrans(1, 0, True, cursor - bbox.left, v(place.active_bottom) + active.bottom)
-        drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        found = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
-        found = [box for k, box in enumerate(found) if k == 0 or abs(box.left - found[k - 1].left) > 0.01]
-        gates = sorted(drawing.shapes(cell, trans, POLY), key=lambda box: box.left)
-        gates = [box for k, box in enumerate(gates) if k == 0 or abs(box.left - gates[k - 1].left) > 0.01]
-        if dummy:
-            dummies += [gates[0], gates[-1]]
-            gates = gates[1:-1]
-        centres = [snap((box.left + box.right) / 2) for box in found]
-        last = len(centres) - 1
-        if dummy:
-            roles = ["dummy"] + ["source" if k % 2 else "drain" for k in range(1, last)] + ["dummy"]
-        else:
-            roles = ["source" if k % 2 == 0 else "drain" for k in range(last + 1)]
-        strips += list(zip(centres, roles))
-        polys += gates
-        cursor = found[-1].right + 0.6
-        if n < count - 1:
-            tap_x.append(cursor + 0.4)
-            cursor += 2.8
-    right_strip = strips[-1][0]
-    gate_x = right_strip + 0.6
-    tap_x.append(gate_x + 0.7)
-    right = gate_x + 2.0
+    cursor, taps_x, bars = x + TAP, [x + 0.3], []
+    for share in shares:
+        params = {"w": f"{finger * share:.4g}u", "l": f"{length:.4g}u", "ng": share}
+        cell, trans = d.place("pmos" if pmos else "nmos", params, cursor, min(y(active[0]), y(active[1])), anchor=ACTIV)
+        strips = sorted({snap((box.left + box.right) / 2) for box in d.shapes(cell, trans, METALS[M1])})
+        polys = sorted({(snap(box.left), snap(box.right)) for box in d.shapes(cell, trans, POLY)})
+        pitch = strips[1] - strips[0]
+        half = min(0.115, (pitch - 0.28) / 2 - 0.01)
 
-    # widen the strips and take them to their rails: sources down in Metal1, drains up over the gate bar in Metal2
-    pitch = min(b - a for (a, _), (b, _) in zip(strips, strips[1:])) if len(strips) > 1 else 0.6
-    half = min(0.2, (pitch - 0.28) / 2)
-    ends = (place.active_top - 0.19, place.active_top - 0.6) if finger >= 1.0 else (place.active_top - 0.19,)
-    starts = (place.active_bottom + 0.19, place.active_bottom + 0.6) if finger >= 1.0 else (place.active_bottom + 0.19,)
-    for centre, role in strips:
-        if role == "drain":
-            rect(METALS[M1], centre - half, place.active_bottom, centre + half, place.active_top)
-            rect(METALS[M2], centre - 0.14, ends[-1] - 0.15, centre + 0.14, height)
-            for cy in ends:
-                rect(VIAS[M1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
-        elif iso:
-            rect(METALS[M1], centre - half, place.active_bottom, centre + half, place.active_top)
-            rect(METALS[M2], centre - 0.14, 0.0, centre + 0.14, starts[-1] + 0.15)
-            for cy in starts:
-                rect(VIAS[M1], centre - 0.095, cy - 0.095, centre + 0.095, cy + 0.095)
-        else:
-            rect(METALS[M1], centre - half, 0.0, centre + half, place.active_top)
+        # take the far strips into Metal2 at the band's end of the active, the near strips straight out
+        for k, cx in enumerate(strips):
+            strip(METALS[M1], cx - half, active[0] if k % 2 == 0 else (-0.4 if near_metal == M1 else active[0]), cx + half, active[1])
+            if k % 2 == 0:
+                ends = [active[1] - 0.2] + ([active[1] - 0.68] if finger >= 1.0 else [])
+                for u in ends:
+                    cut(M1, cx, u)
+                strip(METALS[M2], cx - 0.1, ends[-1] - 0.15, cx + 0.1, height + 0.4)
+            elif near_metal == M2:
+                cut(M1, cx, active[0] + 0.2)
+                strip(METALS[M2], cx - 0.1, -0.4, cx + 0.1, active[0] + 0.35)
 
-    # join the gates with a poly bar and a Metal1 bar over it
-    for finger_box in polys:
-        a, b = (finger_box.top - 0.01, v(place.bar_bottom)) if not flip else (v(place.bar_bottom), finger_box.bottom + 0.01)
-        drawing.box(POLY, finger_box.left, min(a, b), finger_box.right, max(a, b))
-    rect(POLY, polys[0].left - 0.1, place.bar_bottom, gate_x + 0.2, place.bar_top)
-    contacts = [snap((box.left + box.right) / 2) for box in polys] + [gate_x]
-    for cx in dict.fromkeys(contacts):
-        rect(CONT, cx - 0.08, place.bar_bottom + 0.12, cx + 0.08, place.bar_bottom + 0.28)
-    gate_bar = rect(METALS[M1], min(contacts) - 0.15, place.bar_bottom + 0.05, gate_x + 0.15, place.bar_bottom + 0.35)
+        # join the fingers with a poly bar contacted over each finger, under a Metal1 bar
+        rows = [0.25, 0.59][:contacts]
+        left, right = polys[0][0] - 0.1, polys[-1][1] + 0.1
+        strip(POLY, left, active[1] + 0.18, right, active[1] + rows[-1] + 0.23)
+        for a, b in polys:
+            for u in rows:
+                strip(CONT, (a + b) / 2 - 0.08, active[1] + u, (a + b) / 2 + 0.08, active[1] + u + 0.16)
+        bars.append(strip(METALS[M1], strips[0] - 0.2, band[0], strips[-1] + 0.2, band[1]))
 
-    # tie each dummy gate down into the lower rail
-    for finger_box in dummies:
-        cx = snap((finger_box.left + finger_box.right) / 2)
-        a, b = v(place.lower - 0.5), (finger_box.bottom + 0.01 if not flip else finger_box.top - 0.01)
-        drawing.box(POLY, finger_box.left, min(a, b), finger_box.right, max(a, b))
-        rect(POLY, cx - 0.15, place.lower - 0.5, cx + 0.15, place.lower - 0.14)
-        rect(CONT, cx - 0.08, place.lower - 0.4, cx + 0.08, place.lower - 0.24)
+        # lift the bar through islands between the far strips
+        for k, cx in enumerate(strips):
+            if k % 2 == 1:
+                strip(METALS[M2], cx - 0.145, band[0] + 0.1, cx + 0.145, band[1] - 0.07)
+                for u in cut_centres(band[0] + 0.15, band[1] - 0.12, CUT, CUT_PITCH):
+                    cut(M1, cx, u)
+                    cut(M2, cx, u)
+        cursor = strips[-1] + 0.6
+        taps_x.append(cursor + 0.15)
+        cursor += TAP
+    right = taps_x[-1] + 1.3
 
-    # draw the rails in Metal2, with Metal1 and a Via1 array under the lower one outside an isolbox
-    first = min(centre for centre, _ in strips) - 0.14
-    lower_left = x if taps and body == source else first
-    lower_right = right if taps and body == source else right_strip + 0.14
-    lower = rect(METALS[M2], lower_left, 0.0, lower_right, place.lower)
-    if not iso:
-        drawing.box(METALS[M1], lower.left, lower.bottom, lower.right, lower.top)
-        drawing.via_array(M1, lower)
-    upper = rect(METALS[M2], first, height - place.upper, right_strip + 0.14, height)
+    # run the manifold over the whole band, across the tap columns
+    manifold = span(*bars)
+    for level in (M3, M4, M5):
+        d.rect(METALS[level], manifold)
+    d.cuts(M3, manifold)
+    d.cuts(M4, manifold)
+    if tm1:
+        # strap the manifold in TopMetal1 on its side nearer the active, clear of the far rail's TopMetal1
+        edge = manifold.bottom if up else manifold.top
+        strap = d.box(METALS[TM1], manifold.left, edge, manifold.right, edge + sign * 1.64)
+        d.cuts(M5, strap, margin=0.61)
 
-    # join the gate to the drain where the device is a diode, at every drain strip that crosses the bar
-    if gate == drain:
-        for centre, role in strips:
-            if role == "drain":
-                rect(VIAS[M1], centre - 0.095, place.bar_bottom + 0.105, centre + 0.095, place.bar_bottom + 0.295)
-
-    # tap the body at each end and between segments, tied down to the lower rail where it is the source
-    outline = db.DBox(x, v(0.0), right, v(height))
+    # tie the body to the rail of its net at each end and between segments
     if taps:
-        tap_bottom = (place.active_bottom + place.active_top) / 2 - 0.5
-        for tx in tap_x:
-            if not flip:
-                well_tap(drawing, tx, v(tap_bottom), pmos)
+        if body not in (near_net, far_net):
+            raise SystemExit(f"{path}: its body {body} is on neither rail")
+        to_near = body == near_net
+        end = y(-0.4) if to_near else y(height + 0.4)
+        for tx in taps_x:
+            tap = well_tap(d, tx, (y(active[0]) + y(active[1])) / 2 - 0.5, pmos)
+            centre = tap.center().y
+            if (near_metal if to_near else far_metal) == M2:
+                d.box(VIAS[M1], tx + 0.405, centre - 0.095, tx + 0.595, centre + 0.095)
+                d.box(METALS[M2], tx + 0.25, centre + (0.25 if end < centre else -0.25), tx + 0.75, end)
             else:
-                well_tap(drawing, tx, v(tap_bottom + 1.0), pmos)
-            if body == source and not iso:
-                rect(METALS[M1], tx + 0.08, 0.0, tx + 0.92, tap_bottom + 0.5)
-            elif body == source:
-                rect(VIAS[M1], tx + 0.405, tap_bottom + 0.405, tx + 0.595, tap_bottom + 0.595)
-                rect(METALS[M2], tx + 0.25, 0.0, tx + 0.75, tap_bottom + 0.75)
-            elif body in SUPPLIES:
-                raise SystemExit(f"the body of {nets} must be its source or have no taps in a group")
+                d.box(METALS[M1], tx + 0.08, centre, tx + 0.92, end)
     if pmos:
-        rect(NWELL, x, place.active_bottom - 0.45, right, place.active_top + 0.31)
-
-    # name the rails by their nets, as drawn before any flip
-    rails = {"lower": (source, lower), "upper": (drain, upper)}
-    return outline, rails, (gate, gate_bar, (gate_x, snap(v(place.bar_bottom + 0.2)))), place
-
-
-def group_parts(name):
-    paths = []
-    for tier in GROUPS[name]:
-        for entry in tier:
-            paths.append(entry["path"])
-            if "iso" in entry:
-                paths.append(entry["iso"])
-    return paths
+        strip(NWELL, x, active[0] - 0.31, right, active[1] + 0.31)
+    outline = db.DBox(x, min(y(0), y(height)), right, max(y(0), y(height)))
+    return Fet(path=path, outline=outline, band=manifold, near=near_net, far=far_net, gate=gate,
+               left=x, right=right, inner=(x + TAP - 0.2, taps_x[-1] - 0.3))
 
 
-def group(drawing, x, y, name, schematic, margin=None):
-    """A stack of power transistors in tiers. Supply rails go to the drawing's rails, the other outer rails and
-    every gate leave on Metal3 for a column at the side, where the channel router takes them."""
-    if margin is None:
-        scratch = Drawing("scratch")
-        margin = snap(group(scratch, 0.0, 0.0, name, schematic, margin=0.0)[1]["left"], 0.01)
-        return group(drawing, x, y, name, schematic, margin=margin)[0]
-    tiers = GROUPS[name]
-    x0 = x + margin
-
-    def rail_heights(entry):
-        model, nets, sizes = schematic[entry["path"]]
-        level = next(n for n, tier in enumerate(tiers) if entry in tier)
-        drain, source = nets[0], nets[2]
-        low_net, high_net = (drain, source) if entry.get("flip") else (source, drain)
-        low = SUPPLY_RAIL if level == 0 and low_net in SUPPLIES else RAIL
-        high = SUPPLY_RAIL if level == len(tiers) - 1 and high_net in SUPPLIES else RAIL
-        return (high, low) if entry.get("flip") else (low, high)
-
-    def draw_device(entry, target, left, bottom, height):
-        model, nets, sizes = schematic[entry["path"]]
-        inset = 1.05 + 0.5 if "iso" in entry else 0.0
-        return power_mos(target, left + inset, bottom, model, nets, sizes, height, entry.get("flip", False),
-                         entry.get("dummy", False), entry.get("taps", True), "iso" in entry, rail_heights(entry))
-
-    # set the height of each tier from its tallest device, and each device's width from a trial drawing
-    heights, widths = [], {}
-    for tier in tiers:
-        tallest = 0.0
-        for entry in tier:
-            model, nets, sizes = schematic[entry["path"]]
-            tallest = max(tallest, Strip(sizes["w"] / int(sizes.get("ng", 1)), "iso" in entry, *rail_heights(entry)).height)
-        heights.append(snap(tallest, 0.01))
-    for tier, height in zip(tiers, heights):
-        for entry in tier:
-            width = draw_device(entry, Drawing("trial"), 0.0, 0.0, height)[0].width()
-            widths[entry["path"]] = snap(width + (2 * (1.05 + 0.5) if "iso" in entry else 0.0), 0.01)
-
-    # place the devices: after the one before, aligned with one below, or centred between neighbours
-    placed = {}
-    for _ in range(len(widths) + 1):
-        for tier in tiers:
-            cursor = None
-            for n, entry in enumerate(tier):
-                path, width = entry["path"], widths[entry["path"]]
-                left = None
-                if "align" in entry:
-                    left = placed[entry["align"]].left if entry["align"] in placed else None
-                elif "align_right" in entry:
-                    left = placed[entry["align_right"]].right - width if entry["align_right"] in placed else None
-                elif entry.get("center"):
-                    before, after = tier[n - 1]["path"], tier[n + 1]["path"]
-                    if before in placed and after in placed:
-                        left = snap((placed[before].right + placed[after].left - width) / 2, 0.01)
-                elif n == 0:
-                    left = x0
-                elif cursor is not None:
-                    left = cursor + entry.get("gap", GAP)
-                    for other in entry.get("after", []):
-                        if other in placed:
-                            left = max(left, placed[other].right + entry.get("gap", GAP))
-                if left is not None:
-                    placed[path] = db.DBox(left, 0.0, left + width, 0.0)
-                cursor = placed[path].right if path in placed else None
-    if len(placed) != len(widths):
-        raise SystemExit(f"group {name}: could not place {sorted(set(widths) - set(placed))}")
-
-    # draw every device, mirrored where asked, with its isolbox
-    rails, gates, bottom = [], [], y
-    for level, (tier, height) in enumerate(zip(tiers, heights)):
-        for entry in tier:
-            box = placed[entry["path"]]
-            if entry.get("mirror"):
-                top_cell = drawing.top
-                drawing.top = drawing.layout.create_cell("mirrored")
-                outline, device_rails, gate, place = draw_device(entry, drawing, box.left, bottom, height)
-                part, drawing.top = drawing.top, top_cell
-                axis = box.left + box.right
-                instance = top_cell.insert(db.DCellInstArray(part.cell_index(), db.DCplxTrans(1, 180, True, axis, 0)))
-                instance.flatten(1)
-                drawing.layout.delete_cell(part.cell_index())
-
-                def flip_x(item):
-                    return db.DBox(axis - item.right, item.bottom, axis - item.left, item.top)
-                device_rails = {key: (net, flip_x(rail)) for key, (net, rail) in device_rails.items()}
-                gate = (gate[0], flip_x(gate[1]), (snap(axis - gate[2][0]), gate[2][1]))
-            else:
-                outline, device_rails, gate, place = draw_device(entry, drawing, box.left, bottom, height)
-            if "iso" in entry:
-                draw_isolbox(drawing, entry, schematic, db.DBox(box.left, bottom, box.right, bottom + height), device_rails)
-            lower_key, upper_key = ("upper", "lower") if entry.get("flip") else ("lower", "upper")
-            rails.append((level, *device_rails[lower_key], entry))
-            rails.append((level + 1, *device_rails[upper_key], entry))
-            gates.append((level, entry, *gate))
-        bottom += height - RAIL
-    top = bottom + RAIL
-
-    # join the rails of each level where neighbours share a net, and sort out which leave the group
-    outer_pins = []
-    by_level = {}
-    for level, net, box, entry in rails:
-        by_level.setdefault(level, []).append((box.left, box.right, net, box, entry))
-    for level, pieces in sorted(by_level.items()):
-        pieces.sort(key=lambda piece: piece[0])
-        reach = -1e9
-        for (left1, right1, net1, box1, _), (left2, right2, net2, box2, _) in zip(pieces, pieces[1:]):
-            reach = max(reach, right1)
-            if net1 == net2 and left2 > right1:
-                drawing.box(METALS[M2], right1 - 0.2, box1.bottom, left2 + 0.2, box1.top)
-            elif net1 != net2 and left2 < reach + 0.3:
-                raise SystemExit(f"group {name}: rails {net1} and {net2} overlap at level {level}")
-        spans = {}
-        for left, right, net, box, entry in pieces:
-            span, items = spans.get(net, (db.DBox(), []))
-            spans[net] = (span + box, items + [entry])
-        for net, (span, items) in spans.items():
-            if net in SUPPLIES:
-                # take the rail up only over the main devices, so that a replica's source sits on its device's rail
-                covered = sorted((box.left, box.right) for left, right, other, box, entry in pieces
-                                 if other == net and not entry.get("replica"))
-                start = None
-                for left, right in covered:
-                    if start is not None and left <= end + GAP + 0.5:
-                        end = max(end, right)
-                        continue
-                    if start is not None:
-                        drawing.rails.append((net, db.DBox(start, span.bottom, end, span.top), M2))
-                    start, end = left, right
-                drawing.rails.append((net, db.DBox(start, span.bottom, end, span.top), M2))
-                continue
-            sides = {entry.get("rail_exit", {}).get(net, entry["exit"]) for entry in items}
-            side = sides.pop() if len(sides) == 1 else None
-            if side == "left" and pieces[0][2] == net:
-                outer_pins.append(("left", net, db.DPoint(span.left, span.center().y), span))
-            elif side == "right" and pieces[-1][2] == net:
-                outer_pins.append(("right", net, db.DPoint(span.right, span.center().y), span))
-            drawing.labels.append((net, snap(span.center().x), snap(span.center().y), M2))
-
-    # join gate bars marked so with the device before them, and take one pin for each joined bar
-    by_tier = {}
-    for level, entry, net, bar, pin in gates:
-        by_tier.setdefault(level, []).append((entry, net, bar, pin))
-    for level, items in by_tier.items():
-        items.sort(key=lambda item: item[2].left)
-        merged = []
-        for entry, net, bar, pin in items:
-            if entry.get("join_gate") and merged and merged[-1][1] == net:
-                first, _, joined, pins = merged[-1]
-                drawing.box(METALS[M1], joined.right - 0.1, bar.bottom, bar.left + 0.1, bar.top)
-                merged[-1] = (first, net, joined + bar, pins + [pin])
-            else:
-                merged.append((entry, net, bar, [pin]))
-        for entry, net, bar, pins in merged:
-            side = entry["exit"]
-            pin = min(pins, key=lambda point: point[0]) if side == "left" else max(pins, key=lambda point: point[0])
-            outer_pins.append((side, net, db.DPoint(*pin), None))
-
-    # tie a replica cascode's drain down to the gate bar of the device below it, which makes the pair a diode
-    for level, entry, net, bar, pin in gates:
-        if "drain_to_gate" not in entry:
-            continue
-        below = next(item for item in gates if item[1]["path"] == entry["drain_to_gate"])
-        drain_net = schematic[entry["path"]][1][0]
-        if drain_net != below[2]:
-            raise SystemExit(f"{entry['path']} drain {drain_net} is not the gate {below[2]} of {entry['drain_to_gate']}")
-        rail = next(box for lvl, rail_net, box, item in rails if item is entry and rail_net == drain_net)
-        column, low_x, low_y, top_y = snap(pin[0] - 0.6), below[4][0], below[4][1], snap(rail.center().y)
-        drawing.via_stack(column, top_y, M2, M4)
-        drawing.box(METALS[M4], min(column, low_x) - 0.25, top_y - 0.25, max(column, low_x) + 0.25, top_y + 0.25)
-        drawing.box(METALS[M4], low_x - 0.25, low_y - 0.25, low_x + 0.25, top_y + 0.25)
-        drawing.via_stack(low_x, low_y, M1, M4)
-        drawing.blocked.append(db.DBox(min(column, low_x) - 0.25, low_y - 0.25, max(column, low_x) + 0.25, top_y + 0.25))
-
-    # take every pin out to a column of its own at the side, on Metal3, the lowest nearest the devices
-    right_most = max(box.right for box in placed.values())
-    columns = {"left": x0 - 0.6, "right": right_most + 0.6}
-    used = {"left": 0, "right": 0}
-    for side, net, point, kind in sorted(outer_pins, key=lambda pin: pin[2].y):
-        sign = -1 if side == "left" else 1
-        column = snap(columns[side] + sign * (0.9 + width_of(net) / 2), 0.01)
-        columns[side] = column + sign * width_of(net) / 2
-        used[side] += 1
-        cy = snap(point.y)
-        if kind is None:
-            drawing.via_stack(point.x, cy, M1, M3)
+def rail(d, bottom, top, pieces, metals=(M1, M2), name=True):
+    """A rail of Metal1 and Metal2 joined by Via1, one piece for each run of a net: [(net, left, right)].
+    Returns {net: [box, ...]}."""
+    runs = []
+    for net, left, right in sorted(pieces, key=lambda piece: piece[1]):
+        if runs and runs[-1][0] == net and left <= runs[-1][2] + 3.0:
+            runs[-1][2] = max(runs[-1][2], right)
+        elif runs and left < runs[-1][2] + 0.3:
+            raise SystemExit(f"rail at {bottom:g} um: {runs[-1][0]} and {net} overlap")
         else:
-            # drop into the rail's end through an array as wide as the exit
-            reach = min(1.0 + width_of(net), kind.width())
-            end = db.DBox(point.x, cy - RAIL / 2, point.x + reach, cy + RAIL / 2) if side == "left" else \
-                db.DBox(point.x - reach, cy - RAIL / 2, point.x, cy + RAIL / 2)
-            drawing.box(METALS[M3], end.left, end.bottom, end.right, end.top)
-            drawing.via_array(M2, end)
-        exit_half = max(0.2, width_of(net) / 2)
-        drawing.box(METALS[M3], min(column, point.x) - exit_half, cy - exit_half, max(column, point.x) + exit_half, cy + exit_half)
-        drawing.pins.append((net, column, cy, M3))
-    right_edge = columns["right"] + 1.0 if used["right"] else right_most
-    return db.DBox(x, y, right_edge, top), {"left": x0 - columns["left"] + 0.6}
+            runs.append([net, left, right])
+    found = {}
+    for net, left, right in runs:
+        box = db.DBox(left, bottom, right, top)
+        for level in metals:
+            d.rect(METALS[level], box)
+        if M1 in metals and M2 in metals:
+            d.cuts(M1, box)
+        if name:
+            d.label(net, M2, box.center().x, box.center().y)
+        if net in SUPPLIES and M2 in metals:
+            d.rails.append([net, box, M2])
+        found.setdefault(net, []).append(box)
+    return found
 
 
-def draw_isolbox(drawing, entry, schematic, box, device_rails):
-    """An isolbox around a group's device, its ring under the middle of both rails, tied to vdd."""
-    model, nets, sizes = schematic[entry["iso"]]
-    if model != "isolbox":
-        raise SystemExit(f"{entry['iso']} is a {model}, not an isolbox")
-    if nets[1] != "vdd":
-        raise SystemExit(f"{entry['iso']} ring is on {nets[1]}, not vdd")
-    lower = min((rail for net, rail in device_rails.values()), key=lambda rail: rail.bottom)
-    upper = max((rail for net, rail in device_rails.values()), key=lambda rail: rail.top)
-    ring_bottom = snap(lower.top - 0.75, 0.01)
-    size_x = snap(box.width(), 0.01)
-    size_y = snap(upper.bottom + 0.75 - ring_bottom, 0.01)
+def raise_rail(d, box, high):
+    """Stack a supply rail from Metal2 up to metal high along its length."""
+    entry = next(entry for entry in d.rails if entry[1] == box)
+    d.stack(M2, high, box)
+    entry[2] = high
+
+
+def isolbox(d, path, left, bottom, right, top):
+    """An isolbox of the drawn size, its outer edge at the middle of the rails it lies under."""
+    model, nets, sizes = d.device(path)
+    if model != "isolbox" or nets[1] != "vdd":
+        raise SystemExit(f"{path} is not an isolbox with its ring on vdd")
+    size_x, size_y = snap(right - left, 0.01), snap(top - bottom, 0.01)
     wanted = tuple(sorted((sizes["l"], sizes["w"]), reverse=True))
-    if (size_x, size_y) != wanted and (size_y, size_x) != wanted:
-        drawing.notes.append(f"isolbox {entry['iso']} drawn {size_x:g} x {size_y:g} um, schematic {wanted[0]:g} x {wanted[1]:g} um")
-    drawing.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, box.left, ring_bottom)
-    ring_top = ring_bottom + size_y
-    side_y = snap(ring_top - 0.51)
-    mode = entry.get("ring", "top")
-    if mode == "top":
-        # tie the ring to the vdd rail over its top side
-        for cx in cut_centres(max(box.left + 0.7, upper.left + 0.1), min(box.right - 0.7, upper.right - 0.1), CUT, CUT_PITCH):
-            drawing.box(VIAS[M1], cx - 0.095, side_y - 0.095, cx + 0.095, side_y + 0.095)
-    elif mode == "left":
-        # bring the ring out on Metal2 from its upper left corner to the vdd rail of the device on its left
-        cx, cy = snap(box.left + 0.51), snap(side_y - 0.6)
-        drawing.box(VIAS[M1], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        drawing.box(METALS[M2], box.left - GAP - 0.4, cy - 0.25, cx + 0.25, upper.top)
-    else:
-        # take the ring's upper right corner straight up to TopMetal1
-        corner = db.DBox(box.right - RAIL, ring_top - 1.0, box.right, ring_top + 0.8)
-        drawing.rails.append(("vdd", corner, M1))
+    if tuple(sorted((size_x, size_y), reverse=True)) != wanted:
+        d.notes.append(f"{path} drawn {size_x:g} x {size_y:g} um, schematic {wanted[0]:g} x {wanted[1]:g} um")
+    d.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, left, bottom)
+    return db.DBox(left, bottom, right, top)
 
 
-def resistor(drawing, x, y, model, nets, sizes, pads=None):
-    """A resistor lying along x, so that each end takes a stub. pads widens each end's Metal1 outward by that much."""
-    params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "b": 0, "ps": "0.18u"}
-    if model == "rsil":
-        params.pop("b")
-    reach = pads or 0.0
-    cell, trans = drawing.place(model, params, x + 0.5 + reach, y + 0.5, rotation=90)
-    ends = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
-    ends = [ends[0], ends[-1]]
-    heads = []
-    for n, (net, end) in enumerate(zip(nets[:2], ends)):
-        if pads:
-            end = db.DBox(end.left - reach, end.bottom, end.right, end.top) if n == 0 else db.DBox(end.left, end.bottom, end.right + reach, end.top)
-            drawing.box(METALS[M1], end.left, end.bottom, end.right, end.top)
-        heads.append((net, end))
-        cx, cy = snap((end.left + end.right) / 2), snap((end.bottom + end.top) / 2)
-        if not pads:
-            drawing.pins.append((net, cx, cy, M1))
-    outline = cell.dbbox().transformed(trans)
-    box = db.DBox(x, y, outline.right + 0.5 + reach, outline.top + 0.5)
-    if pads:
-        return box, heads
-    return box
+def isolated(d, path, box_path, x, near, up, height, near_net, rails, far_metal=M1):
+    """A transistor in its own p-well: the isolbox spans the device from the middle of one rail to
+    the middle of the other, and the device sits inside its rim."""
+    rim = 1.05 + 0.5
+    fet = transistor(d, path, x + rim, near, up, height, near_net, near_metal=M2, far_metal=far_metal, gap=GAP_ISO)
+    near_rail, far_rail = rails
+    sign = 1 if up else -1
+    a, b = near - sign * near_rail / 2, near + sign * (height + far_rail / 2)
+    box = isolbox(d, box_path, x, min(a, b), fet.right + rim, max(a, b))
+    fet.outline, fet.left, fet.right = db.DBox(box.left, fet.outline.bottom, box.right, fet.outline.top), box.left, box.right
+    return fet
 
 
-def resistor_string(drawing, x, y, units, replicas, sense, schematic):
-    """Interleaved RD and RS units, with the RR units of the bias replica stacked beside the foot of RS and the
-    sense device above them, both taking their vss from the foot. Every end has a wide Metal1 pad with a Via1
-    array; the two supply ends get large pads that go straight up to TopMetal1."""
-    supply_reach = 4.0
-    x += supply_reach
-    outline, heads = db.DBox(), []
-    for path in units:
-        model, nets, sizes = schematic[path]
-        box, ends = resistor(drawing, x, y, model, nets, sizes, pads=1.6)
-        heads += ends
-        outline += box
-        x = box.right + GAP
-    pads = {}
-    for net, end in heads:
-        if net in SUPPLIES:
-            grow = (supply_reach, 0.0) if end.center().x < outline.center().x else (0.0, supply_reach)
-            pads[net] = db.DBox(end.left - grow[0], end.bottom - 0.5, end.right + grow[1], end.top + 0.5)
-            drawing.box(METALS[M1], pads[net].left, pads[net].bottom, pads[net].right, pads[net].top)
-            continue
-        pad = db.DBox(end.left, end.bottom, end.right, end.top)
-        drawing.via_array(M1, pad)
-        drawing.box(METALS[M2], pad.left, pad.bottom, pad.right, pad.top)
-        drawing.pins.append((net, snap(pad.center().x), snap(pad.center().y), M2))
 
-    # stack the replica units over the string, their vss end over the foot
-    foot = pads["vss"]
-    column = db.DBox(foot.right - 0.92, foot.top - 0.1, foot.right - 0.08, foot.top + 0.1)
-    stack_bottom = outline.top + 1.0
-    ends = []
-    for path in replicas:
-        model, nets, sizes = schematic[path]
-        params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "ps": "0.18u"}
-        length = drawing.layout.create_cell(model, "SG13_dev", params).dbbox().height()
-        cell, trans = drawing.place(model, params, snap(column.left - 0.4 - length, 0.01), stack_bottom, rotation=90)
-        found = sorted(drawing.shapes(cell, trans, METALS[M1]), key=lambda box: box.left)
-        ends.append((nets, found[0], found[-1]))
-        stack_bottom = cell.dbbox().transformed(trans).top + 0.6
-        outline += cell.dbbox().transformed(trans)
-
-    # join the replica units in series, alternating ends, and their vss end across to the foot's column
-    for n, (nets, left_end, right_end) in enumerate(ends):
-        for net, end in ((nets[0], left_end), (nets[1], right_end)):
-            if net == "vss":
-                drawing.box(METALS[M1], end.left, end.bottom, column.right, end.top)
-            elif not any(net in (other[0][0], other[0][1]) for k, other in enumerate(ends) if k != n):
-                drawing.pins.append((net, snap(end.center().x), snap(end.center().y), M1))
-    for (nets1, left1, right1), (nets2, left2, right2) in zip(ends, ends[1:]):
-        shared = set(nets1[:2]) & set(nets2[:2])
-        if len(shared) != 1:
-            raise SystemExit(f"replica units {nets1} and {nets2} do not share one net")
-        net = shared.pop()
-        end1 = left1 if nets1[0] == net else right1
-        end2 = left2 if nets2[0] == net else right2
-        drawing.box(METALS[M1], min(end1.left, end2.left), end1.bottom, max(end1.right, end2.right), end2.top)
-        drawing.labels.append((net, snap(end1.center().x), snap(end1.center().y), M1))
-
-    # put the sense device above the stack, its left tap on the column from the foot and its source on the tap
-    model, nets, sizes = schematic[sense]
-    first = len(drawing.pins)
-    sense_x, sense_y = snap(column.left - 0.38, 0.01), stack_bottom + 0.6
-    box = mos(drawing, sense_x, sense_y, model, nets, sizes)
-    drawing.pins[first:] = [pin for pin in drawing.pins[first:] if pin[0] != "vss"]
-    bar_bottom, bar_top = sense_y + 0.33, sense_y + 0.63
-    drawing.box(METALS[M1], sense_x + 0.38, bar_bottom, box.right - 0.88, bar_top)
-    drawing.box(METALS[M1], column.left, column.bottom, column.right, sense_y + 1.27)
-    outline += box
-
-    # take the supply ends up to TopMetal1
-    for net, pad in pads.items():
-        drawing.rails.append((net, pad, M1))
-    return db.DBox(outline.left - 0.5 - supply_reach, y, outline.right + 0.5, outline.top + 0.5)
+def capacitor(d, path, x, y):
+    """A MIM with its bottom plate's lower left corner at x, y. One larger than the kit allows (MIM.g)
+    is drawn as equal square units side by side. Returns the TopMetal1 and Metal5 plates of each unit."""
+    model, nets, sizes = d.device(path)
+    units = math.ceil(sizes["w"] * sizes["l"] / MIM_AREA)
+    side = snap(math.sqrt(sizes["w"] * sizes["l"] / units), 0.01) if units > 1 else None
+    plates = []
+    for _ in range(units):
+        params = {"w": f"{side or sizes['w']:.4g}u", "l": f"{side or sizes['l']:.4g}u"}
+        cell, trans = d.place("cmim", params, x, y)
+        top, bottom = d.shapes(cell, trans, METALS[TM1])[0], d.shapes(cell, trans, METALS[M5])[0]
+        plates.append((top, bottom))
+        x = bottom.right + 2.0
+    return plates
 
 
-def capacitor(drawing, x, y, model, nets, sizes):
-    """A MIM with its bottom plate taken out to the left and its top plate to the right.
-    One larger than the kit allows (MIM.g) is drawn as equal square units side by side."""
-    width, length = sizes["w"], sizes["l"]
-    units = math.ceil(width * length / MIM_AREA)
-    if units > 1:
-        side = snap(math.sqrt(width * length / units), 0.01)
-        outline = db.DBox()
-        for _ in range(units):
-            outline += capacitor(drawing, x, y, model, nets, {"w": side, "l": side})
-            x = outline.right + GAP
-        return outline
-    tab = 2.0
-    cell, trans = drawing.place("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"}, x + tab + 0.5, y + 0.5)
-    plate = drawing.shapes(cell, trans, METALS[M5])[0]
-    top_plate = drawing.shapes(cell, trans, METALS[TM1])[0]
-
-    # bring the bottom plate out
-    drawing.box(METALS[M5], plate.left - tab, plate.top - 1.4, plate.left + 0.1, plate.top)
-    drawing.pins.append((nets[1], plate.left - tab / 2, plate.top - 0.7, M5))
-
-    # bring the top plate up to a Metal5 island
-    island_x, island_y = top_plate.right - 1.0, plate.top + 1.8
-    drawing.box(METALS[TM1], top_plate.right - 2.0, top_plate.top - 1.0, top_plate.right, island_y + 0.8)
-    drawing.box(METALS[M5], island_x - 0.6, island_y - 0.6, island_x + 0.6, island_y + 0.6)
-    drawing.box(VIAS[M5], island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    drawing.pins.append((nets[0], island_x, island_y, M5))
-    return db.DBox(x, y, plate.right + 0.5, island_y + 1.5)
+def resistor(d, path, x, y, across=False, reverse=False):
+    """A resistor with the lower left corner of its outline at x, y, its heads at the bottom and top,
+    or at the left and right with across. Returns each head's Metal1 in node order, and the outline."""
+    model, nets, sizes = d.device(path)
+    params = {"w": f"{sizes['w']:.4g}u", "l": f"{sizes['l']:.4g}u", "ps": "0.18u"}
+    if model != "rsil":
+        params["b"] = 0
+    cell, trans = d.place(model, params, x, y, rotation=(90 if reverse else 270) if across else (180 if reverse else 0))
+    heads = sorted(d.shapes(cell, trans, METALS[M1]), key=lambda box: box.left if across else box.bottom)
+    return ([heads[-1], heads[0]] if reverse else [heads[0], heads[-1]]), cell.dbbox().transformed(trans)
 
 
-def isolated(drawing, x, y, well_nets, wanted, parts, schematic):
-    """An isolbox around an NMOS, with a tap on the inner well and contacts on the ring.
-    It takes the schematic's size where its content fits, with the longer side along the row."""
-    isosub, ring, _ = well_nets
-    rim = 1.05
-    inner_x, inner_y = x + rim + 0.5, y + rim + 0.5
-    boxes = []
-    for path in parts:
-        model, nets, sizes = schematic[path]
-        boxes.append(mos(drawing, inner_x, inner_y, model, nets, sizes))
-        inner_x = boxes[-1].right + GAP
-    content = boxes[0]
-    for box in boxes[1:]:
-        content += box
-    long_side, short_side = sorted((wanted["l"], wanted["w"]), reverse=True)
-    size_x = snap(max(content.right - x + 0.5 + rim, long_side), 0.01)
-    size_y = snap(max(content.top - y + 0.5 + rim, short_side), 0.01)
-    if abs(size_x - long_side) > 0.005 or abs(size_y - short_side) > 0.005:
-        drawing.notes.append(f"isolbox around {', '.join(parts)} grown from {long_side:g} x {short_side:g} to {size_x:g} x {size_y:g} um to hold it")
-    drawing.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, x, y)
-    drawing.pins.append((ring, x + size_x - rim / 2, y + size_y - rim / 2, M1))
-    return db.DBox(x, y, x + size_x, y + size_y)
 
+def inputs(d, x, y, edge):
+    """C2 on rfin_cs at the bottom, and the matching pair above it on x with C1 and Rf on rfin between
+    the pair and the pins, which leave by the left edge at x = edge."""
+    gap = 2.0
 
-def part_of(entry, schematic):
-    """(drawing function, its arguments, the instance paths that it draws)."""
-    if isinstance(entry, tuple) and entry[0] == "iso":
-        _, box, inside = entry
-        model, nets, sizes = schematic[box]
-        if model != "isolbox":
-            raise SystemExit(f"{box} is a {model}, not an isolbox")
-        return isolated, (nets, sizes, inside, schematic), [box, *inside]
-    if isinstance(entry, tuple) and entry[0] == "group":
-        return (lambda drawing, x, y: group(drawing, x, y, entry[1], schematic)), (), group_parts(entry[1])
-    if isinstance(entry, tuple) and entry[0] == "string":
-        _, units, replicas, sense = entry
-        return (lambda drawing, x, y: resistor_string(drawing, x, y, units, replicas, sense, schematic)), (), [*units, *replicas, sense]
-    model, nets, sizes = schematic[entry]
-    kinds = {"sg13_lv_nmos": mos, "sg13_lv_pmos": mos, "rsil": resistor, "rppd": resistor, "rhigh": resistor, "cap_cmim": capacitor}
-    if model not in kinds:
-        raise SystemExit(f"{entry} is a {model}, which the floorplan cannot draw")
-    if model == "sg13_lv_pmos":
-        return (lambda drawing, x, y: pmos_segments(drawing, x, y, model, nets, sizes)), (), [entry]
-    return (lambda drawing, x, y: kinds[model](drawing, x, y, model, nets, sizes)), (), [entry]
-
-
-def check_floorplan(schematic, floorplan):
-    placed = []
-    for row in floorplan:
-        for entry in row:
-            placed += part_of(entry, schematic)[2]
-    missing = sorted(set(schematic) - set(placed))
-    unknown = sorted(set(placed) - set(schematic))
-    twice = sorted({path for path in placed if placed.count(path) > 1})
-    if missing or unknown or twice:
-        raise SystemExit(f"the floorplan and the schematic disagree: not placed {missing}, not in the schematic {unknown}, placed twice {twice}")
-
-
-def mirrored(drawing, function, x, y, arguments):
-    """Draw a part in a cell of its own, flip it about its centre line and flatten it into the top."""
-    top, first = drawing.top, len(drawing.pins)
-    first_rail, first_label = len(drawing.rails), len(drawing.labels)
-    drawing.top = drawing.layout.create_cell("mirrored")
-    box = function(drawing, x, y, *arguments)
-    part, drawing.top = drawing.top, top
-    axis = box.left + box.right
-    instance = top.insert(db.DCellInstArray(part.cell_index(), db.DCplxTrans(1, 180, True, axis, 0)))
-    instance.flatten(1)
-    drawing.layout.delete_cell(part.cell_index())
-    drawing.pins[first:] = [(net, snap(axis - px), py, level) for net, px, py, level in drawing.pins[first:]]
-    drawing.labels[first_label:] = [(net, snap(axis - px), py, level) for net, px, py, level in drawing.labels[first_label:]]
-    drawing.rails[first_rail:] = [(net, db.DBox(axis - rail.right, rail.bottom, axis - rail.left, rail.top), low)
-                                  for net, rail, low in drawing.rails[first_rail:]]
-    return box
-
-
-def draw_row(drawing, row, schematic, y, x=0.0):
-    """Draw one row of parts from x on. Returns its outline and the pins it added."""
-    first, outline = len(drawing.pins), db.DBox()
-    for entry in row:
-        function, arguments, paths = part_of(entry, schematic)
-        if not (isinstance(entry, str) and entry in MIRRORED or isinstance(entry, tuple) and entry[0] == "string"):
-            box = function(drawing, x, y, *arguments)
+    # draw C2 as four units in two rows, bottom plates joined in Metal5 and top plates in TopMetal1
+    plates = []
+    for n, path in enumerate(("xcancel.XC2A", "xcancel.XC2B", "xcancel.XC2C", "xcancel.XC2D")):
+        plates += capacitor(d, path, x + (n % 2) * (53.7 + gap), y + (n // 2) * (53.7 + gap))
+    for a, b in ((0, 1), (2, 3), (0, 2), (1, 3)):
+        (top_a, bottom_a), (top_b, bottom_b) = plates[a], plates[b]
+        if b == a + 1:
+            middle = bottom_a.center().y
+            d.box(METALS[M5], bottom_a.right - 1.0, middle - 10.0, bottom_b.left + 1.0, middle + 10.0)
+            d.box(METALS[TM1], top_a.right - 1.0, middle - 10.0, top_b.left + 1.0, middle + 10.0)
         else:
-            box = mirrored(drawing, function, x, y, arguments)
+            middle = bottom_a.center().x
+            d.box(METALS[M5], middle - 10.0, bottom_a.top - 1.0, middle + 10.0, bottom_b.bottom + 1.0)
+            d.box(METALS[TM1], middle - 10.0, top_a.top - 1.0, middle + 10.0, top_b.bottom + 1.0)
+    c2_top = plates[2][1].top
+
+    # feed the bottom plates from the rfin_cs pin at the top left corner
+    corner = plates[2][1]
+    feed = db.DBox(edge, corner.top - 8.0, corner.left + 1.0, corner.top)
+    d.rect(METALS[M5], feed)
+    d.box(METALS[TM1], edge, feed.bottom, corner.left - 1.0, feed.top)
+    d.cuts(M5, db.DBox(edge + 0.5, feed.bottom, corner.left - 1.0, feed.top), margin=0.5)
+    d.pin("rfin_cs", TM1, db.DBox(edge, feed.bottom, edge + 2.0, feed.top))
+
+    # draw C1 above C2, Rf across to its right with a via stack on its rfin head, then the pair
+    y_m = c2_top + 3.0
+    (c1_top, c1_bottom), = capacitor(d, "xmatch.XC1", x, y_m)
+    rf_heads, rf_box = resistor(d, "xmatch.XRF", c1_bottom.right + 9.0, y_m + 1.0, across=True)
+    rf_in, rf_x = rf_heads
+    pad = d.stack(M1, M5, db.DBox(rf_in.left - 6.0, rf_in.bottom, rf_in.right, rf_in.top))
+    mx = rf_box.right + 1.0
+    h_n = row_height(d, "xmatch.XM1N")
+    h_p = row_height(d, "xmatch.XM1P", "xbias.XMP1R")
+    x_bottom = y_m + SUPPLY_RAIL + h_n
+    x_top = x_bottom + RAIL
+    m1n = transistor(d, "xmatch.XM1N", mx, x_bottom, False, h_n, "x", tm1=True)
+    m1p = transistor(d, "xmatch.XM1P", mx, x_top, True, h_p, "x")
+    m1pr = transistor(d, "xbias.XMP1R", m1n.right + 1.0, x_top, True, h_p, "vbp1")
+    vdd_bottom = x_top + h_p
+
+    # draw the rails, x from Rf's head on, stacked to Metal5
+    rails = {"vss": rail(d, y_m, y_m + SUPPLY_RAIL, [("vss", m1n.left, m1pr.right)])["vss"][0],
+             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", m1p.left, m1pr.right)])["vdd"][0]}
+    levels = rail(d, x_bottom, x_top, [("x", rf_x.left, m1n.right), ("vbp1", m1pr.left, m1pr.right)])
+    x_rail = levels["x"][0]
+    d.stack(M2, M5, x_rail)
+    x_exit = db.DBox(x_rail.right - 0.5, x_rail.bottom, m1pr.right + 1.0, x_rail.top)
+    for level in (M4, M5):
+        d.rect(METALS[level], x_exit)
+    d.cuts(M4, db.DBox(x_rail.right + 0.3, x_rail.bottom, x_exit.right, x_rail.top))
+
+    # close the diode of the M1P replica in Metal3 at its right end
+    vbp1 = levels["vbp1"][0]
+    link = d.box(METALS[M3], m1pr.band.right - 0.8, vbp1.bottom, m1pr.band.right, m1pr.band.top)
+    d.cuts(M2, db.DBox(link.left, vbp1.bottom, link.right, vbp1.top))
+
+    # join rfin in TopMetal1: the pin into C1's plate, C1 over Rf's head stack onto M1N's gate band
+    d.pin("rfin", TM1, db.DBox(edge, c1_top.bottom, edge + 2.0, c1_top.bottom + 7.0))
+    d.box(METALS[TM1], edge, c1_top.bottom, c1_top.left + 1.0, c1_top.bottom + 7.0)
+    bridge = d.box(METALS[TM1], c1_top.right - 1.0, y_m + 2.0, m1n.band.left + 6.0, x_bottom - 0.6)
+    d.cuts(M5, db.DBox(pad.left, max(pad.bottom, bridge.bottom), pad.right, min(pad.top, bridge.top)), margin=0.5)
+
+    # join gp in Metal5: C1's bottom plate onto M1P's gate band
+    d.box(METALS[M5], c1_bottom.right - 1.0, m1p.band.bottom, m1p.band.left + 1.0, m1p.band.top)
+
+    # bias M1P's gate from vbp1 through RB1 over the vdd rail, its gp head down across the rail in Metal5
+    top = vdd_bottom + SUPPLY_RAIL
+    (gp_head, vbp1_head), _ = resistor(d, "xmatch.XRB1", m1p.band.left + 2.0, top + 1.0, across=True)
+    d.stack(M1, M5, db.DBox(gp_head.left - 0.2, gp_head.bottom, gp_head.right + 0.2, gp_head.top))
+    d.box(METALS[M5], gp_head.left - 0.2, m1p.band.bottom, gp_head.right + 0.2, gp_head.top)
+    d.stack(M1, M3, vbp1_head)
+    d.line("vbp1", M3, vbp1_head.center().x, vbp1_head.bottom, d.top_of_band)
+    d.line("vbp1", M3, m1pr.band.left + 0.4, m1pr.band.bottom, d.top_of_band, width=0.8)
+    return {"rails": rails, "c2": plates, "x": x_exit, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
+            "right": m1pr.right, "top": top}
+
+def core(d, x, y, rail_left):
+    """M2 with its cascode MC above it on c2, the follower M3 and the bleed M4 above them on lnaout,
+    and the replicas that set I2 and I3 at the right end of each row. Rows from vss at y up to vdd."""
+    iso = ("xcancel.XM3", "xbias.XM3R")
+    h1 = row_height(d, "xcancel.XM2", "xbias.XM2D", "xbias.XM2R")
+    h2 = row_height(d, "xcancel.XMC", "xbias.XMCR", "xbias.XMCRR")
+    h3 = row_height(d, "xcancel.XM3", "xcancel.XM4", "xbias.XM4R", "xbias.XM3R", iso=iso)
+    c2_bottom = y + SUPPLY_RAIL + h1
+    out_bottom = c2_bottom + RAIL + h2
+    vdd_bottom = out_bottom + RAIL + h3
+
+    # draw M2 and its replicas with their gate bands down on vss, and MC and its replicas over them on c2
+    m2 = transistor(d, "xcancel.XM2", x, c2_bottom, False, h1, "xcancel.c2")
+    m2d = transistor(d, "xbias.XM2D", m2.right + 3.0, c2_bottom, False, h1, "xbias.c2r")
+    m2r = transistor(d, "xbias.XM2R", m2d.right + 1.0, c2_bottom, False, h1, "xbias.c2rr")
+    mc = transistor(d, "xcancel.XMC", x, c2_bottom + RAIL, True, h2, "xcancel.c2", taps=False)
+    mcr = transistor(d, "xbias.XMCR", m2d.left, c2_bottom + RAIL, True, h2, "xbias.c2r", taps=False)
+    mcrr = transistor(d, "xbias.XMCRR", m2r.left, c2_bottom + RAIL, True, h2, "xbias.c2rr", taps=False)
+
+    # draw M3 in its p-well and M4 on lnaout, and the I3 replicas on lr, gate bands up under vdd
+    m3 = isolated(d, "xcancel.XM3", "xcancel.XISO", x, out_bottom + RAIL, True, h3, "lnaout", (RAIL, SUPPLY_RAIL))
+    m4 = transistor(d, "xcancel.XM4", m3.right + 1.0, out_bottom + RAIL, True, h3, "lnaout")
+    m4r = transistor(d, "xbias.XM4R", mcrr.left, out_bottom + RAIL, True, h3, "xbias.lr")
+    m3r = isolated(d, "xbias.XM3R", "xbias.XISOR", m4r.right + 1.0, out_bottom + RAIL, True, h3, "xbias.lr", (RAIL, SUPPLY_RAIL))
+
+    # draw the rails
+    rails = {}
+    rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", rail_left, m2r.right)])["vss"][0]
+    rail(d, c2_bottom, c2_bottom + RAIL, [(fet.near, fet.left, fet.right) for fet in (m2, m2d, m2r)])
+    levels = rail(d, out_bottom, out_bottom + RAIL, [("lnaout", x, mc.right), ("vb2", mcr.left, mcr.right),
+                                                    ("xbias.lr", mcrr.left, m3r.inner[1])], metals=(M2,))
+    for fet in (m4, m4r):
+        rail(d, out_bottom, out_bottom + RAIL, [(fet.near, fet.left + 0.3, fet.right - 0.3)], metals=(M1, M2), name=False)
+    vdd_top = vdd_bottom + SUPPLY_RAIL
+    rails["vdd"] = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m4.right)])["vdd"][0]
+    rail(d, vdd_bottom, vdd_top, [("vdd", m4.right + 0.3, m3r.left + 0.8)])
+    levels_f = rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
+
+
+    # join the cascode gates in Metal1 across the gaps between their bands
+    for first, second in ((mc, mcr), (mcr, mcrr)):
+        low, high = max(first.band.bottom, second.band.bottom), min(first.band.top, second.band.top)
+        d.box(METALS[M1], first.band.right - 0.1, low, second.band.left + 0.1, high)
+
+    # join the replica gates of M2
+    d.box(METALS[M1], m2d.band.right - 0.1, max(m2d.band.bottom, m2r.band.bottom), m2r.band.left + 0.1, min(m2d.band.top, m2r.band.top))
+
+    # stack lnaout in Metal2 to Metal5 along M3 and M4, and on to the right end of the rows over the replicas
+    lnaout = levels["lnaout"][0]
+    d.stack(M2, M5, lnaout)
+    exit_box = db.DBox(lnaout.right - 0.5, lnaout.bottom, m3r.right + 2.0, lnaout.top)
+    for level in (M4, M5):
+        d.rect(METALS[level], exit_box)
+    d.cuts(M4, db.DBox(lnaout.right + 0.3, lnaout.bottom, exit_box.right, lnaout.top))
+
+    # take vb2 from the cascode replica's drain down to the replica gates of M2 in Metal3
+    vb2 = levels["vb2"][0]
+    column = db.DBox(m2.right + 0.6, m2d.band.bottom, m2.right + 1.4, vb2.top)
+    d.rect(METALS[M3], column)
+    d.rect(METALS[M3], db.DBox(column.left, vb2.bottom, vb2.right, vb2.top))
+    d.cuts(M2, vb2)
+    d.rect(METALS[M3], db.DBox(column.left, m2d.band.bottom, m2d.band.left + 1.0, m2d.band.top))
+    d.line("vb2", M3, column.center().x + 5.0, vb2.bottom, d.top_of_band, width=0.6)
+    d.box(METALS[M3], column.left, vb2.bottom, column.center().x + 5.3, vb2.top)
+
+    # put C3 over M3, its bottom plate down across the vdd rail onto the band, and C4 over M4 with its top plate so
+    (c3_top, c3_bottom), = capacitor(d, "xcancel.XC3", m3.left + 3.0, vdd_top + 1.5)
+    d.box(METALS[M5], max(c3_bottom.left, m3.band.left), m3.band.bottom, min(c3_bottom.right, m3.band.right), c3_bottom.bottom + 1.0)
+    (c4_top, c4_bottom), = capacitor(d, "xcancel.XC4", m4.left, vdd_top + 1.5)
+    strap = d.box(METALS[TM1], m4.band.left, m4.band.bottom - 0.4, m4.band.left + 8.0, c4_top.bottom + 1.0)
+    d.cuts(M5, db.DBox(strap.left + 0.4, m4.band.bottom, strap.right - 0.4, m4.band.top), margin=0.1)
+    raise_rail(d, rails["vdd"], M4)
+    d.stack(M4, M5, db.DBox(m4.left + 16.0, vdd_bottom, m4.left + 25.5, vdd_top))
+    d.box(METALS[M5], m4.left + 16.0, vdd_top - 1.0, m4.left + 25.5, c4_bottom.bottom + 1.0)
+
+    # bias M3's and M4's gates through RB3 between C3 and C4 and RB4 on C4's right
+    (g3_head, vb3_head), _ = resistor(d, "xcancel.XRB3", c3_bottom.right + 1.5, c3_bottom.bottom)
+    d.stack(M1, M5, db.DBox(c3_bottom.right - 1.0, g3_head.bottom, g3_head.right, g3_head.top + 1.0))
+    d.line("vb3", M3, vb3_head.center().x, vb3_head.bottom, d.top_of_band)
+    d.cuts(M1, vb3_head, margin=0.0)
+    d.box(VIAS[M2], vb3_head.center().x - 0.095, vb3_head.center().y - 0.095, vb3_head.center().x + 0.095, vb3_head.center().y + 0.095)
+    d.box(METALS[M2], vb3_head.left, vb3_head.bottom, vb3_head.right, vb3_head.top)
+    (vb4_head, g4_head), _ = resistor(d, "xcancel.XRB4", c4_bottom.right + 1.5, c4_top.top - 8.0, reverse=True)
+    d.stack(M1, M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.top))
+    d.box(METALS[M5], c4_top.right - 1.0, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9)
+    tab = d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.8, g4_head.right + 0.4, g4_head.bottom + 1.3)
+    d.cuts(M5, db.DBox(c4_bottom.right + 0.2, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9), margin=0.1)
+    d.stack(M1, M3, vb4_head)
+    d.line("vb4", M3, vb4_head.center().x, vb4_head.bottom, d.top_of_band)
+
+    # take the replica gates vb3 and vb4 and the replica drain f up to the bias row
+    for fet, net in ((m4r, "vb4"), (m3r, "vb3")):
+        d.line(net, M3, fet.band.left + 0.4, fet.band.bottom, d.top_of_band, width=0.8)
+    f = levels_f["xbias.f"][0]
+    d.cuts(M2, db.DBox(f.right - 1.0, f.bottom, f.right, f.top))
+    d.line("xbias.f", M3, f.right - 0.5, f.bottom, d.top_of_band, width=0.8)
+
+    # put CC under the core, fed from MC's gate band at its left end in Metal3 and Metal4, and take vbc up at the right end
+    (cc_top, cc_bottom), = capacitor(d, "xcancel.XCC", x - 4.0, y - 53.0)
+    pad = db.DBox(x - 4.0, cc_top.top + 1.9, x + 1.0, cc_top.top + 4.9)
+    d.rect(METALS[TM1], db.DBox(pad.left, cc_top.top - 1.0, pad.right, pad.top))
+    d.stack(M3, M5, pad)
+    d.cuts(M5, pad, margin=0.45)
+    for level in (M3, M4):
+        d.box(METALS[level], x - 4.0, pad.bottom, x - 1.5, mc.band.top)
+        d.box(METALS[level], x - 4.0, mc.band.bottom, mc.band.left + 1.0, mc.band.top)
+    d.cuts(M3, db.DBox(x - 4.0, pad.top, x - 1.5, mc.band.top))
+    d.stack(M2, M5, db.DBox(cc_bottom.right - 12.0, y, cc_bottom.right, y + SUPPLY_RAIL))
+    d.box(METALS[M5], cc_bottom.right - 12.0, cc_bottom.top - 1.0, cc_bottom.right, y + 1.0)
+    for level in (M1, M3):
+        d.box(METALS[level], mcrr.band.right - 0.1, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top)
+    d.cuts(M1, db.DBox(m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top))
+    d.cuts(M2, db.DBox(m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top))
+    d.box(METALS[M2], m3r.right + 1.6, mcrr.band.bottom, m3r.right + 2.6, mcrr.band.top)
+    d.line("vbc", M3, m3r.right + 2.1, mcrr.band.bottom, d.top_of_band, width=1.0)
+
+    # bias M2's gate from vb2 through RB2 under the vss rail, each head up across the rail in Metal3
+    (g2_head, vb2_head), _ = resistor(d, "xcancel.XRB2", m2d.band.left + 1.0 - 21.6, y - 2.2, across=True)
+    for head, band in ((g2_head, m2.band), (vb2_head, m2d.band)):
+        d.stack(M1, M3, db.DBox(head.left - 0.2, head.bottom, head.right + 0.2, head.top))
+        d.box(METALS[M3], head.left - 0.2, head.bottom, head.right + 0.2, band.top)
+    return {"rails": rails, "m2": m2, "mc": mc, "m3": m3, "m4": m4, "m2d": m2d, "m2r": m2r, "mcr": mcr, "m4r": m4r, "m3r": m3r,
+            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom)}
+
+
+
+def string(d, units, x, y, pitch=5.6):
+    """rsil units lying across, stacked from y up, each given as (path, net on its left head), joined
+    row to row where they share a net by Metal1 and Metal2 pads that reach out past the heads.
+    Returns {net: head} of the heads that no link joins, and the outline."""
+    rows, outline = [], db.DBox()
+    for k, (path, left_net) in enumerate(units):
+        nets = d.schematic[path][1][:2]
+        pair, box = resistor(d, path, x, y + k * pitch, across=True, reverse=nets[0] != left_net)
+        rows.append(dict(zip(nets, pair)))
         outline += box
-        x = box.right + GAP
-    return outline, drawing.pins[first:]
+    free = {}
+    for k, heads in enumerate(rows):
+        for net, head in heads.items():
+            partner = [other[net] for other in rows[max(0, k - 1):k] if net in other]
+            if partner:
+                low, high = partner[0], head
+                left = head.center().x < outline.center().x
+                pad = db.DBox(low.left - 3.0 if left else low.left, low.bottom, low.right if left else low.right + 3.0, high.top)
+                d.stack(M1, M2, pad)
+            elif not any(net in other for other in rows[k + 1:k + 2]):
+                free[net] = head
+    return free, outline
 
 
-def width_of(net):
-    return WIDE.get(net, TRACK_WIDTH)
+def end_pad(d, head, rail_box):
+    """A head's Metal1 and Metal2 pad, reaching out to the left and on to the near edge of a rail."""
+    toward = rail_box.top if rail_box.top < head.bottom else rail_box.bottom
+    pad = db.DBox(head.left - 3.0, min(head.bottom, toward), head.right, max(head.top, toward))
+    for level in (M1, M2):
+        d.rect(METALS[level], pad)
+    d.cuts(M1, pad, margin=0.2)
+    return pad
 
 
-def stub_of(net):
-    """Width of a net's stubs: the supplies take many small pins, so only their tracks are wide."""
-    return STUB_WIDTH if net in SUPPLIES else width_of(net)
+def splitter(d, x, y, lnaout):
+    """M5 in its p-well between its loads, RD above on spn and RS below on spp, with C5 on its left
+    from lnaout and the trim bank on its right. Rows from vss at y up to vdd."""
+    (c5_top, c5_bottom), = capacitor(d, "xsplit.XC5", x, y)
+    corridor = c5_bottom.right
+    xs = corridor + 18.0
+
+    # draw the strings and M5 between them, each string's ends on the left towards its rails
+    rs, rs_box = string(d, [("xsplit.XRS4", "vss"), ("xsplit.XRS3", "xsplit.rs2"), ("xsplit.XRS2", "xsplit.rs2"),
+                            ("xsplit.XRS1", "spp")], xs, y + SUPPLY_RAIL + 0.6)
+    spp_bottom = rs_box.top + 0.6
+    h5 = row_height(d, "xsplit.XM5", iso=("xsplit.XM5",))
+    spn_bottom = spp_bottom + RAIL + h5
+    m5 = isolated(d, "xsplit.XM5", "xsplit.XISO5", xs, spn_bottom, False, h5, "spn", (RAIL, RAIL), far_metal=M2)
+    rd, rd_box = string(d, [("xsplit.XRD4", "spn"), ("xsplit.XRD3", "xsplit.rd2"), ("xsplit.XRD2", "xsplit.rd2"),
+                            ("xsplit.XRD1", "vdd")], xs, spn_bottom + RAIL + 0.6)
+    vdd_bottom = rd_box.top + 0.6
+
+    # draw the rails: spn and spp in Metal2 over M5's ring, stacked to Metal5 on past the trim bank to the outputs
+    right = m5.right + 52.0
+    rails = {}
+    spp = rail(d, spp_bottom, spp_bottom + RAIL, [("spp", xs - 3.2, right)], metals=(M2,))["spp"][0]
+    spn = rail(d, spn_bottom, spn_bottom + RAIL, [("spn", xs - 3.2, right)], metals=(M2,))["spn"][0]
+    for box in (spp, spn):
+        d.stack(M2, M5, db.DBox(m5.right + 0.5, box.bottom, box.right, box.top))
+        for level in (M3, M4, M5):
+            d.rect(METALS[level], db.DBox(xs - 3.2, box.bottom, m5.right + 1.0, box.top))
+        d.cuts(M2, db.DBox(xs - 3.2, box.bottom, xs + 0.2, box.top))
+        d.cuts(M3, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
+        d.cuts(M4, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
+
+    # join each string's ends to its rails
+    end_pad(d, rs["spp"], spp)
+    end_pad(d, rd["spn"], spn)
+
+    # tie M5's isolbox ring to vdd at the middle of its right side, for a strap above to take
+    ring = m5.outline
+    cy = (spp.top + spn.bottom) / 2
+    d.box(VIAS[M1], ring.right - 0.605, cy - 0.095, ring.right - 0.415, cy + 0.095)
+    tie = d.stack(M2, M5, db.DBox(ring.right - 0.8, cy - 0.9, ring.right + 1.6, cy + 0.9))
+    d.rect(METALS[TM1], db.DBox(tie.left, cy - 1.1, ring.right + 23.0, cy + 1.1))
+    d.cuts(M5, db.DBox(tie.left + 0.32, cy - 0.9, tie.right - 0.32, cy + 0.9), margin=0.1)
+    tie = db.DBox(ring.right + 17.0, cy - 1.1, ring.right + 23.0, cy + 1.1)
+    d.ties.append(("vdd", tie))
+
+    # draw the trim bank under spp: binary units switched to vss, their top plates up onto spp
+    units = [("xsplit.XCT0",), ("xsplit.XCT1A", "xsplit.XCT1B"), ("xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D")]
+    switches = ["xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2"]
+    h_t = row_height(d, *switches) + 1.55
+    piece_bottom = y + SUPPLY_RAIL + h_t
+    cursor = ring.right + 3.0
+    for n, (group, switch) in enumerate(zip(units, switches)):
+        fet = transistor(d, switch, cursor, piece_bottom, False, h_t, d.schematic[switch][1][0], gap=2.0)
+        piece = rail(d, piece_bottom, piece_bottom + RAIL, [(fet.near, fet.left, fet.right)])[fet.near][0]
+        plates = []
+        for n, path in enumerate(group):
+            plates += capacitor(d, path, fet.left + n * 5.0, piece.top + 1.5)
+        bottom = span(*(plate[1] for plate in plates))
+        d.rect(METALS[M5], bottom)
+        d.stack(M2, M5, db.DBox(piece.left + 0.3, piece.bottom, piece.left + 2.2, bottom.bottom + 1.0))
+        for top_plate, _ in plates:
+            tab = d.box(METALS[TM1], top_plate.center().x - 0.82, top_plate.top - 0.5, top_plate.center().x + 0.82, spp.top - 0.2)
+            d.cuts(M5, db.DBox(tab.left + 0.32, spp.center().y - 0.21, tab.right - 0.32, spp.center().y + 0.21), margin=0.0)
+
+        # take the trim gate up from its band in Metal3 and out to the left in Metal4, between the switches and their pieces
+        level_y = piece_bottom - 0.7 - 0.5 * n
+        riser = d.box(METALS[M3], fet.band.left, fet.band.bottom, fet.band.left + 0.6, level_y + 0.3)
+        d.box(VIAS[M3], riser.left + 0.205, level_y - 0.095, riser.left + 0.395, level_y + 0.095)
+        d.box(METALS[M4], corridor + 0.85 + 0.7 * n, level_y - 0.1, riser.right, level_y + 0.1)
+        d.line(d.schematic[switch][1][1], M4, corridor + 1.0 + 0.7 * n, level_y - 0.1, d.top_of_band, width=0.3)
+        cursor = max(fet.right, bottom.right) + 2.5
+    if cursor > right - 8.0:
+        raise SystemExit(f"the trim bank reaches {cursor:g} um, past the end of spp")
+
+    # draw the sense device beside the foot of RS, and RR under the vss rail from the foot on
+    sense = transistor(d, "xbias.XMSENSE", corridor + 3.3, y + SUPPLY_RAIL + h_t, False, h_t, "xbias.sense_drain", gap=2.0)
+    rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", sense.left, cursor)])["vss"][0]
+    end_pad(d, rs["vss"], rails["vss"])
+    rr, rr_box = string(d, [("xbias.XRR1", "xbias.sense"), ("xbias.XRR2", "xbias.rr2"), ("xbias.XRR3", "xbias.rr2"),
+                            ("xbias.XRR4", "vss")], xs, y - 7.2, pitch=1.6)
+    end_pad(d, rr["vss"], rails["vss"])
+    drain = rail(d, sense.outline.top, sense.outline.top + RAIL, [("xbias.sense_drain", sense.left, sense.right)])
+    drain = drain["xbias.sense_drain"][0]
+
+    # take sense, sense_drain and vb5 up the corridor between C5 and the strings
+    lines = {net: corridor + 10.5 + 0.7 * k for k, net in enumerate(("xbias.sense", "xbias.sense_drain", "vb5"))}
+    head = rr["xbias.sense"]
+    d.stack(M1, M4, db.DBox(head.left - 3.0, head.bottom - 0.1, head.left - 1.6, head.top + 0.1))
+    d.box(METALS[M4], lines["xbias.sense"] - 0.15, head.bottom - 0.1, head.left - 1.6, head.top + 0.1)
+    d.line("xbias.sense", M4, lines["xbias.sense"], head.bottom - 0.1, d.top_of_band, width=0.3)
+    d.box(METALS[M3], sense.band.right - 0.6, sense.band.bottom, sense.band.right, sense.band.top + 0.6)
+    d.box(METALS[M3], sense.band.right - 0.6, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6)
+    d.cuts(M3, db.DBox(lines["xbias.sense"] - 0.15, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6), margin=0.0)
+    d.cuts(M2, db.DBox(drain.right - 0.8, drain.bottom, drain.right, drain.top))
+    d.box(METALS[M3], drain.right - 0.8, drain.bottom, lines["xbias.sense_drain"] + 0.15, drain.top)
+    d.line("xbias.sense_drain", M3, lines["xbias.sense_drain"], drain.bottom, d.top_of_band, width=0.3)
+
+    # bias M5's gate from vb5 through RB5, standing in the corridor on the gate band's strip
+    (g5_head, vb5_head), rb5_box = resistor(d, "xsplit.XRB5", corridor + 4.0, m5.band.top + 0.6)
+    d.stack(M1, M5, db.DBox(g5_head.left, m5.band.bottom, g5_head.right, g5_head.top))
+    d.stack(M1, M3, db.DBox(vb5_head.left, vb5_head.bottom, vb5_head.right, vb5_head.top + 0.6))
+    d.box(METALS[M3], vb5_head.left, vb5_head.top, lines["vb5"] + 0.15, vb5_head.top + 0.6)
+    d.line("vb5", M3, lines["vb5"], vb5_head.bottom, d.top_of_band, width=0.3)
+
+    # put CBAL on spn under the vdd rail, its bottom plate up into the rail
+    (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
+    rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, m5.right + 23.0)])["vdd"][0]
+    end_pad(d, rd["vdd"], rails["vdd"])
+    d.stack(M2, M5, db.DBox(cbal_bottom.left, vdd_bottom, cbal_bottom.right, vdd_bottom + SUPPLY_RAIL))
+    d.rect(METALS[M5], db.DBox(cbal_bottom.left, cbal_bottom.top - 1.0, cbal_bottom.right, vdd_bottom + 0.5))
+    tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom + 0.2, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
+    d.cuts(M5, db.DBox(tab.left + 0.32, spn.center().y - 0.21, tab.right - 0.32, spn.center().y + 0.21), margin=0.0)
+
+    # take lnaout onto C5's top plate in TopMetal1, and C5's bottom plate onto M5's gate band in Metal5
+    d.box(METALS[TM1], lnaout.left + 2.0, lnaout.bottom - 0.4, c5_top.left + 1.0, lnaout.top + 2.0)
+    d.cuts(M5, db.DBox(lnaout.left + 2.4, lnaout.bottom, lnaout.right, lnaout.top), margin=0.1)
+    d.box(METALS[M5], c5_bottom.right - 1.0, m5.band.bottom, m5.band.left + 1.0, m5.band.top)
+    return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL, "tie": tie,
+
+            "c5": (c5_top, c5_bottom), "xs": xs}
+
+def outputs(d, x, y, spn, spp, edge):
+    """The follower pair: outn's follower and source under a shared vdd rail and outp's mirrored over it,
+    C7 under the pair feeding outn's follower along its gate band and C6 over it feeding outp's, and CBO
+    on vbo at the rail's left end. Both outputs leave by the right edge at x = edge; C7 starts at y."""
+    h_f = row_height(d, "xout.XMFP")
+    h_s = row_height(d, "xout.XMSP", "xbias.XMPO")
+    gx = x + 58.0
+
+    # draw C7 at the bottom, the rows over it from vss: MFN, outn, MSN, vdd, MSP with its replica, outp, MFP, vss
+    c7 = capacitor(d, "xout.XC7", gx - 10.0, y)
+    bottom = c7[0][1].top + 0.3
+    outn_bottom = bottom + SUPPLY_RAIL + h_f
+    vdd_bottom = outn_bottom + RAIL + h_s
+    outp_bottom = vdd_bottom + SUPPLY_RAIL + h_s
+    top = outp_bottom + RAIL + h_f
+    mfn = transistor(d, "xout.XMFN", gx, outn_bottom, False, h_f, "outn", tm1=True)
+    msn = transistor(d, "xout.XMSN", gx, outn_bottom + RAIL, True, h_s, "outn", tm1=True)
+    mpo = transistor(d, "xbias.XMPO", gx - 8.0, outp_bottom, False, h_s, "vbo", tm1=True)
+    msp = transistor(d, "xout.XMSP", gx, outp_bottom, False, h_s, "outp", tm1=True)
+    mfp = transistor(d, "xout.XMFP", gx, outp_bottom + RAIL, True, h_f, "outp", tm1=True)
+    c6 = capacitor(d, "xout.XC6", gx - 10.0, top + SUPPLY_RAIL + 0.3)
+    right = max(mfn.right, mfp.right)
+
+    # draw the rails: vss under Metal5 so that the gate feeds cross it, vdd and the outputs stacked to Metal5
+    rails = {"vss": [rail(d, bottom, bottom + SUPPLY_RAIL, [("vss", gx, edge - 2.0)])["vss"][0],
+                     rail(d, top, top + SUPPLY_RAIL, [("vss", gx, edge - 2.0)])["vss"][0]],
+             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", mpo.left, edge - 2.0)])["vdd"][0]}
+    for box in rails["vss"]:
+        raise_rail(d, box, M4)
+    raise_rail(d, rails["vdd"], M5)
+
+    outs = {}
+    for net, low in (("outn", outn_bottom), ("outp", outp_bottom)):
+        rail(d, low, low + RAIL, [(net, gx, right)])
+        exit_box = db.DBox(gx, low - 0.4, edge, low + RAIL + 0.4)
+        d.stack(M2, M5, db.DBox(gx, low, right, low + RAIL))
+        d.rect(METALS[M5], db.DBox(right - 1.0, low, edge, low + RAIL))
+        d.rect(METALS[TM1], db.DBox(right - 6.5, exit_box.bottom, edge, exit_box.top))
+        d.cuts(M5, db.DBox(right - 6.0, low, right, low + RAIL), margin=0.1)
+        d.pin(net, TM1, db.DBox(edge - 2.0, exit_box.bottom, edge, exit_box.top))
+        outs[net] = exit_box
+    vbo = rail(d, outp_bottom, outp_bottom + RAIL, [("vbo", mpo.left, mpo.right)])["vbo"][0]
+
+    # close the replica's diode, and join its gate band to MSP's
+    link = d.box(METALS[M3], mpo.band.left, mpo.band.bottom, mpo.band.left + 0.8, vbo.top)
+    d.cuts(M2, db.DBox(link.left, vbo.bottom, link.right, vbo.top))
+    d.box(METALS[M1], mpo.band.right - 0.1, max(mpo.band.bottom, msp.band.bottom), msp.band.left + 0.1, min(mpo.band.top, msp.band.top))
+
+    # put CBO at the left end of the vdd rail, its bottom plate on the rail and its top plate on both vbo bands
+    (cbo_top, cbo_bottom), = capacitor(d, "xout.XCBO", mpo.left - 48.0, vdd_bottom + SUPPLY_RAIL / 2 - 10.6)
+    d.stack(M2, M5, db.DBox(cbo_bottom.right - 1.0, vdd_bottom, mpo.left - 0.6, vdd_bottom + SUPPLY_RAIL))
+    for level in (M2, M3, M4, M5):
+        d.box(METALS[level], mpo.left - 1.0, vdd_bottom, mpo.left + 0.5, vdd_bottom + SUPPLY_RAIL)
+
+    for band in (msn.band, mpo.band):
+        d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 1.0, band.top)
+
+    # join each cap's units, feed its bottom plates across the vss rail onto the gate band, and its top plates from the splitter
+    for plates, band, rail_box, up in ((c7, mfn.band, spp, True), (c6, mfp.band, spn, False)):
+        (top_a, bottom_a), (top_b, bottom_b) = plates
+        d.box(METALS[M5], bottom_a.right - 1.0, bottom_a.center().y - 10.0, bottom_b.left + 1.0, bottom_a.center().y + 10.0)
+        d.box(METALS[TM1], top_a.right - 1.0, top_a.center().y - 10.0, top_b.left + 1.0, top_a.center().y + 10.0)
+        edge_y = bottom_a.top if up else bottom_a.bottom
+        d.box(METALS[M5], band.left, edge_y - (1.0 if up else -1.0), min(band.right, bottom_b.right), band.top if up else band.bottom)
+        riser = d.box(METALS[TM1], rail_box.right - 6.5, rail_box.bottom - 0.4, rail_box.right - 2.5, top_a.center().y)
+        d.cuts(M5, db.DBox(riser.left + 0.4, rail_box.bottom, riser.right - 0.4, rail_box.top), margin=0.1)
+        d.box(METALS[TM1], riser.left, top_a.center().y - 10.0, top_a.left + 1.0, top_a.center().y + 10.0)
+
+    # return the follower gates to vss through RBP and RBN at the right end of their gate bands
+    for path, band, rail_box in (("xout.XRBP", mfp.band, rails["vss"][1]), ("xout.XRBN", mfn.band, rails["vss"][0])):
+        (gate_head, vss_head), _ = resistor(d, path, right + 1.0, band.center().y - 0.45, across=True)
+        d.box(METALS[M1], band.right - 0.5, gate_head.bottom, gate_head.right, gate_head.top)
+        d.box(METALS[M1], vss_head.left, min(vss_head.bottom, rail_box.bottom + 0.5), vss_head.right, max(vss_head.top, rail_box.top - 0.5))
+
+    # take vbo up from CBO's top plate on the left of C6
+    tab = d.box(METALS[TM1], cbo_top.left - 4.0, cbo_top.top - 3.0, cbo_top.left + 1.0, cbo_top.top)
+    pad = d.stack(M4, M5, db.DBox(tab.left, tab.bottom, tab.left + 3.0, tab.top))
+    d.cuts(M5, pad, margin=0.45)
+    d.line("vbo", M4, pad.left + 0.5, pad.bottom, d.top_of_band, width=1.0)
+    return {"rails": rails, "outs": outs, "vbo": vbo, "right": right, "top": c6[0][1].top}
 
 
-def route(drawing, rows):
-    """Give each net of a row a track in the channel above it, and join each pin to its track with a Metal2 stub."""
-    tracks, channels = {}, []
-    for outline, pins, channel_bottom in rows:
-        nets = sorted({pin[0] for pin in pins}, key=lambda net: min(pin[1] for pin in pins if pin[0] == net))
-        place, cursor = {}, channel_bottom + CHANNEL_GAP
-        for net in nets:
-            place[net] = snap(cursor + width_of(net) / 2 - TRACK_WIDTH / 2, 0.01)
-            cursor += TRACK + max(0.0, width_of(net) - TRACK_WIDTH)
-        channels.append(place)
-        for net, x, y, level in pins:
-            track_y = place[net]
-            width = stub_of(net)
-            if width > TRACK_WIDTH:
-                pad = db.DBox(x - width / 2, y - width / 2, x + width / 2, y + width / 2)
-                for step in range(min(level, M2), max(level, M2) + 1):
-                    drawing.box(METALS[step], pad.left, pad.bottom, pad.right, pad.top)
-                for step in range(min(level, M2), max(level, M2)):
-                    drawing.via_array(step, pad)
-                drawing.box(METALS[M2], x - width / 2, y - width / 2, x + width / 2, track_y + width / 2)
-                junction = db.DBox(x - width / 2, track_y - width / 2, x + width / 2, track_y + width / 2)
-                drawing.via_array(M2, junction)
-            else:
-                drawing.via_stack(x, y, min(level, M2), max(level, M2))
-                drawing.box(METALS[M2], x - STUB_WIDTH / 2, y - 0.2, x + STUB_WIDTH / 2, track_y + 0.2)
-                if width_of(net) > TRACK_WIDTH:
-                    drawing.box(VIAS[M2], x - 0.095, track_y - 0.335, x + 0.095, track_y - 0.145)
-                    drawing.box(VIAS[M2], x - 0.095, track_y + 0.145, x + 0.095, track_y + 0.335)
-                    drawing.box(METALS[M2], x - STUB_WIDTH / 2, track_y - 0.4, x + STUB_WIDTH / 2, track_y + 0.4)
-                else:
-                    drawing.box(VIAS[M2], x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
-            tracks.setdefault((net, track_y), []).append(x)
-    return channels, tracks
 
+def supply(d, width, height, straps):
+    """vss along the bottom edge and vdd along the top edge on TopMetal2, each its net's pin, and straps
+    up from vss or down from vdd, each taken onto every rail of its net that it crosses."""
+    spines = {"vss": db.DBox(0.0, 0.0, width, SPINE), "vdd": db.DBox(0.0, height - SPINE, width, height)}
+    plates = []
+    for net, box in spines.items():
+        d.pin(net, TM2, box)
+        plates.append((net, box))
+    for net, left, right, reach in straps:
+        low, high = (SPINE - 1.0, reach) if net == "vss" else (reach, height - SPINE + 1.0)
+        plates.append((net, d.box(METALS[TM2], left, low, right, high)))
+    for net, box in d.ties:
+        strap = next((plate for other, plate in plates if other == net and plate.contains(box.center())), None)
+        if strap is None:
+            raise SystemExit(f"no {net} strap over the tie at {box.center()}")
+        d.cuts(TM1, box, margin=0.5)
 
-def channel_height(pins):
-    nets = {pin[0] for pin in pins}
-    return sum(TRACK + max(0.0, width_of(net) - TRACK_WIDTH) for net in nets)
-
-
-def supply_stack(drawing, net, box, strap, low, trunks):
-    """Take a rail up to TopMetal1 with full arrays from metal low on, and run TopMetal1 on to its net's strap.
-    Metal4 and its cuts leave a gap wherever a trunk crosses the rail."""
-    if low < M3:
-        drawing.bar(low, M3, box)
-    else:
-        drawing.box(METALS[M3], box.left, box.bottom, box.right, box.top)
-    pieces, start = [], box.left
-    for x, half in sorted((x, half) for x, half in trunks if box.left - half - 0.3 < x < box.right + half + 0.3):
-        if x - half - 0.3 > start:
-            pieces.append(db.DBox(start, box.bottom, x - half - 0.3, box.top))
-        start = max(start, x + half + 0.3)
-    if start < box.right:
-        pieces.append(db.DBox(start, box.bottom, box.right, box.top))
-    for piece in pieces:
-        if piece.width() < 0.6:
-            continue
-        drawing.box(METALS[M4], piece.left, piece.bottom, piece.right, piece.top)
-        drawing.via_array(M3, piece)
-        drawing.via_array(M4, piece)
-    drawing.box(METALS[M5], box.left, box.bottom, box.right, box.top)
-    drawing.via_array(M5, box.enlarged(-0.42, -0.42), margin=0.0)
-    jog_left, jog_right = box.left, box.right
-    if jog_right - jog_left < 2.0:
-        middle = (jog_left + jog_right) / 2
-        jog_left, jog_right = middle - 1.0, middle + 1.0
-    low, high = (strap.bottom, box.top) if strap.top < box.top else (box.bottom, strap.top)
-    jog = db.DBox(jog_left, min(low, box.bottom), jog_right, max(high, box.top))
-
-    # run TopMetal1 over the rail, and on to the strap in columns with slits between them (Slt.c)
-    drawing.box(METALS[TM1], box.left, box.bottom, box.right, box.top)
-    count = max(1, math.ceil((jog.width() + 2.0) / 22.0))
-    step = (jog.width() + 2.0) / count
-    for n in range(count):
-        column = db.DBox(snap(jog.left + n * step, 0.01), jog.bottom, snap(jog.left + (n + 1) * step - 2.0, 0.01) if n < count - 1 else jog.right, jog.top)
-        drawing.box(METALS[TM1], column.left, column.bottom, column.right, column.top)
-        landing = db.DBox(column.left, strap.bottom, column.right, strap.top)
-        drawing.via_array(TM1, landing, margin=0.5)
-        drawing.landings.append((net, landing))
-    return jog
-
-
-def build(schematic, floorplan, name, target, ports=PORTS, probed=PROBED):
-    check_floorplan(schematic, floorplan)
-    # centre every row on one line, so that mirrored rows share their axis
-    trial_rows = []
-    for row in floorplan:
-        trial = Drawing("trial")
-        trial_rows.append((draw_row(trial, row, schematic, 0.0), trial))
-    widths = [outline.width() for (outline, _), _ in trial_rows]
-    drawing = Drawing(name)
-    margin = 6.0
-    bottom_strap = STRAPS[0][1]
-    rows, y = [], margin + bottom_strap + STRAP_SPACE
-    channel_spans = []
-    for index, (row, row_width) in enumerate(zip(floorplan, widths)):
-        print(f"drawing row {index + 1} of {len(floorplan)}: {len(row)} parts")
-        outline, pins = draw_row(drawing, row, schematic, y, snap((max(widths) - row_width) / 2 - trial_rows[index][0][0].left, 0.01))
-        rows.append((outline, pins, outline.top))
-        vdd_width, vss_width = STRAPS.get(index + 1, STRAPS[max(STRAPS)])
-        tracks = channel_height(pins) + 2 * CHANNEL_GAP
-        straps = vdd_width + vss_width + STRAP_SPACE + 2 * CHANNEL_GAP
-        height = max(tracks, straps)
-        channel_spans.append((outline.top, outline.top + height))
-        y = outline.top + height
-
-    # route every net, with its trunk in a free column where its tracks overlap
-    left_row = min(outline.left for outline, _, _ in rows)
-    width = max(outline.right for outline, _, _ in rows)
-    channels, tracks = route(drawing, rows)
-    multi = sorted({net for place in channels for net in place if sum(net in other for other in channels) > 1})
-    pads = [(x, y, max(0.5, stub_of(net)) / 2) for net, x, y, level in drawing.pins if level == M5]
-    trunk_x, columns = {}, []
-    for net in sorted(multi, key=lambda net: -len([1 for other, _ in tracks if other == net])):
-        spans = [(min(xs), max(xs), track_y) for (other, track_y), xs in tracks.items() if other == net]
-        low, high = min(y for *_, y in spans), max(y for *_, y in spans)
-        start, end = max(span[0] for span in spans), min(span[1] for span in spans)
-        centre = snap((start + end) / 2, 0.05)
-        trunk = width_of(net)
-        for step in range(4000):
-            x = centre + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1)
-            if all(abs(x - other) >= TRACK + (trunk + other_width) / 2 - TRACK_WIDTH or bottom_ > high + 1 or top_ < low - 1
-                   for other, bottom_, top_, other_width in columns) \
-                    and all(abs(x - px) >= half + 0.4 + trunk / 2 or not low - 1 <= py <= high + 1 for px, py, half in pads) \
-                    and all(x + trunk / 2 + 0.5 < box.left or x - trunk / 2 - 0.5 > box.right or box.bottom > high + 1 or box.top < low - 1
-                            for box in drawing.blocked):
-                break
-        trunk_x[net] = x
-        columns.append((x, low, high, trunk))
-    left = min([left_row - 4.0, *(x - 2.0 for x in trunk_x.values())]) - SPINE
-    right = max([width + 4.0, *(x + 2.0 for x in trunk_x.values())]) + SPINE
-    bottom, top = 0.0, y + margin - CHANNEL_GAP
-    for (net, track_y), xs in tracks.items():
-        start, end = min(xs), max(xs)
-        half = width_of(net) / 2
-        if net in trunk_x:
-            start, end = min(start, trunk_x[net]), max(end, trunk_x[net])
-            junction = db.DBox(trunk_x[net] - half, track_y - half, trunk_x[net] + half, track_y + half)
-            drawing.via_array(M3, junction) if half > TRACK_WIDTH / 2 else \
-                drawing.box(VIAS[M3], trunk_x[net] - 0.095, track_y - 0.095, trunk_x[net] + 0.095, track_y + 0.095)
-        drawing.box(METALS[M3], start - max(0.25, half), track_y - half, end + max(0.25, half), track_y + half)
-    for net, x in trunk_x.items():
-        ys = [track_y for (other, track_y) in tracks if other == net]
-        half = width_of(net) / 2
-        drawing.box(METALS[M4], x - half, min(ys) - max(0.25, half), x + half, max(ys) + max(0.25, half))
-
-    # draw the supply: a vss strap above and a vdd strap below each channel's tracks, and a spine at each side
-    ring = 2.0
-    straps = {"vss": [], "vdd": []}
-    straps["vss"].append(db.DBox(left, margin, right - SPINE - STRAP_SPACE, margin + bottom_strap))
-    for index, (low, high) in enumerate(channel_spans):
-        vdd_width, vss_width = STRAPS.get(index + 1, STRAPS[max(STRAPS)])
-        straps["vdd"].append(db.DBox(left + SPINE + STRAP_SPACE, low + CHANNEL_GAP, right, low + CHANNEL_GAP + vdd_width))
-        straps["vss"].append(db.DBox(left, high - CHANNEL_GAP - vss_width, right - SPINE - STRAP_SPACE, high - CHANNEL_GAP))
-    spines = {"vss": db.DBox(left - ring, bottom - ring, left + SPINE, top + ring),
-              "vdd": db.DBox(right - SPINE, bottom - ring, right + ring, top + ring)}
-    for net in SUPPLIES:
-        for strap in straps[net]:
-            drawing.box(METALS[TM2], strap.left, strap.bottom, strap.right, strap.top)
-        spine = spines[net]
-        drawing.box(METALS[TM2], spine.left, spine.bottom, spine.right, spine.top)
-        drawing.box((134, PIN), spine.left, spine.bottom, spine.right, spine.top)
-        drawing.top.shapes(drawing.layout.layer(134, TEXT)).insert(db.DText(net, spine.center().x, spine.center().y))
-
-    # take every rail up to the strap above it (vdd) or below it (vss)
-    jogs = []
-    for net, box, low in drawing.rails:
-        if net == "vdd":
-            strap = min((strap for strap in straps["vdd"] if strap.bottom > box.top - 0.01), key=lambda strap: strap.bottom)
-        else:
-            strap = max((strap for strap in straps["vss"] if strap.top < box.bottom + 0.01), key=lambda strap: strap.top)
-        trunks = [(x, width_of(net_) / 2) for net_, x in trunk_x.items()
-                  if any(low_ - 1 <= box.center().y <= high_ + 1 for tx, low_, high_, _ in columns if tx == x)]
-        jogs.append((net, supply_stack(drawing, net, box, strap, low, trunks)))
-
-    # take each channel's vdd and vss tracks up to the strap of their net in the same channel
-    for (net, track_y), xs in tracks.items():
-        if net not in SUPPLIES:
-            continue
-        strap = min(straps[net], key=lambda strap: abs(strap.center().y - track_y))
-        start, end = min(xs), max(xs)
-        count = max(1, round((end - start) / 30.0))
-        for wanted in [start + (end - start) * k / count for k in range(count + 1)]:
-            jog_low, jog_high = min(track_y - 0.9, strap.bottom), max(track_y + 0.9, strap.top)
-
-            def free(cx):
-                if any(abs(cx - tx) < 1.4 + trunk / 2 and low_ - 1 <= track_y <= high_ + 1 for tx, low_, high_, trunk in columns):
-                    return False
-                return all(cx + 1.0 + 1.7 < box.left or cx - 1.0 - 1.7 > box.right
-                           or box.bottom > jog_high + 1.7 or box.top < jog_low - 1.7 for other, box in jogs)
-            cx = next((snap(wanted + step * sign * 0.5, 0.01) for step in range(1000) for sign in (1, -1)
-                       if left_row - 2.0 <= wanted + step * sign * 0.5 <= width + 2.0 and free(snap(wanted + step * sign * 0.5, 0.01))), None)
-            if cx is None:
-                raise SystemExit(f"no room to take the {net} track at {track_y:g} up to its strap")
-
-            # run the track on to its stack where the stack had to move past its ends
-            if not start <= cx <= end:
-                half = width_of(net) / 2
-                drawing.box(METALS[M3], min(cx, start) - 0.9, track_y - half, max(cx, end) + 0.9, track_y + half)
-            if any(other == net and abs(box.center().x - cx) < 6.0 and box.bottom <= track_y <= box.top for other, box in jogs):
+    # take each rail up to TopMetal1 where a strap of its net crosses it, its TopMetal1 clear of other nets'
+    existing = db.Region(d.top.begin_shapes_rec(d.layout.layer(*METALS[TM1])))
+    for net, rail_box, high in d.rails:
+        for other, plate in plates:
+            tie = rail_box & plate
+            if other != net or tie.empty() or tie.width() < 2.0:
                 continue
-            pad = db.DBox(cx - 0.9, track_y - 0.45, cx + 0.9, track_y + 0.45)
-            drawing.box(METALS[M3], pad.left, pad.bottom, pad.right, pad.top)
-            for level in (M3, M4):
-                drawing.box(METALS[level + 1], pad.left, pad.bottom, pad.right, pad.top)
-                drawing.via_array(level, pad)
-            drawing.via_array(M5, db.DBox(cx - 0.58, track_y - 0.35, cx + 0.58, track_y + 0.35), margin=0.0)
-            jog = db.DBox(cx - 1.0, jog_low, cx + 1.0, jog_high)
-            drawing.box(METALS[TM1], jog.left, jog.bottom, jog.right, jog.top)
-            jogs.append((net, jog))
-            landing = db.DBox(jog.left, strap.bottom, jog.right, strap.top)
-            if not any(other == net and not (landing & box).empty() for other, box in drawing.landings):
-                drawing.via_array(TM1, landing, margin=0.5)
-                drawing.landings.append((net, landing))
+            area = db.Region(tie.to_itype(d.layout.dbu))
+            free = area - existing.not_interacting(area).sized(int(1.7 / d.layout.dbu))
+            pieces = sorted(free.each(), key=lambda polygon: -polygon.area())
+            top = pieces[0].bbox().to_dtype(d.layout.dbu) if pieces else None
+            if top is None or top.height() < 2.0:
+                raise SystemExit(f"no room to take the {net} rail at {tie.center()} up to its strap")
+            for level in range(high, M5):
+                d.rect(METALS[level + 1], tie)
+                d.cuts(level, tie)
+            d.rect(METALS[TM1], top)
+            d.cuts(M5, top.enlarged(-0.32, -0.32), margin=0.1)
+            d.cuts(TM1, top, margin=0.5)
 
-    # label each port at the nearer side edge, and every inner net on its lowest track
-    for port in ports:
-        if port in SUPPLIES:
-            continue
-        found = sorted(track_y for (net, track_y) in tracks if net == port)
-        if not found:
-            raise SystemExit(f"the port {port} reaches no device")
-        track_y = found[0]
-        xs = tracks[port, track_y]
-        edge, end = (left, min(xs)) if min(xs) - left <= right - max(xs) else (right, max(xs))
-        inward = 1.0 if edge == left else -1.0
-        drawing.box(METALS[M3], min(edge, end), track_y - TRACK_WIDTH / 2, max(edge, end), track_y + TRACK_WIDTH / 2)
-        drawing.box((30, PIN), min(edge, edge + inward), track_y - TRACK_WIDTH / 2, max(edge, edge + inward), track_y + TRACK_WIDTH / 2)
-        drawing.top.shapes(drawing.layout.layer(30, TEXT)).insert(db.DText(port, edge + inward / 2, track_y))
-    for net in sorted({net for net, _ in tracks} - set(ports)):
-        track_y, xs = min((track_y, xs) for (other, track_y), xs in tracks.items() if other == net)
-        drawing.top.shapes(drawing.layout.layer(30, TEXT)).insert(db.DText(net_name(net), min(xs), track_y))
-    labelled = {net for net, _ in tracks}
-    for net, x, y, level in drawing.labels:
-        if net in labelled:
-            continue
-        layer = METALS[level]
-        drawing.top.shapes(drawing.layout.layer(layer[0], TEXT)).insert(db.DText(net_name(net), x, y))
-        labelled.add(net)
-    if unknown := [net for net in probed if net not in labelled]:
-        raise SystemExit(f"the probed nets {unknown} are not drawn")
 
-    # tie the substrate with a ring, joined to the vss spine all along the left side
-    outer = db.DBox(left - ring, bottom - ring, right + ring, top + ring)
-    inner = outer.enlarged(-ring, -ring)
+
+def ring(d, width, height):
+    """Tie the substrate all round with a ring, joined to the vss spine along the bottom edge."""
+    outer = db.DBox(0.0, 0.0, width, height)
+    inner = outer.enlarged(-RING, -RING)
     for layer, shrink in ((PSD, 0.0), (ACTIV, 0.1), (METALS[M1], 0.15)):
         region = db.Region(outer.enlarged(-shrink, -shrink).to_itype(0.001)) - db.Region(inner.enlarged(shrink, shrink).to_itype(0.001))
-        drawing.top.shapes(drawing.layout.layer(*layer)).insert(region)
-    pitch = 0.5
-    for side in (db.DBox(outer.left + 0.3, outer.bottom + 0.3, outer.right - 0.3, outer.bottom + ring - 0.3),
-                 db.DBox(outer.left + 0.3, outer.top - ring + 0.3, outer.right - 0.3, outer.top - 0.3),
-                 db.DBox(outer.left + 0.3, outer.bottom + ring + 0.3, outer.left + ring - 0.3, outer.top - ring - 0.3),
-                 db.DBox(outer.right - ring + 0.3, outer.bottom + ring + 0.3, outer.right - 0.3, outer.top - ring - 0.3)):
-        for cx in [side.left + 0.08 + pitch * n for n in range(int((side.width() - 0.16) / pitch) + 1)]:
-            for cy in [side.bottom + 0.08 + pitch * n for n in range(int((side.height() - 0.16) / pitch) + 1)]:
-                drawing.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    for cy in [outer.bottom + 4.0 + 12.0 * n for n in range(int((outer.height() - 8.0) / 12.0) + 1)]:
-        tie = db.DBox(outer.left + 0.25, cy - 0.9, outer.left + ring - 0.25, cy + 0.9)
-        drawing.via_array(M1, tie)
-        drawing.bar(M2, M5, tie)
-        pad = db.DBox(outer.left, cy - 1.0, outer.left + ring, cy + 1.0)
-        drawing.via_array(M5, pad.enlarged(-0.42, -0.42), margin=0.0)
-        drawing.box(METALS[TM1], pad.left, pad.bottom, pad.right, pad.top)
-        drawing.via_array(TM1, pad, margin=0.5)
-
-    for note in drawing.notes:
-        print(f"note: {note}")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(target))
-    print(f"wrote {target}: {outer.width():.1f} x {outer.height():.1f} um, {len(drawing.pins)} pins, {len(multi)} trunks")
-    return drawing
+        d.top.shapes(d.layout.layer(*layer)).insert(region)
+    for side in (db.DBox(0.3, 0.3, width - 0.3, RING - 0.3), db.DBox(0.3, height - RING + 0.3, width - 0.3, height - 0.3),
+                 db.DBox(0.3, RING + 0.3, RING - 0.3, height - RING - 0.3), db.DBox(width - RING + 0.3, RING + 0.3, width - 0.3, height - RING - 0.3)):
+        for cx in [side.left + 0.08 + 0.5 * n for n in range(int((side.width() - 0.16) / 0.5) + 1)]:
+            for cy in [side.bottom + 0.08 + 0.5 * n for n in range(int((side.height() - 0.16) / 0.5) + 1)]:
+                d.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    for cx in [8.0 + 12.0 * n for n in range(int((width - 16.0) / 12.0) + 1)]:
+        tie = d.stack(M1, TM1, db.DBox(cx - 1.2, 0.2, cx + 1.2, RING + 0.8))
+        d.cuts(TM1, tie, margin=0.5)
 
 
-def picture(gds, target, width=1000, height=650):
+def build(d):
+    """Place the blocks in signal order from the left edge, then the bias row along the top and the supply."""
+    edge = RING
+    found = inputs(d, 10.0, 22.0, edge)
+    middle = core(d, found["c2"][1][1].right + 7.0, 70.0, found["c2"][1][1].right + 7.0)
+
+    # join g2 from C2's right column onto M2's gate band, and x from the matching pair down onto C3
+    plates = found["c2"]
+    band = middle["m2"].band
+    d.box(METALS[TM1], plates[1][0].right - 2.0, band.bottom - 0.5, band.right + 0.4, band.top + 10.0)
+    d.cuts(M5, band, margin=0.1)
+    x_exit, (c3_top, _) = found["x"], middle["c3"]
+    drop = d.box(METALS[TM1], x_exit.right - 6.0, c3_top.top - 1.0, x_exit.right, x_exit.top + 0.4)
+    d.cuts(M5, db.DBox(drop.left + 0.4, x_exit.bottom, drop.right - 0.4, x_exit.top), margin=0.1)
+
+    split = splitter(d, middle["right"] + 6.0, 50.0, middle["lnaout"])
+    width = split["right"] + 8.0 + 220.0
+    out = outputs(d, split["right"] + 8.0, 22.0, split["spn"], split["spp"], width - edge)
+    height = d.top_of_band + 47.0 + SPINE
+
+    # feed every block's rails from straps between and beside the RF paths
+    gap_left = plates[1][1].right + 1.0
+    straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 6.0),
+              ("vdd", found["m1pr"].right - 20.0, found["m1pr"].right - 16.0, found["rails"]["vdd"].bottom),
+              ("vss", middle["m2"].left + 16.0, middle["m2"].left + 25.5, middle["rails"]["vss"].top),
+              ("vss", middle["m2r"].left + 0.5, middle["m2r"].right - 0.5, middle["rails"]["vss"].top),
+              ("vdd", middle["m4"].left + 16.0, middle["m4"].left + 25.5, middle["rails"]["vdd"].bottom),
+              ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["rails"]["vss"].top),
+              ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
+              ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
+              ("vss", width - 24.5, width - 15.0, d.top_of_band + 6.0)]
+    supply(d, width, height, straps)
+    ring(d, width, height)
+    return width, height
+
+
+def picture(gds, target, width=1000, height=450):
     """Draw the layout as a PNG, without texts, in the kit's layer colours."""
     import klayout.lay as lay
 
@@ -1225,7 +974,15 @@ def main():
     args = parser.parse_args()
     schematic = read_schematic(ROOT / "circuit")
     print(f"read {len(schematic)} devices from circuit/")
-    build(schematic, FLOORPLAN, "rutile_lna", Path(args.out))
+    d = Drawing("rutile_lna", schematic)
+    width, height = build(d)
+    if missing := sorted(set(schematic) - d.placed):
+        print(f"not drawn yet: {', '.join(missing)}")
+    for note in d.notes:
+        print(f"note: {note}")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    d.layout.write(args.out)
+    print(f"wrote {args.out}: {width:.1f} x {height:.1f} um")
     if args.png:
         picture(Path(args.out), Path(args.png))
 
