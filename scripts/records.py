@@ -11,6 +11,8 @@ MAIN = "signoff/rutile_lna.toml"
 CROSSINGS = "benches/crossings.toml"
 LIMITS = ROOT / "signoff" / "rutile_lna.limits.toml"
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]+)?: (.*)$")
+ROW_LINE = re.compile(r"^row \w+, \w+: ")
+MISSED_ROW = re.compile(r"^row \w+, missed: ", re.M)
 CROSSING_BENCHES = ["ac", "noise", "tran", "sparam", "startup", "loops"]
 CROSSING_FIGURES = [("ac", "gain_db"), ("ac", "s11_db"), ("noise", "nf_db"), ("ac", "imbalance_deg"),
                     ("tran", "gain_db"), ("sparam", "mu_min"), ("startup", "settle_us"),
@@ -29,20 +31,24 @@ NET_LINE = re.compile(r"^\s+(vdd|vss)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s", re.M)
 BONDWIRE = re.compile(r"^l(vdd|vss)\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)n\s*$", re.I | re.M)
 
 
-def simulate(config, bench, *options):
+def simulate(config, bench, *options, missed_rows=False):
     """Figures of one bench at each corner of a configuration, as {corner: {name: value}}."""
-    return simulate_benches(config, [bench], *options)[bench]
+    return simulate_benches(config, [bench], *options, missed_rows=missed_rows)[bench]
 
 
-def simulate_benches(config, benches, *options):
-    """Figures of several benches from one call, as {bench: {corner: {name: value}}}."""
+def simulate_benches(config, benches, *options, missed_rows=False):
+    """Figures of several benches from one call, as {bench: {corner: {name: value}}}.
+    missed_rows: accept the exit status of rows that the figures miss, and nothing else."""
     print(f"records: {' '.join(benches)} from {config} {' '.join(options)}", flush=True)
     result = subprocess.run(["signoff", "sim", config, *benches, "--samples", "0", *options], cwd=ROOT,
                             capture_output=True, text=True, timeout=3600)
     figures = {bench: {} for bench in benches}
+    unread = []
     for line in result.stdout.splitlines():
         match = LINE.match(line)
         if not match or match.group(1) not in figures:
+            if not (ROW_LINE.match(line) or line.startswith("Not a sign-off")):
+                unread.append(line)
             continue
         bench = match.group(1)
         values = {}
@@ -53,7 +59,8 @@ def simulate_benches(config, benches, *options):
             except ValueError:
                 raise SystemExit(f"records: {bench} {match.group(2)} gave no figures: {match.group(3)}")
         figures[bench][match.group(2)] = values
-    if result.returncode != 0 or not all(figures.values()):
+    rows_only = missed_rows and not unread and MISSED_ROW.search(result.stdout)
+    if (result.returncode != 0 and not rows_only) or not all(figures.values()):
         raise SystemExit(f"records: {' '.join(benches)} failed\n{result.stdout}{result.stderr}")
     return figures
 
