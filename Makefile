@@ -10,7 +10,7 @@ BENCHES := ac noise cancel tran sparam startup loops model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps wiring-lumps crossings noise-contributors supply oppoint
 
 all: test
 
@@ -67,6 +67,10 @@ package: setup layout
 # record the drawn supply wiring as a lump in series with vdd and vss at ss_hot_bcs in doc/supply_lumps.rst
 lumps: setup layout
 	$(PYTHON) scripts/records.py lumps
+
+# record the series wiring and gate resistances as lumps in the extraction, against the plain one, in doc/wiring_lumps.rst
+wiring-lumps: setup layout
+	PYTHONPATH=. $(PYTHON) scripts/records.py wiring-lumps
 
 # run the short benches at the corner crossings, recorded in doc/crossings.rst
 crossings: setup

@@ -1,5 +1,6 @@
 # rutile_lna records made outside the sign-off
 
+import json
 import re
 import subprocess
 import sys
@@ -27,6 +28,16 @@ PACKAGE_FIGURES = [("ac", "gain_db", "Gain, least over 170 to 900 MHz", "{:.2f} 
 LUMP_CORNER = "ss_hot_bcs"
 LUMP_FIGURES = [("ac", "gain_db", "Gain, least over 170 to 900 MHz", "dB"), ("ac", "gain_lband_db", "Gain at 1.5 GHz", "dB"),
                 ("noise", "nf_db", "NF, greatest over 170 to 900 MHz", "dB"), ("model", "iip3_dbm", "IIP3 at 500 MHz (model)", "dBm")]
+WIRING_LUMPS = "benches/wiring_lumps.toml"
+WIRING_LUMP_FIGURES = [("ac", "gain_db", "Gain, least over 170 to 900 MHz", 0.15),
+                       ("ac", "s11_db", "S11, greatest over 170 to 900 MHz", 0.3),
+                       ("noise", "nf_db", "NF, greatest over 170 to 900 MHz", 0.15),
+                       ("ac", "imbalance_db", "Output imbalance, greatest over 170 to 900 MHz", 0.05)]
+SERIES_RUNS = ROOT / "build" / "signoff" / "rutile_lna.sim.series"
+EXTRACTED = Path("build/extract/rutile_lna.spice")
+LUMPED = Path("build/lumps/rutile_lna.spice")
+DRAWN = Path("build/layout/rutile_lna.gds")
+MOS_TERMINALS = ("drain", "gate", "source", "body")
 NET_LINE = re.compile(r"^\s+(vdd|vss)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s", re.M)
 BONDWIRE = re.compile(r"^l(vdd|vss)\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)n\s*$", re.I | re.M)
 
@@ -233,6 +244,135 @@ def lumps():
     return 0
 
 
+def series_json(given):
+    """series.json of the series bench's run, or a file given in its place."""
+    if given:
+        return Path(given)
+    simulate(MAIN, "series", "--corner", "tt", missed_rows=True)
+    found = sorted(SERIES_RUNS.glob("spec/series/*/series.json"))
+    if len(found) != 1:
+        raise SystemExit(f"records: the series bench left {len(found)} series.json files under {SERIES_RUNS}")
+    return found[0]
+
+
+def terminal_names(schematic, lump):
+    """The terminals of a lump, instances in parallel named together (xcancel.XC2A, XC2B rfin_cs end)."""
+    by_terminal = {}
+    for path, index in lump:
+        device = schematic[path]
+        name = MOS_TERMINALS[index] if device.kind == "mos" else f"{device.nets[index]} end"
+        by_terminal.setdefault(name, []).append(path)
+    named = []
+    for name, paths in by_terminal.items():
+        block = paths[0].split(".")[0]
+        shown = [paths[0]] + [path.removeprefix(f"{block}.") for path in paths[1:]]
+        named.append(f"{', '.join(shown)} {name}")
+    return "; ".join(named)
+
+
+def read_lumps(benches, corners, resistors, expected):
+    """Fail unless every run of the last call did, or did not, read the lumped netlist."""
+    runs = ROOT / "build" / "signoff" / f"rutile_lna_wiring_lumps.sim.{'+'.join(benches)}" / "spec"
+    for bench in benches:
+        for corner in corners:
+            cells = runs / bench / corner / "cells.spice"
+            if not cells.is_file():
+                raise SystemExit(f"records: the run left no {cells}")
+            text = cells.read_text()
+            found = [f"\n{name} " in text for name in resistors]
+            if (all(found) if expected else any(found)) != expected:
+                raise SystemExit(f"records: {cells} {'lacks' if expected else 'holds'} the lumps of {LUMPED}")
+
+
+def wiring_lumps(argv):
+    """The series wiring and gate resistances as lumps in the extraction, against the plain extraction."""
+    from rutile.lumps import LumpError, lump, read_series
+    from rutile.wiring import schematic_devices
+
+    given = None
+    if argv[:1] == ["--series"] and len(argv) == 2:
+        given = argv[1]
+    elif argv:
+        raise SystemExit("records: usage: records.py wiring-lumps [--series SERIES_JSON]")
+    if not (ROOT / EXTRACTED).is_file():
+        raise SystemExit(f"records: {EXTRACTED} does not exist; run make layout")
+
+    # place the lumps
+    source = series_json(given)
+    try:
+        segments, gates = read_series(source)
+        judged = json.loads(source.read_text()).get("gds")
+        if not judged or (ROOT / judged).resolve() != (ROOT / DRAWN).resolve():
+            raise LumpError(f"{source.name} judged {judged}, not the drawing {DRAWN} that was extracted")
+        schematic = schematic_devices()
+        lumped = lump((ROOT / EXTRACTED).read_text(), segments, gates, schematic)
+    except LumpError as error:
+        raise SystemExit(f"records: cannot lump the extraction: {error}")
+    (ROOT / LUMPED).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / LUMPED).write_text(lumped.text)
+    print(f"records: wrote {LUMPED} with {len(segments)} wiring lumps and {len(gates)} gate resistances", flush=True)
+
+    # run both netlists, and check which one each run read
+    benches = list(dict.fromkeys(bench for bench, *_ in WIRING_LUMP_FIGURES))
+    corners = corners_of(WIRING_LUMPS)
+    plain = simulate_benches(WIRING_LUMPS, benches, "-j", "2")
+    read_lumps(benches, corners, lumped.resistors, False)
+    with_lumps = simulate_benches(WIRING_LUMPS, benches, "-j", "2", "-D", f"netlist={LUMPED}")
+    read_lumps(benches, corners, lumped.resistors, True)
+
+    # judge each change
+    rows, misses = [], []
+    for corner in corners:
+        for bench, figure, label, allowed in WIRING_LUMP_FIGURES:
+            values = [results[bench].get(corner, {}).get(figure) for results in (plain, with_lumps)]
+            if None in values:
+                raise SystemExit(f"records: {bench} gave no {figure} at {corner}")
+            change = values[1] - values[0]
+            within = abs(change) <= allowed
+            if not within:
+                misses.append(f"- {corner}, {label[0].lower()}{label[1:]}: {change:+.2f} dB, allowed {allowed:g} dB")
+            rows.append([corner, label, f"{values[0]:.2f} dB", f"{values[1]:.2f} dB", f"{change:+.2f} dB",
+                         f"{allowed:g} dB", "within" if within else "miss"])
+
+    # list the lumps
+    placed = []
+    for segment in segments:
+        moved = terminal_names(schematic, segment.lump)
+        placed.append([segment.branch, segment.net, segment.source, segment.sink, moved, str(segment.moved),
+                       f"{segment.ohms:.3g} ohm"])
+    own = [[gate.device, str(gate.fingers), str(gate.ends), str(gate.moved), f"{gate.ohms:.3g} ohm"] for gate in gates]
+    origin = (f"the file {source} given in place of the series testbench's run" if given else
+              "the series testbench's run, ``signoff sim signoff/rutile_lna.toml series``")
+
+    write("doc/wiring_lumps.rst", "The signal wiring as lumps",
+          ["The extraction holds the wiring's capacitance but none of its resistance, and the kit's MOS models",
+           "hold no gate resistance at rfmode = 0. This record puts both back into a copy of the extracted",
+           f"netlist ({LUMPED}) and runs the ac and noise testbenches on the plain and the lumped extraction",
+           f"at {', '.join(corners[:-1])} and {corners[-1]} (``{WIRING_LUMPS}``). The two crossings are ff at 85 C",
+           "and 1.14 V with bcs passives, where the gain is least, and ff_cold with wcs passives, where S11 is",
+           "worst. signoff takes the copy as the LNA's extraction (``-D netlist=...``), and its comparison of",
+           "the copy with the schematic matches as it does for the plain extraction.",
+           "",
+           f"The figures come from {origin}.",
+           "Each wiring segment moves the terminals that it feeds off their net onto a node of their own,",
+           "joined to the net by a resistor of the segment's figure (the current-weighted mean from its",
+           "source to the sink's contacts). Each device's own gate resistance is then placed in series with",
+           "the gates of all its fingers, behind any wiring lump on them. The resistors make thermal noise at",
+           "the circuit temperature. The wiring's capacitance stays on the net, at the source end of each lump.",
+           "",
+           "The extraction stands for the drawn LNA where every change is within its allowance: gain and NF",
+           "0.15 dB, S11 0.3 dB and the output imbalance 0.05 dB."],
+          table(["Corner", "Figure", "Plain", "Lumped", "Change", "Allowed", "Verdict"], rows)
+          + (["Misses: none.", ""] if not misses else ["Misses:", "", *misses, ""])
+          + ["Wiring lumps", "------------", "",
+             *table(["Branch", "Net", "From", "To", "Terminals moved", "Moved in the extraction", "Lump"], placed),
+             "Gate resistances", "----------------", "",
+             *table(["Device", "Fingers", "Contacted ends", "Fingers in the extraction", "Gate resistance"], own)],
+          first=[".. Generated by make wiring-lumps (scripts/records.py) from signoff sim of the series testbench and of",
+                 "   benches/wiring_lumps.toml.", ""])
+    return 0
+
+
 def supply():
     results = simulate(MAIN, "supply", "--corner", "tt")
     for name, value in results["tt"].items():
@@ -259,8 +399,11 @@ def main(argv):
     jobs = {"crossings": crossings, "twotone": twotone, "package": package, "lumps": lumps, "supply": supply, "oppoint": oppoint}
     if len(argv) == 2 and argv[0] == "noise":
         return noise(argv[1])
+    if argv[:1] == ["wiring-lumps"]:
+        return wiring_lumps(argv[1:])
     if len(argv) != 1 or argv[0] not in jobs:
-        print("records: usage: records.py {crossings|twotone|package|lumps|supply|oppoint|noise CORNER}", file=sys.stderr)
+        print("records: usage: records.py {crossings|twotone|package|lumps|wiring-lumps [--series SERIES_JSON]|supply|oppoint|noise CORNER}",
+              file=sys.stderr)
         return 2
     return jobs[argv[0]]()
 
