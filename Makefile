@@ -72,8 +72,8 @@ lumps: setup layout
 wiring-lumps: setup layout
 	PYTHONPATH=. $(PYTHON) scripts/records.py wiring-lumps
 
-# run the short benches at the corner crossings, recorded in doc/crossings.rst
-crossings: setup
+# run the short benches on the extracted LNA at the corner crossings, recorded in doc/crossings.rst
+crossings: setup layout
 	$(PYTHON) scripts/records.py crossings
 
 # print the largest noise contributors at 170, 500 and 900 MHz (CORNER=tt by default)

@@ -60,3 +60,53 @@ def test_exit_without_missed_row_fails(monkeypatch):
     with pytest.raises(SystemExit, match="series failed") as error:
         run_with(monkeypatch, "\n".join([FIGURES, FOOTER]), 1, missed_rows=True)
     print(f"refused: {str(error.value).splitlines()[0]}")
+
+
+# judge the crossings against the gain aim
+
+# figures near the extracted LNA's at ff_cold_wcs, each inside its row
+TYPICAL = {("ac", "s11_db"): -12.0, ("noise", "nf_db"): 2.23, ("ac", "imbalance_deg"): 0.4, ("tran", "gain_db"): 15.9,
+           ("sparam", "mu_min"): 1.33, ("startup", "settle_us"): 3.69, ("loops", "overshoot_pct"): 0.0084,
+           ("ac", "lnaout_v"): 0.719, ("ac", "vds5_v"): 0.639, ("ac", "idd_ma"): 16.1}
+
+
+def crossing_figures(gains, drop=None):
+    corners = records.corners_of(records.CROSSINGS)
+    figures = {bench: {corner: {} for corner in corners} for bench in records.CROSSING_BENCHES}
+    for bench, figure in records.CROSSING_FIGURES:
+        for corner in corners:
+            gain = (bench, figure) == ("ac", "gain_db")
+            figures[bench][corner][figure] = gains.get(corner, 14.0) if gain else TYPICAL[bench, figure]
+    if drop:
+        bench, corner, figure = drop
+        del figures[bench][corner][figure]
+    return figures
+
+
+def crossings_with(monkeypatch, figures):
+    written = {}
+    monkeypatch.setattr(records, "simulate_benches", lambda *arguments: figures)
+    monkeypatch.setattr(records, "write", lambda path, title, preamble, body, first=(): written.update(body=body))
+    status = records.crossings()
+    print("\n".join(written["body"][-4:]))
+    return status, "\n".join(written["body"])
+
+
+def test_crossings_least_gain_under_aim(monkeypatch):
+    status, body = crossings_with(monkeypatch, crossing_figures({"ff_hot_lv_bcs": 12.04, "tt_hot_lv_bcs": 12.1}))
+    assert status == 0
+    assert "Misses: none." in body
+    assert "The least gain is 12.04 dB at ff_hot_lv_bcs, 0.46 dB under the aim of 12.5 dB." in body
+    assert "Crossings under the aim: ff_hot_lv_bcs (12.04 dB), tt_hot_lv_bcs (12.10 dB)." in body
+
+
+def test_crossings_over_aim(monkeypatch):
+    status, body = crossings_with(monkeypatch, crossing_figures({"ss_cold_bcs": 12.8}))
+    assert status == 0
+    assert "0.30 dB over the aim" in body and "No crossing is under the aim." in body
+
+
+def test_crossings_missing_figure_fails(monkeypatch):
+    status, body = crossings_with(monkeypatch, crossing_figures({}, drop=("sparam", "ss_cold_bcs", "mu_min")))
+    assert status == 1
+    assert "Misses: ss_cold_bcs sparam.mu_min missing." in body

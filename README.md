@@ -114,7 +114,7 @@ The testbenches probe nets only, so that they run unchanged on the extracted net
 | `make package` | package_ac, package_noise and package_sparam: 1 nH on vdd and 0.5 nH on vss from an ideal board supply, with the plain ac, noise and sparam, at tt and ss_hot_bcs | gain, S11, NF and least mu in the package beside the bare die, in `doc/package.rst` |
 | `make lumps` | wiring at ss_hot_bcs, then ac, noise and model at ss_hot_bcs with and without the drop that the rails' effective resistances leave | each rail's lump and what it costs, in `doc/supply_lumps.rst` |
 | `make wiring-lumps` | series, then ac and noise at tt, ss_hot_bcs, ff_hot_lv_bcs and ff_cold_wcs (`benches/wiring_lumps.toml`) on the extraction and on a copy with the series wiring and each device's gate resistance as lumps, extracted | each lump and gate resistance, and the change in gain, S11, NF and imbalance against its allowance, in `doc/wiring_lumps.rst` |
-| `make crossings` | the short testbenches at ten corner crossings (`benches/crossings.toml`), schematic | `doc/crossings.rst` |
+| `make crossings` | the short testbenches at ten corner crossings (`benches/crossings.toml`), extracted | `doc/crossings.rst`, with the least gain against the 12.5 dB aim |
 | `make noise-contributors CORNER=ss_hot_bcs` | noise_sum: .noise summary at 170, 500 and 900 MHz, schematic | each instance's share of the output noise |
 | `make supply` | supply: ripple on vdd, at tt | supply to differential output gain at 1 MHz, 4 MHz and 500 MHz |
 | `make oppoint` | oppoint: device currents and saturation margins, schematic | I2, I3, I4, I5 and the margins of M2, MC, M4 and M5 |
