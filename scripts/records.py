@@ -273,7 +273,7 @@ def series_json(given):
 
 
 def terminal_names(schematic, lump):
-    """The terminals of a lump, instances in parallel named together (xcancel.XC2A, XC2B rfin_cs end)."""
+    """The terminals of a lump, instances in parallel named together (xcancel.XC2A, XC2B rfin_cs ends)."""
     by_terminal = {}
     for path, index in lump:
         device = schematic[path]
@@ -283,7 +283,7 @@ def terminal_names(schematic, lump):
     for name, paths in by_terminal.items():
         block = paths[0].split(".")[0]
         shown = [paths[0]] + [path.removeprefix(f"{block}.") for path in paths[1:]]
-        named.append(f"{', '.join(shown)} {name}")
+        named.append(f"{', '.join(shown)} {name}{'s' if len(paths) > 1 else ''}")
     return "; ".join(named)
 
 
@@ -347,7 +347,7 @@ def wiring_lumps(argv):
             change = values[1] - values[0]
             within = abs(change) <= allowed
             if not within:
-                misses.append(f"- {corner}, {label[0].lower()}{label[1:]}: {change:+.2f} dB, allowed {allowed:g} dB")
+                misses.append(f"- {corner}: {label} changed by {change:+.2f} dB, allowed {allowed:g} dB")
             rows.append([corner, label, f"{values[0]:.2f} dB", f"{values[1]:.2f} dB", f"{change:+.2f} dB",
                          f"{allowed:g} dB", "within" if within else "miss"])
 
