@@ -39,6 +39,7 @@ EXTRACTED = Path("build/extract/rutile_lna.spice")
 LUMPED = Path("build/lumps/rutile_lna.spice")
 DRAWN = Path("build/layout/rutile_lna.gds")
 MOS_TERMINALS = ("drain", "gate", "source", "body")
+PLURALS = {"body": "bodies"}
 NET_LINE = re.compile(r"^\s+(vdd|vss)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s", re.M)
 BONDWIRE = re.compile(r"^l(vdd|vss)\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)n\s*$", re.I | re.M)
 
@@ -283,7 +284,7 @@ def terminal_names(schematic, lump):
     for name, paths in by_terminal.items():
         block = paths[0].split(".")[0]
         shown = [paths[0]] + [path.removeprefix(f"{block}.") for path in paths[1:]]
-        named.append(f"{', '.join(shown)} {name}{'s' if len(paths) > 1 else ''}")
+        named.append(f"{', '.join(shown)} {PLURALS.get(name, name + 's') if len(paths) > 1 else name}")
     return "; ".join(named)
 
 
