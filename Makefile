@@ -10,7 +10,7 @@ BENCHES := ac noise cancel tran sparam startup loops model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps wiring-lumps crossings noise-contributors supply oppoint
 
 all: test
 
@@ -68,8 +68,12 @@ package: setup layout
 lumps: setup layout
 	$(PYTHON) scripts/records.py lumps
 
-# run the short benches at the corner crossings, recorded in doc/crossings.rst
-crossings: setup
+# record the series wiring and gate resistances as lumps in the extraction, against the plain one, in doc/wiring_lumps.rst
+wiring-lumps: setup layout
+	PYTHONPATH=. $(PYTHON) scripts/records.py wiring-lumps
+
+# run the short benches on the extracted LNA at the corner crossings, recorded in doc/crossings.rst
+crossings: setup layout
 	$(PYTHON) scripts/records.py crossings
 
 # print the largest noise contributors at 170, 500 and 900 MHz (CORNER=tt by default)
