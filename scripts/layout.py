@@ -179,15 +179,21 @@ class Drawing:
         """A vertical line on one metal, with its top end left for the bias row to reach."""
         box = self.box(METALS[level], x - width / 2, bottom, x + width / 2, top)
         self.stubs.append((net, level, box))
+        self.label(net, level, x, top - 0.2)
         return box
 
-    def label(self, net, level, x, y):
+
+    def label(self, net, level, x, y, pin=False):
+        """Name a net on a metal; a port is named on its pin alone, as the LEF abstract reads it."""
+        if net in PORTS and not pin:
+            return
         self.top.shapes(self.layout.layer(METALS[level][0], TEXT)).insert(db.DText(net_name(net), snap(x), snap(y)))
 
     def pin(self, net, level, box):
         self.rect(METALS[level], box)
         self.rect((METALS[level][0], PIN), box)
-        self.label(net, level, box.center().x, box.center().y)
+        self.label(net, level, box.center().x, box.center().y, pin=True)
+
 
 
 # parts
@@ -220,7 +226,8 @@ class Fet:
         self.__dict__.update(items)
 
 
-def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False):
+def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False,
+               tie=None):
     """A transistor between two rails, its active GAP from the near rail's inner edge at y = near.
     up puts the gate band and the far rail above the active. The terminal on the near rail reaches
     it straight from the active; the one on the far rail crosses the gate band in Metal2 between
@@ -230,6 +237,7 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
     if near_net not in (drain, source):
         raise SystemExit(f"{path} has no terminal on {near_net}")
     far_net = source if near_net == drain else drain
+    tie = tie or ("near" if body == near_net else "far" if body == far_net else None)
     pmos = model.endswith("pmos")
     width, length, fingers = sizes["w"], sizes["l"], int(sizes.get("ng", 1))
     finger = width / fingers
@@ -291,11 +299,14 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
         taps_x.append(cursor + 0.15)
         cursor += TAP
     right = taps_x[-1] + 1.3
+    if taps == "left":
+        taps_x = taps_x[:1]
 
     # run the manifold over the whole band, across the tap columns
     manifold = span(*bars)
     for level in (M3, M4, M5):
         d.rect(METALS[level], manifold)
+    d.label(gate, M3, manifold.center().x, manifold.center().y)
     d.cuts(M3, manifold)
     d.cuts(M4, manifold)
     if tm1:
@@ -306,9 +317,10 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
 
     # tie the body to the rail of its net at each end and between segments
     if taps:
-        if body not in (near_net, far_net):
+        if tie is None:
             raise SystemExit(f"{path}: its body {body} is on neither rail")
-        to_near = body == near_net
+        to_near = tie == "near"
+
         end = y(-0.4) if to_near else y(height + 0.4)
         for tx in taps_x:
             tap = well_tap(d, tx, (y(active[0]) + y(active[1])) / 2 - 0.5, pmos)
@@ -489,8 +501,8 @@ def inputs(d, x, y, edge):
     (gp_head, vbp1_head), _ = resistor(d, "xmatch.XRB1", m1p.band.left + 2.0, top + 1.0, across=True)
     d.stack(M1, M5, db.DBox(gp_head.left - 0.2, gp_head.bottom, gp_head.right + 0.2, gp_head.top))
     d.box(METALS[M5], gp_head.left - 0.2, m1p.band.bottom, gp_head.right + 0.2, gp_head.top)
-    d.stack(M1, M3, vbp1_head)
-    d.line("vbp1", M3, vbp1_head.center().x, vbp1_head.bottom, d.top_of_band)
+    head_stack(d, vbp1_head, M3, "right")
+    d.line("vbp1", M3, vbp1_head.center().x + 0.3, vbp1_head.bottom, d.top_of_band)
     d.line("vbp1", M3, m1pr.band.left + 0.4, m1pr.band.bottom, d.top_of_band, width=0.8)
     return {"rails": rails, "c2": plates, "x": x_exit, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
             "right": m1pr.right, "top": top}
@@ -529,8 +541,11 @@ def core(d, x, y, rail_left):
     for fet in (m4, m4r):
         rail(d, out_bottom, out_bottom + RAIL, [(fet.near, fet.left + 0.3, fet.right - 0.3)], metals=(M1, M2), name=False)
     vdd_top = vdd_bottom + SUPPLY_RAIL
-    rails["vdd"] = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m4.right)])["vdd"][0]
-    rail(d, vdd_bottom, vdd_top, [("vdd", m4.right + 0.3, m3r.left + 0.8)])
+    whole = rail(d, vdd_bottom, vdd_top, [("vdd", rail_left, m3r.left + 0.8)])["vdd"][0]
+    d.rails = [entry for entry in d.rails if entry[1] != whole]
+    rails["vdd"] = db.DBox(whole.left, whole.bottom, m4.right, whole.top)
+    d.rails += [["vdd", rails["vdd"], M2], ["vdd", db.DBox(m4.right, whole.bottom, whole.right, whole.top), M2]]
+
     levels_f = rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
 
 
@@ -539,8 +554,9 @@ def core(d, x, y, rail_left):
         low, high = max(first.band.bottom, second.band.bottom), min(first.band.top, second.band.top)
         d.box(METALS[M1], first.band.right - 0.1, low, second.band.left + 0.1, high)
 
-    # join the replica gates of M2
-    d.box(METALS[M1], m2d.band.right - 0.1, max(m2d.band.bottom, m2r.band.bottom), m2r.band.left + 0.1, min(m2d.band.top, m2r.band.top))
+    # join the replica gates of M2 over their tap columns
+    for level in (M3, M4):
+        d.box(METALS[level], m2d.band.right - 0.1, max(m2d.band.bottom, m2r.band.bottom), m2r.band.left + 0.1, min(m2d.band.top, m2r.band.top))
 
     # stack lnaout in Metal2 to Metal5 along M3 and M4, and on to the right end of the rows over the replicas
     lnaout = levels["lnaout"][0]
@@ -573,24 +589,24 @@ def core(d, x, y, rail_left):
     # bias M3's and M4's gates through RB3 between C3 and C4 and RB4 on C4's right
     (g3_head, vb3_head), _ = resistor(d, "xcancel.XRB3", c3_bottom.right + 1.5, c3_bottom.bottom)
     d.stack(M1, M5, db.DBox(c3_bottom.right - 1.0, g3_head.bottom, g3_head.right, g3_head.top + 1.0))
+    head_stack(d, vb3_head, M3, "up")
     d.line("vb3", M3, vb3_head.center().x, vb3_head.bottom, d.top_of_band)
-    d.cuts(M1, vb3_head, margin=0.0)
-    d.box(VIAS[M2], vb3_head.center().x - 0.095, vb3_head.center().y - 0.095, vb3_head.center().x + 0.095, vb3_head.center().y + 0.095)
-    d.box(METALS[M2], vb3_head.left, vb3_head.bottom, vb3_head.right, vb3_head.top)
     (vb4_head, g4_head), _ = resistor(d, "xcancel.XRB4", c4_bottom.right + 1.5, c4_top.top - 8.0, reverse=True)
     d.stack(M1, M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.top))
-    d.box(METALS[M5], c4_top.right - 1.0, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9)
-    tab = d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.8, g4_head.right + 0.4, g4_head.bottom + 1.3)
-    d.cuts(M5, db.DBox(c4_bottom.right + 0.2, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.9), margin=0.1)
-    d.stack(M1, M3, vb4_head)
+    d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.5, g4_head.right + 0.4, g4_head.bottom + 1.0)
+    d.cuts(M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.5), margin=0.0)
+    head_stack(d, vb4_head, M3, "up")
     d.line("vb4", M3, vb4_head.center().x, vb4_head.bottom, d.top_of_band)
+
 
     # take the replica gates vb3 and vb4 and the replica drain f up to the bias row
     for fet, net in ((m4r, "vb4"), (m3r, "vb3")):
         d.line(net, M3, fet.band.left + 0.4, fet.band.bottom, d.top_of_band, width=0.8)
     f = levels_f["xbias.f"][0]
-    d.cuts(M2, db.DBox(f.right - 1.0, f.bottom, f.right, f.top))
-    d.line("xbias.f", M3, f.right - 0.5, f.bottom, d.top_of_band, width=0.8)
+    d.box(METALS[M2], f.left, f.bottom, m3r.right + 1.0, f.top)
+    d.cuts(M2, db.DBox(m3r.right + 0.2, f.bottom, m3r.right + 1.0, f.top))
+    d.line("xbias.f", M3, m3r.right + 0.6, f.bottom, d.top_of_band, width=0.8)
+
 
     # put CC under the core, fed from MC's gate band at its left end in Metal3 and Metal4, and take vbc up at the right end
     (cc_top, cc_bottom), = capacitor(d, "xcancel.XCC", x - 4.0, y - 53.0)
@@ -621,6 +637,13 @@ def core(d, x, y, rail_left):
 
 
 
+def head_stack(d, head, high, out):
+    """A via stack from a resistor head's Metal1 up to metal high, on a pad reaching out from the head."""
+    grow = {"left": (-0.6, 0, 0, 0), "right": (0, 0, 0.6, 0), "down": (0, -0.6, 0, 0), "up": (0, 0, 0, 0.6)}[out]
+    pad = db.DBox(head.left + grow[0], head.bottom + grow[1], head.right + grow[2], head.top + grow[3])
+    return d.stack(M1, high, pad)
+
+
 def string(d, units, x, y, pitch=5.6):
     """rsil units lying across, stacked from y up, each given as (path, net on its left head), joined
     row to row where they share a net by Metal1 and Metal2 pads that reach out past the heads.
@@ -640,6 +663,8 @@ def string(d, units, x, y, pitch=5.6):
                 left = head.center().x < outline.center().x
                 pad = db.DBox(low.left - 3.0 if left else low.left, low.bottom, low.right if left else low.right + 3.0, high.top)
                 d.stack(M1, M2, pad)
+                d.label(net, M2, pad.center().x, pad.center().y)
+
             elif not any(net in other for other in rows[k + 1:k + 2]):
                 free[net] = head
     return free, outline
@@ -703,7 +728,7 @@ def splitter(d, x, y, lnaout):
     # draw the trim bank under spp: binary units switched to vss, their top plates up onto spp
     units = [("xsplit.XCT0",), ("xsplit.XCT1A", "xsplit.XCT1B"), ("xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D")]
     switches = ["xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2"]
-    h_t = row_height(d, *switches) + 1.55
+    h_t = row_height(d, *switches, "xbias.XMSENSE") + 1.55
     piece_bottom = y + SUPPLY_RAIL + h_t
     cursor = ring.right + 3.0
     for n, (group, switch) in enumerate(zip(units, switches)):
@@ -723,8 +748,10 @@ def splitter(d, x, y, lnaout):
         level_y = piece_bottom - 0.7 - 0.5 * n
         riser = d.box(METALS[M3], fet.band.left, fet.band.bottom, fet.band.left + 0.6, level_y + 0.3)
         d.box(VIAS[M3], riser.left + 0.205, level_y - 0.095, riser.left + 0.395, level_y + 0.095)
-        d.box(METALS[M4], corridor + 0.85 + 0.7 * n, level_y - 0.1, riser.right, level_y + 0.1)
-        d.line(d.schematic[switch][1][1], M4, corridor + 1.0 + 0.7 * n, level_y - 0.1, d.top_of_band, width=0.3)
+        column = corridor + 1.0 + 0.7 * (len(switches) - 1 - n)
+        d.box(METALS[M4], column - 0.15, level_y - 0.1, riser.right, level_y + 0.1)
+        d.line(d.schematic[switch][1][1], M4, column, level_y - 0.1, d.top_of_band, width=0.3)
+
         cursor = max(fet.right, bottom.right) + 2.5
     if cursor > right - 8.0:
         raise SystemExit(f"the trim bank reaches {cursor:g} um, past the end of spp")
@@ -739,25 +766,28 @@ def splitter(d, x, y, lnaout):
     drain = rail(d, sense.outline.top, sense.outline.top + RAIL, [("xbias.sense_drain", sense.left, sense.right)])
     drain = drain["xbias.sense_drain"][0]
 
-    # take sense, sense_drain and vb5 up the corridor between C5 and the strings
-    lines = {net: corridor + 10.5 + 0.7 * k for k, net in enumerate(("xbias.sense", "xbias.sense_drain", "vb5"))}
-    head = rr["xbias.sense"]
-    d.stack(M1, M4, db.DBox(head.left - 3.0, head.bottom - 0.1, head.left - 1.6, head.top + 0.1))
-    d.box(METALS[M4], lines["xbias.sense"] - 0.15, head.bottom - 0.1, head.left - 1.6, head.top + 0.1)
-    d.line("xbias.sense", M4, lines["xbias.sense"], head.bottom - 0.1, d.top_of_band, width=0.3)
-    d.box(METALS[M3], sense.band.right - 0.6, sense.band.bottom, sense.band.right, sense.band.top + 0.6)
-    d.box(METALS[M3], sense.band.right - 0.6, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6)
-    d.cuts(M3, db.DBox(lines["xbias.sense"] - 0.15, sense.band.top, lines["xbias.sense"] + 0.15, sense.band.top + 0.6), margin=0.0)
+    # take sense_drain, sense and vb5 up the corridor between C5 and the strings in Metal3
+    lines = {net: corridor + 10.5 + 0.7 * k for k, net in enumerate(("xbias.sense_drain", "xbias.sense", "vb5"))}
     d.cuts(M2, db.DBox(drain.right - 0.8, drain.bottom, drain.right, drain.top))
     d.box(METALS[M3], drain.right - 0.8, drain.bottom, lines["xbias.sense_drain"] + 0.15, drain.top)
     d.line("xbias.sense_drain", M3, lines["xbias.sense_drain"], drain.bottom, d.top_of_band, width=0.3)
+    head = rr["xbias.sense"]
+    d.stack(M1, M3, db.DBox(head.left - 3.0, head.bottom - 0.1, head.left - 1.6, head.top + 0.1))
+    d.box(METALS[M1], head.left - 1.7, head.bottom, head.right, head.top)
+
+    d.box(METALS[M3], lines["xbias.sense"] - 0.15, head.bottom - 0.1, head.left - 1.6, head.top + 0.1)
+    line = d.line("xbias.sense", M3, lines["xbias.sense"], head.bottom - 0.1, d.top_of_band, width=0.3)
+    d.box(METALS[M4], sense.band.right - 0.6, sense.band.bottom, line.right, sense.band.top)
+    d.cuts(M3, db.DBox(line.left, sense.band.bottom, line.right, sense.band.top), margin=0.05)
 
     # bias M5's gate from vb5 through RB5, standing in the corridor on the gate band's strip
     (g5_head, vb5_head), rb5_box = resistor(d, "xsplit.XRB5", corridor + 4.0, m5.band.top + 0.6)
     d.stack(M1, M5, db.DBox(g5_head.left, m5.band.bottom, g5_head.right, g5_head.top))
-    d.stack(M1, M3, db.DBox(vb5_head.left, vb5_head.bottom, vb5_head.right, vb5_head.top + 0.6))
-    d.box(METALS[M3], vb5_head.left, vb5_head.top, lines["vb5"] + 0.15, vb5_head.top + 0.6)
-    d.line("vb5", M3, lines["vb5"], vb5_head.bottom, d.top_of_band, width=0.3)
+    d.stack(M1, M4, db.DBox(vb5_head.left, vb5_head.bottom, vb5_head.right, vb5_head.top + 0.6))
+    line = d.line("vb5", M3, lines["vb5"], vb5_head.bottom, d.top_of_band, width=0.3)
+    d.box(METALS[M4], vb5_head.left, vb5_head.top, line.right, vb5_head.top + 0.6)
+    d.cuts(M3, db.DBox(line.left, vb5_head.top, line.right, vb5_head.top + 0.6), margin=0.05)
+
 
     # put CBAL on spn under the vdd rail, its bottom plate up into the rail
     (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
@@ -793,7 +823,8 @@ def outputs(d, x, y, spn, spp, edge):
     top = outp_bottom + RAIL + h_f
     mfn = transistor(d, "xout.XMFN", gx, outn_bottom, False, h_f, "outn", tm1=True)
     msn = transistor(d, "xout.XMSN", gx, outn_bottom + RAIL, True, h_s, "outn", tm1=True)
-    mpo = transistor(d, "xbias.XMPO", gx - 8.0, outp_bottom, False, h_s, "vbo", tm1=True)
+    mpo = transistor(d, "xbias.XMPO", gx - 8.0, outp_bottom, False, h_s, "vbo")
+
     msp = transistor(d, "xout.XMSP", gx, outp_bottom, False, h_s, "outp", tm1=True)
     mfp = transistor(d, "xout.XMFP", gx, outp_bottom + RAIL, True, h_f, "outp", tm1=True)
     c6 = capacitor(d, "xout.XC6", gx - 10.0, top + SUPPLY_RAIL + 0.3)
@@ -822,7 +853,8 @@ def outputs(d, x, y, spn, spp, edge):
     # close the replica's diode, and join its gate band to MSP's
     link = d.box(METALS[M3], mpo.band.left, mpo.band.bottom, mpo.band.left + 0.8, vbo.top)
     d.cuts(M2, db.DBox(link.left, vbo.bottom, link.right, vbo.top))
-    d.box(METALS[M1], mpo.band.right - 0.1, max(mpo.band.bottom, msp.band.bottom), msp.band.left + 0.1, min(mpo.band.top, msp.band.top))
+    for level in (M3, M4, M5):
+        d.box(METALS[level], mpo.band.right - 0.1, max(mpo.band.bottom, msp.band.bottom), msp.band.left + 0.1, min(mpo.band.top, msp.band.top))
 
     # put CBO at the left end of the vdd rail, its bottom plate on the rail and its top plate on both vbo bands
     (cbo_top, cbo_bottom), = capacitor(d, "xout.XCBO", mpo.left - 48.0, vdd_bottom + SUPPLY_RAIL / 2 - 10.6)
@@ -830,8 +862,8 @@ def outputs(d, x, y, spn, spp, edge):
     for level in (M2, M3, M4, M5):
         d.box(METALS[level], mpo.left - 1.0, vdd_bottom, mpo.left + 0.5, vdd_bottom + SUPPLY_RAIL)
 
-    for band in (msn.band, mpo.band):
-        d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 1.0, band.top)
+    for band in (msn.band, msp.band):
+        d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 2.0, band.top)
 
     # join each cap's units, feed its bottom plates across the vss rail onto the gate band, and its top plates from the splitter
     for plates, band, rail_box, up in ((c7, mfn.band, spp, True), (c6, mfp.band, spn, False)):
@@ -840,7 +872,8 @@ def outputs(d, x, y, spn, spp, edge):
         d.box(METALS[TM1], top_a.right - 1.0, top_a.center().y - 10.0, top_b.left + 1.0, top_a.center().y + 10.0)
         edge_y = bottom_a.top if up else bottom_a.bottom
         d.box(METALS[M5], band.left, edge_y - (1.0 if up else -1.0), min(band.right, bottom_b.right), band.top if up else band.bottom)
-        riser = d.box(METALS[TM1], rail_box.right - 6.5, rail_box.bottom - 0.4, rail_box.right - 2.5, top_a.center().y)
+        riser = d.box(METALS[TM1], rail_box.right - 6.5, rail_box.top + 0.4 if up else rail_box.bottom - 0.4, rail_box.right - 2.5, top_a.center().y)
+
         d.cuts(M5, db.DBox(riser.left + 0.4, rail_box.bottom, riser.right - 0.4, rail_box.top), margin=0.1)
         d.box(METALS[TM1], riser.left, top_a.center().y - 10.0, top_a.left + 1.0, top_a.center().y + 10.0)
 
@@ -851,13 +884,189 @@ def outputs(d, x, y, spn, spp, edge):
         d.box(METALS[M1], vss_head.left, min(vss_head.bottom, rail_box.bottom + 0.5), vss_head.right, max(vss_head.top, rail_box.top - 0.5))
 
     # take vbo up from CBO's top plate on the left of C6
-    tab = d.box(METALS[TM1], cbo_top.left - 4.0, cbo_top.top - 3.0, cbo_top.left + 1.0, cbo_top.top)
+    tab = d.box(METALS[TM1], cbo_top.left - 5.5, cbo_top.top - 3.0, cbo_top.left + 1.0, cbo_top.top)
+
     pad = d.stack(M4, M5, db.DBox(tab.left, tab.bottom, tab.left + 3.0, tab.top))
     d.cuts(M5, pad, margin=0.45)
     d.line("vbo", M4, pad.left + 0.5, pad.bottom, d.top_of_band, width=1.0)
     return {"rails": rails, "outs": outs, "vbo": vbo, "right": right, "top": c6[0][1].top}
 
 
+
+
+BUS = ["iref", "vbp1", "vb2", "vbc", "vb3", "vb4", "xbias.f", "vbo", "xbias.sense_drain", "vb5", "xbias.sense",
+       "trim0", "trim1", "trim2"]
+
+
+def bias(d, left, right):
+    """The reference, its mirrors and the replica loops' drivers along the top edge: a bus of one Metal2
+    track a bias net over the lines that come up from the blocks, NMOS devices on a vss rail over it,
+    a second vss rail, and PMOS devices under the vdd rail, with iref and the trim pins at the left edge.
+    Each device sits over or under the one whose piece feeds its gate. Returns the top of the vdd rail."""
+    t = d.top_of_band
+    track = {net: t + 0.6 + 0.7 * k for k, net in enumerate(BUS)}
+    reach = {net: [] for net in BUS}
+    lower = ["xbias.XMREF", "xbias.XMNA", "xbias.XMBC", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0"]
+    upper = ["xbias.XMPB", "xbias.XMPC", "xbias.XMPL", "xbias.XMPF", "xbias.XMLS", "xbias.XMPS", "xbias.XMF", "xbias.XMR"]
+    h_n = row_height(d, *lower)
+    h_p = row_height(d, *upper, iso=("xbias.XMR",))
+    vss_bottom = t + 0.6 + 0.7 * len(BUS) + 0.3
+    n_near = vss_bottom + SUPPLY_RAIL + h_n
+    middle = n_near + RAIL + 0.6
+    p_near = middle + 2 * RAIL + 0.6
+    vdd_bottom = p_near + h_p
+    n_piece, p_piece = n_near + RAIL / 2, p_near - RAIL / 2
+    fets = {}
+
+    def via(level, x, y):
+        d.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def link(x, low, high, ends=(), width=0.6):
+        """A vertical Metal3 link with cuts onto the Metal2 pieces at the heights listed."""
+        d.box(METALS[M3], x - width / 2, min(low, high) - 0.3, x + width / 2, max(low, high) + 0.3)
+        for y in ends:
+            via(M2, x, y)
+
+    def to_track(net, x, high, level=M3):
+        """A link down to a bus track from a band (level M4) or a piece (level M3)."""
+        d.box(METALS[level], x - 0.3, track[net] - 0.3, x + 0.3, high)
+        for step in range(M2, level):
+            via(step, x, track[net])
+        if level == M4:
+            d.box(METALS[M3], x - 0.3, track[net] - 0.3, x + 0.3, track[net] + 0.3)
+        reach[net].append(x)
+
+    # place the upper row, then the lower row under the devices whose gates their pieces feed
+    cursor = left + 14.0
+    for path in upper:
+        nets = d.schematic[path][1]
+        if path == "xbias.XMR":
+            fets[path] = isolated(d, path, "xbias.XISO5R", cursor, p_near, True, h_p, "xbias.sense", (RAIL, SUPPLY_RAIL))
+        elif path == "xbias.XMF":
+            fets[path] = transistor(d, path, cursor, middle + RAIL, True, vdd_bottom - middle - RAIL, "vss", tie="far", taps="left")
+        else:
+            fets[path] = transistor(d, path, cursor, p_near, True, h_p, "vb4" if path == "xbias.XMLS" else nets[0],
+                                    taps=path != "xbias.XMLS")
+        cursor = fets[path].right + {"xbias.XMPB": 1.0, "xbias.XMPL": 1.0, "xbias.XMF": 17.0}.get(path, 4.0)
+    under = {"xbias.XMNA": "xbias.XMPB", "xbias.XMBC": "xbias.XMPC", "xbias.XMNB": "xbias.XMPL", "xbias.XMNS": "xbias.XMLS",
+             "xbias.XMN0": "xbias.XMPS"}
+    cursor = left + 1.0
+    for path in lower:
+        x = max(cursor, fets[under[path]].left) if path in under else cursor
+        fets[path] = transistor(d, path, x, n_near, False, h_n, d.schematic[path][1][0])
+        cursor = fets[path].right + 1.0
+    mls, mf, mr = fets["xbias.XMLS"], fets["xbias.XMF"], fets["xbias.XMR"]
+
+    # draw the rails, vb5 and RU in a gap of the vdd rail over MF, and every piece
+    (ru_vdd, ru_vb5), ru_box = resistor(d, "xbias.XRU", mf.right + 3.0, vdd_bottom + 1.0, across=True, reverse=True)
+    rails = {"vss": rail(d, vss_bottom, vss_bottom + SUPPLY_RAIL, [("vss", left - 1.0, right - SPINE)])["vss"][0]}
+    rail(d, middle, middle + RAIL, [("vss", left - 1.0, mr.left - 1.0)])
+    rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", left + 1.0, mf.inner[0] - 0.3), ("vdd", ru_box.right + 0.5, right - 1.0)])
+    vb5 = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vb5", mf.inner[0], ru_vb5.right)])["vb5"][0]
+    d.rect(METALS[M1], db.DBox(ru_vdd.left, ru_vdd.bottom, ru_box.right + 1.0, ru_vdd.top))
+    for path, fet in fets.items():
+        if path == "xbias.XMF":
+            continue
+        low = n_near if path in lower else p_near - RAIL
+        span_x = (fet.left + 1.6, fet.right - 1.6) if path == "xbias.XMLS" else (fet.left + 0.3, fet.right - 0.3)
+        rail(d, low, low + RAIL, [(fet.near, *span_x)], metals=(M2,) if path == "xbias.XMR" else (M1, M2))
+
+
+    # tie ML's body to the middle vss rail from taps at its ends
+    for tx in (mls.left + 0.3, mls.right - 1.3):
+        tap = well_tap(d, tx, p_near + GAP + 1.0, False)
+        d.box(METALS[M1], tx + 0.08, middle + 0.5, tx + 0.92, tap.center().y)
+
+    # join the pieces that the rows share, the gate bands of each pair, and close the diodes
+    for low_path, high_path in (("xbias.XMNB", "xbias.XMPL"), ("xbias.XMBC", "xbias.XMPC"), ("xbias.XMNS", "xbias.XMLS")):
+        a, b = fets[low_path], fets[high_path]
+        x = b.right - 2.0 if high_path == "xbias.XMLS" else (max(a.left, b.left) + min(a.right, b.right)) / 2 + 0.8
+        link(x, n_piece, p_piece, ends=(n_piece, p_piece))
+    for first, second in (("xbias.XMPB", "xbias.XMPC"), ("xbias.XMPL", "xbias.XMPF")):
+        a, b = fets[first].band, fets[second].band
+        for level in (M3, M4, M5):
+            d.box(METALS[level], a.right - 0.1, max(a.bottom, b.bottom), b.left + 0.1, min(a.top, b.top))
+    for path in ("xbias.XMREF", "xbias.XMBC", "xbias.XMPL"):
+        fet = fets[path]
+        y = n_piece if path in lower else p_piece
+        link(fet.left + 0.8, y, fet.band.center().y, ends=(y,))
+        d.box(METALS[M3], fet.left + 0.5, fet.band.bottom, fet.band.left + 0.5, fet.band.top)
+
+    # take the lower row's gates down to the bus, and feed the upper row's gates from the pieces that drive them
+    for path in lower:
+        to_track(fets[path].gate, fets[path].band.center().x, fets[path].band.top, level=M4)
+    for low_path, high_path in (("xbias.XMNA", "xbias.XMPB"), ("xbias.XMN0", "xbias.XMPS")):
+        a, b = fets[low_path], fets[high_path]
+        x = min(a.right - 1.5, b.band.right - 0.4)
+
+        link(x, n_piece, b.band.center().y, ends=(n_piece,))
+    f_piece = fets["xbias.XMPF"]
+    d.box(METALS[M3], f_piece.right - 2.0, p_piece - 0.3, mls.band.left + 1.0, p_piece + 0.3)
+    via(M2, f_piece.right - 1.7, p_piece)
+    link(mls.band.left + 0.7, p_piece, mls.band.center().y)
+    s = fets["xbias.XMPS"]
+    d.box(METALS[M4], s.right - 1.3, p_piece - 0.3, mf.band.left + 1.0, p_piece + 0.3)
+    for x in (s.right - 1.0, mf.band.left + 0.7):
+        d.box(METALS[M3], x - 0.3, p_piece - 0.3, x + 0.3, p_piece + 0.3)
+        via(M3, x, p_piece)
+    via(M2, s.right - 1.0, p_piece)
+
+    link(mf.band.left + 0.7, p_piece, mf.band.center().y)
+
+    column = mf.right + 1.5
+
+    link(column, track["vb5"], vb5.center().y, ends=(vb5.center().y,))
+    via(M2, column, track["vb5"])
+    reach["vb5"].append(column)
+    d.box(METALS[M3], column - 0.3, mr.band.bottom, mr.band.left + 1.0, mr.band.top)
+
+    # take the pieces down to the bus at the lower devices' tap columns or in the clear
+    for net, x, y in (("vbp1", fets["xbias.XMNA"].right - 0.8, n_piece), ("vb2", fets["xbias.XMNA"].left + 0.8, p_piece),
+                      ("vb4", fets["xbias.XMNS"].right - 0.8, n_piece), ("vbo", fets["xbias.XMN0"].right - 0.8, n_piece),
+                      ("xbias.sense_drain", fets["xbias.XMN0"].left + 0.8, p_piece),
+                      ("xbias.f", fets["xbias.XMPF"].left + 3.0, p_piece), ("xbias.sense", mr.right - 2.0, p_piece)):
+
+        via(M2, x, y)
+        to_track(net, x, y + 0.3)
+        if y == p_piece:
+            d.box(METALS[M3], x - 0.3, n_piece, x + 0.3, y + 0.3)
+
+    # put CF on f over the vss rail right of the rows, and RV3 from vdd under the vdd rail beyond it
+    (cf_top, cf_bottom), = capacitor(d, "xbias.XCF", mr.right + 4.0, vss_bottom + SUPPLY_RAIL + 0.4)
+    d.stack(M2, M5, db.DBox(cf_bottom.left, vss_bottom, cf_bottom.right, vss_bottom + SUPPLY_RAIL))
+    d.box(METALS[M5], cf_bottom.left, vss_bottom + 1.0, cf_bottom.right, cf_bottom.bottom + 1.0)
+    tab = d.box(METALS[TM1], cf_top.left - 3.5, track["xbias.f"] - 0.9, cf_top.left + 2.0, cf_top.bottom + 2.0)
+    pad = db.DBox(tab.left + 0.5, track["xbias.f"] - 0.4, tab.left + 1.9, track["xbias.f"] + 0.4)
+    d.stack(M3, M5, pad)
+    d.cuts(M5, pad, margin=0.1)
+
+    via(M2, pad.center().x, track["xbias.f"])
+    reach["xbias.f"].append(pad.center().x)
+    (rv_vdd, rv_vb3), _ = resistor(d, "xbias.XRV3", cf_bottom.right + 3.0, vdd_bottom - 2.2, across=True)
+    d.box(METALS[M1], rv_vdd.left, rv_vdd.bottom, rv_vdd.right, vdd_bottom + 1.0)
+    head_stack(d, rv_vb3, M3, "right")
+    to_track("vb3", rv_vb3.center().x + 0.3, rv_vb3.top)
+
+    # bring each line from the blocks up to its track
+
+    for net, level, box in d.stubs:
+        x = box.center().x
+        d.box(METALS[level], box.left, box.top - 0.5, box.right, track[net] + 0.3)
+        for step in range(M2, level):
+            via(step, x, track[net])
+        if level == M4:
+            d.box(METALS[M3], x - 0.25, track[net] - 0.25, x + 0.25, track[net] + 0.25)
+        reach[net].append(x)
+
+    # draw the tracks, and the pins of iref and the trims at the left edge
+    for net, xs in reach.items():
+        if not xs:
+            raise SystemExit(f"the bias net {net} reaches nothing")
+        low = left if net in PORTS else min(xs) - 0.5
+        d.box(METALS[M2], low, track[net] - 0.15, max(xs) + 0.5, track[net] + 0.15)
+        if net in PORTS:
+            d.pin(net, M2, db.DBox(left, track[net] - 0.15, left + 2.0, track[net] + 0.15))
+    return vdd_bottom + SUPPLY_RAIL
 
 def supply(d, width, height, straps):
     """vss along the bottom edge and vdd along the top edge on TopMetal2, each its net's pin, and straps
@@ -881,14 +1090,16 @@ def supply(d, width, height, straps):
     for net, rail_box, high in d.rails:
         for other, plate in plates:
             tie = rail_box & plate
-            if other != net or tie.empty() or tie.width() < 2.0:
+            if other != net or tie.empty() or tie.width() < 2.0 or tie.height() < 2.0:
                 continue
             area = db.Region(tie.to_itype(d.layout.dbu))
             free = area - existing.not_interacting(area).sized(int(1.7 / d.layout.dbu))
             pieces = sorted(free.each(), key=lambda polygon: -polygon.area())
             top = pieces[0].bbox().to_dtype(d.layout.dbu) if pieces else None
             if top is None or top.height() < 2.0:
-                raise SystemExit(f"no room to take the {net} rail at {tie.center()} up to its strap")
+                near = [polygon.bbox().to_dtype(d.layout.dbu) for polygon in existing.not_interacting(area).each()
+                        if polygon.bbox().to_dtype(d.layout.dbu).enlarged(2.0, 2.0).overlaps(tie)]
+                raise SystemExit(f"no room to take the {net} rail at {tie.center()} up to its strap, beside {near}")
             for level in range(high, M5):
                 d.rect(METALS[level + 1], tie)
                 d.cuts(level, tie)
@@ -931,21 +1142,34 @@ def build(d):
     d.cuts(M5, db.DBox(drop.left + 0.4, x_exit.bottom, drop.right - 0.4, x_exit.top), margin=0.1)
 
     split = splitter(d, middle["right"] + 6.0, 50.0, middle["lnaout"])
+
+    # put M3's gate supply filter CV3 over the splitter, its bottom plate out under the splitter's vss strap
+    (cv_top, cv_bottom), = capacitor(d, "xbias.XCV3", split["xs"] - 3.0, split["top"] + 4.5)
+    island = db.DBox(split["m5"].right + 3.0, split["top"] + 0.6, split["m5"].right + 12.5, split["top"] + 3.0)
+    d.stack(M5, TM1, island)
+    d.box(METALS[M5], island.left, island.top - 0.5, island.right, cv_bottom.bottom + 1.0)
+    d.ties.append(("vss", island))
+    tab = d.box(METALS[TM1], cv_top.right - 1.0, cv_top.top - 3.0, cv_top.right + 4.0, cv_top.top)
+    pad = d.stack(M3, M5, db.DBox(tab.right - 2.5, tab.bottom + 0.5, tab.right - 0.5, tab.top - 0.5))
+
+    d.cuts(M5, pad, margin=0.1)
+    d.line("vb3", M3, pad.center().x, pad.bottom, d.top_of_band, width=0.6)
     width = split["right"] + 8.0 + 220.0
     out = outputs(d, split["right"] + 8.0, 22.0, split["spn"], split["spp"], width - edge)
-    height = d.top_of_band + 47.0 + SPINE
 
     # feed every block's rails from straps between and beside the RF paths
     gap_left = plates[1][1].right + 1.0
-    straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 6.0),
+    straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 14.0),
               ("vdd", found["m1pr"].right - 20.0, found["m1pr"].right - 16.0, found["rails"]["vdd"].bottom),
               ("vss", middle["m2"].left + 16.0, middle["m2"].left + 25.5, middle["rails"]["vss"].top),
               ("vss", middle["m2r"].left + 0.5, middle["m2r"].right - 0.5, middle["rails"]["vss"].top),
               ("vdd", middle["m4"].left + 16.0, middle["m4"].left + 25.5, middle["rails"]["vdd"].bottom),
-              ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["rails"]["vss"].top),
+              ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["top"] + 3.0),
+
               ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
               ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
-              ("vss", width - 24.5, width - 15.0, d.top_of_band + 6.0)]
+              ("vss", width - 24.5, width - 15.0, d.top_of_band + 14.0)]
+    height = bias(d, RING, width - RING) - SUPPLY_RAIL + SPINE
     supply(d, width, height, straps)
     ring(d, width, height)
     return width, height
