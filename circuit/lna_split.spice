@@ -23,7 +23,7 @@ XRD4 rd3 spn vss rsil w=4u l=21.7u b=0
 * balance the drain side
 * The drawn p-well of M5 and the wiring on spp outweigh spn, and this
 * cap restores, so the trim bank again centres on code 3.
-XCBAL spn vdd cap_cmim w=6.5u l=6.5u $ 63 fF, returned to vdd under the RD string
+XCBAL spn vdd cap_cmim w=2.5u l=2.5u $ one trim unit, returned to vdd under the RD string
 
 * load the source with the same units
 XRS1 spp rs1 vss rsil w=4u l=21.7u b=0 $ equal to RD, so spn and spp carry equal and opposite signal

@@ -227,7 +227,7 @@ class Fet:
 
 
 def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False,
-               tie=None):
+               tie=None, deep=False):
     """A transistor between two rails, its active GAP from the near rail's inner edge at y = near.
     up puts the gate band and the far rail above the active. The terminal on the near rail reaches
     it straight from the active; the one on the far rail crosses the gate band in Metal2 between
@@ -268,16 +268,20 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
         half = min(0.115, (pitch - 0.28) / 2 - 0.01)
 
         # take the far strips into Metal2 at the band's end of the active, the near strips straight out
+        count = 1 + int((finger - 0.4) / CUT_PITCH) if deep else 1 + (finger >= 1.0) + (finger >= 1.5)
+        wide = max(0.1, min(0.25, (pitch - 0.22) / 2)) if deep else 0.1   # Metal2 strips as wide as their spacing allows
         for k, cx in enumerate(strips):
             strip(METALS[M1], cx - half, active[0] if k % 2 == 0 else (-0.4 if near_metal == M1 else active[0]), cx + half, active[1])
             if k % 2 == 0:
-                ends = [active[1] - 0.2] + ([active[1] - 0.68] if finger >= 1.0 else [])
+                ends = [active[1] - 0.2 - CUT_PITCH * n for n in range(count)]
                 for u in ends:
                     cut(M1, cx, u)
-                strip(METALS[M2], cx - 0.1, ends[-1] - 0.15, cx + 0.1, height + 0.4)
-            elif near_metal == M2:
-                cut(M1, cx, active[0] + 0.2)
-                strip(METALS[M2], cx - 0.1, -0.4, cx + 0.1, active[0] + 0.35)
+                strip(METALS[M2], cx - wide, ends[-1] - 0.15, cx + wide, height + 0.4)
+            elif near_metal == M2 or deep:
+                starts = [active[0] + 0.2 + CUT_PITCH * n for n in range(count)]
+                for u in starts:
+                    cut(M1, cx, u)
+                strip(METALS[M2], cx - wide, -0.4, cx + wide, starts[-1] + 0.15)
 
         # join the fingers with a poly bar contacted over each finger, under a Metal1 bar
         rows = [0.25, 0.59][:contacts]
@@ -383,11 +387,13 @@ def isolbox(d, path, left, bottom, right, top):
     return db.DBox(left, bottom, right, top)
 
 
-def isolated(d, path, box_path, x, near, up, height, near_net, rails, far_metal=M1):
+def isolated(d, path, box_path, x, near, up, height, near_net, rails, far_metal=M1, tm1=False, deep=False):
     """A transistor in its own p-well: the isolbox spans the device from the middle of one rail to
     the middle of the other, and the device sits inside its rim."""
     rim = 1.05 + 0.5
-    fet = transistor(d, path, x + rim, near, up, height, near_net, near_metal=M2, far_metal=far_metal, gap=GAP_ISO)
+    fet = transistor(d, path, x + rim, near, up, height, near_net, near_metal=M2, far_metal=far_metal, gap=GAP_ISO, tm1=tm1,
+                     deep=deep)
+
     near_rail, far_rail = rails
     sign = 1 if up else -1
     a, b = near - sign * near_rail / 2, near + sign * (height + far_rail / 2)
@@ -519,17 +525,17 @@ def core(d, x, y, rail_left):
     vdd_bottom = out_bottom + RAIL + h3
 
     # draw M2 and its replicas with their gate bands down on vss, and MC and its replicas over them on c2
-    m2 = transistor(d, "xcancel.XM2", x, c2_bottom, False, h1, "xcancel.c2")
-    m2d = transistor(d, "xbias.XM2D", m2.right + 3.0, c2_bottom, False, h1, "xbias.c2r")
-    m2r = transistor(d, "xbias.XM2R", m2d.right + 1.0, c2_bottom, False, h1, "xbias.c2rr")
+    m2 = transistor(d, "xcancel.XM2", x, c2_bottom, False, h1, "xcancel.c2", deep=True)
+    m2d = transistor(d, "xbias.XM2D", m2.right + 3.0, c2_bottom, False, h1, "xbias.c2r", deep=True)
+    m2r = transistor(d, "xbias.XM2R", m2d.right + 1.0, c2_bottom, False, h1, "xbias.c2rr", deep=True)
     mc = transistor(d, "xcancel.XMC", x, c2_bottom + RAIL, True, h2, "xcancel.c2", taps=False)
     mcr = transistor(d, "xbias.XMCR", m2d.left, c2_bottom + RAIL, True, h2, "xbias.c2r", taps=False)
     mcrr = transistor(d, "xbias.XMCRR", m2r.left, c2_bottom + RAIL, True, h2, "xbias.c2rr", taps=False)
 
     # draw M3 in its p-well and M4 on lnaout, and the I3 replicas on lr, gate bands up under vdd
     m3 = isolated(d, "xcancel.XM3", "xcancel.XISO", x, out_bottom + RAIL, True, h3, "lnaout", (RAIL, SUPPLY_RAIL))
-    m4 = transistor(d, "xcancel.XM4", m3.right + 1.0, out_bottom + RAIL, True, h3, "lnaout")
-    m4r = transistor(d, "xbias.XM4R", mcrr.left, out_bottom + RAIL, True, h3, "xbias.lr")
+    m4 = transistor(d, "xcancel.XM4", m3.right + 1.0, out_bottom + RAIL, True, h3, "lnaout", deep=True)
+    m4r = transistor(d, "xbias.XM4R", mcrr.left, out_bottom + RAIL, True, h3, "xbias.lr", deep=True)
     m3r = isolated(d, "xbias.XM3R", "xbias.XISOR", m4r.right + 1.0, out_bottom + RAIL, True, h3, "xbias.lr", (RAIL, SUPPLY_RAIL))
 
     # draw the rails
@@ -565,6 +571,9 @@ def core(d, x, y, rail_left):
     for level in (M4, M5):
         d.rect(METALS[level], exit_box)
     d.cuts(M4, db.DBox(lnaout.right + 0.3, lnaout.bottom, exit_box.right, lnaout.top))
+    strap = d.box(METALS[TM1], lnaout.left, lnaout.bottom, lnaout.right + 2.0, lnaout.top)
+    d.cuts(M5, strap, margin=0.5)
+
 
     # take vb2 from the cascode replica's drain down to the replica gates of M2 in Metal3
     vb2 = levels["vb2"][0]
@@ -632,8 +641,28 @@ def core(d, x, y, rail_left):
     for head, band in ((g2_head, m2.band), (vb2_head, m2d.band)):
         d.stack(M1, M3, db.DBox(head.left - 0.2, head.bottom, head.right + 0.2, head.top))
         d.box(METALS[M3], head.left - 0.2, head.bottom, head.right + 0.2, band.top)
+
+    # feed the vss rail under M2 from a plate beside CC, Metal4 to TopMetal1 over RB2, taken down onto
+    # the rail in Metal3 either side of the g2 riser, for a strap from the vss spine
+    plate = db.DBox(cc_bottom.right + 2.4, y - 48.0, m2.right, y + SUPPLY_RAIL)
+    for left, right in ((plate.left, g2_head.left - 0.7), (g2_head.right + 0.7, plate.right)):
+        piece = d.box(METALS[M3], left, y, right, y + SUPPLY_RAIL - 0.05)
+        d.cuts(M2, piece)
+        d.cuts(M3, piece)
+    d.stack(M4, M5, plate)
+    top = d.box(METALS[TM1], plate.left, plate.bottom, plate.right, y + SUPPLY_RAIL - 0.95)
+    d.cuts(M5, top.enlarged(-0.32, -0.32), margin=0.1)
+    d.ties.append(("vss", db.DBox(plate.left, plate.bottom, plate.right, y - 2.0)))
+
+    # and raise the rail to Metal4 from the plate on to the vbc pad, cut between the rail's other stacks
+    run = db.DBox(pad.right + 0.5, y, g2_head.left - 0.7, y + SUPPLY_RAIL - 0.05)
+    for level in (M3, M4):
+        d.rect(METALS[level], run)
+    for left, right in ((m2.left + 2.0, m2.left + 15.5), (m2.left + 26.0, cc_bottom.right - 12.5)):
+        for level in (M2, M3):
+            d.cuts(level, db.DBox(left, y, right, y + SUPPLY_RAIL - 0.05))
     return {"rails": rails, "m2": m2, "mc": mc, "m3": m3, "m4": m4, "m2d": m2d, "m2r": m2r, "mcr": mcr, "m4r": m4r, "m3r": m3r,
-            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom)}
+            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom), "plate": plate}
 
 
 
@@ -662,7 +691,7 @@ def string(d, units, x, y, pitch=5.6):
                 low, high = partner[0], head
                 left = head.center().x < outline.center().x
                 pad = db.DBox(low.left - 3.0 if left else low.left, low.bottom, low.right if left else low.right + 3.0, high.top)
-                d.stack(M1, M2, pad)
+                d.stack(M1, M3, pad)
                 d.label(net, M2, pad.center().x, pad.center().y)
 
             elif not any(net in other for other in rows[k + 1:k + 2]):
@@ -670,13 +699,17 @@ def string(d, units, x, y, pitch=5.6):
     return free, outline
 
 
-def end_pad(d, head, rail_box):
-    """A head's Metal1 and Metal2 pad, reaching out to the left and on to the near edge of a rail."""
+def end_pad(d, head, rail_box, high=M3, above=None):
+    """A head's Metal1 to Metal3 pad, reaching out to the left and on to the near edge of a rail, and
+    stacked on up to high (above a height, where lines cross the pad lower down)."""
     toward = rail_box.top if rail_box.top < head.bottom else rail_box.bottom
-    pad = db.DBox(head.left - 3.0, min(head.bottom, toward), head.right, max(head.top, toward))
-    for level in (M1, M2):
+    pad = db.DBox(head.left - 4.5, min(head.bottom, toward), head.right, max(head.top, toward))
+    for level in (M1, M2, M3):
         d.rect(METALS[level], pad)
     d.cuts(M1, pad, margin=0.2)
+    d.cuts(M2, pad, margin=0.2)
+    if high > M3:
+        d.stack(M3, high, db.DBox(pad.left, max(pad.bottom, above or pad.bottom), pad.right, pad.top))
     return pad
 
 
@@ -693,7 +726,8 @@ def splitter(d, x, y, lnaout):
     spp_bottom = rs_box.top + 0.6
     h5 = row_height(d, "xsplit.XM5", iso=("xsplit.XM5",))
     spn_bottom = spp_bottom + RAIL + h5
-    m5 = isolated(d, "xsplit.XM5", "xsplit.XISO5", xs, spn_bottom, False, h5, "spn", (RAIL, RAIL), far_metal=M2)
+    m5 = isolated(d, "xsplit.XM5", "xsplit.XISO5", xs, spn_bottom, False, h5, "spn", (RAIL, RAIL), far_metal=M2, tm1=True,
+                  deep=True)
     rd, rd_box = string(d, [("xsplit.XRD4", "spn"), ("xsplit.XRD3", "xsplit.rd2"), ("xsplit.XRD2", "xsplit.rd2"),
                             ("xsplit.XRD1", "vdd")], xs, spn_bottom + RAIL + 0.6)
     vdd_bottom = rd_box.top + 0.6
@@ -703,13 +737,15 @@ def splitter(d, x, y, lnaout):
     rails = {}
     spp = rail(d, spp_bottom, spp_bottom + RAIL, [("spp", xs - 3.2, right)], metals=(M2,))["spp"][0]
     spn = rail(d, spn_bottom, spn_bottom + RAIL, [("spn", xs - 3.2, right)], metals=(M2,))["spn"][0]
-    for box in (spp, spn):
-        d.stack(M2, M5, db.DBox(m5.right + 0.5, box.bottom, box.right, box.top))
-        for level in (M3, M4, M5):
-            d.rect(METALS[level], db.DBox(xs - 3.2, box.bottom, m5.right + 1.0, box.top))
-        d.cuts(M2, db.DBox(xs - 3.2, box.bottom, xs + 0.2, box.top))
-        d.cuts(M3, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
-        d.cuts(M4, db.DBox(xs - 3.2, box.bottom, m5.right + 0.2, box.top))
+    for box, sign in ((spp, -1), (spn, 1)):
+        d.stack(M2, M5, box)
+        edge = box.top if sign > 0 else box.bottom
+        wider = db.DBox(max(rs_box.right, rd_box.right) + 3.5, edge, box.right, edge + sign * 1.2)
+        for level in (M2, M3, M4, M5):
+            d.rect(METALS[level], wider)
+        for level in (M2, M3, M4):
+            d.cuts(level, db.DBox(wider.left, edge + sign * 0.2, wider.right, edge + sign * 1.2))
+
 
     # join each string's ends to its rails
     end_pad(d, rs["spp"], spp)
@@ -759,6 +795,8 @@ def splitter(d, x, y, lnaout):
     # draw the sense device beside the foot of RS, and RR under the vss rail from the foot on
     sense = transistor(d, "xbias.XMSENSE", corridor + 3.3, y + SUPPLY_RAIL + h_t, False, h_t, "xbias.sense_drain", gap=2.0)
     rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", sense.left, cursor)])["vss"][0]
+    d.box(METALS[TM1], xs - 5.0, y, xs + 14.0, rs_box.bottom + 12.0)
+    d.ties.append(("vss", db.DBox(xs - 5.0, y + SUPPLY_RAIL + 0.6, xs + 14.0, rs_box.bottom + 12.0)))
     end_pad(d, rs["vss"], rails["vss"])
     rr, rr_box = string(d, [("xbias.XRR1", "xbias.sense"), ("xbias.XRR2", "xbias.rr2"), ("xbias.XRR3", "xbias.rr2"),
                             ("xbias.XRR4", "vss")], xs, y - 7.2, pitch=1.6)
@@ -792,7 +830,11 @@ def splitter(d, x, y, lnaout):
     # put CBAL on spn under the vdd rail, its bottom plate up into the rail
     (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
     rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, m5.right + 23.0)])["vdd"][0]
-    end_pad(d, rd["vdd"], rails["vdd"])
+    d.box(METALS[TM1], xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom + SUPPLY_RAIL)
+    d.ties.append(("vdd", db.DBox(xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom - 0.6)))
+
+
+    end_pad(d, rd["vdd"], rails["vdd"], high=TM1)
     d.stack(M2, M5, db.DBox(cbal_bottom.left, vdd_bottom, cbal_bottom.right, vdd_bottom + SUPPLY_RAIL))
     d.rect(METALS[M5], db.DBox(cbal_bottom.left, cbal_bottom.top - 1.0, cbal_bottom.right, vdd_bottom + 0.5))
     tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom + 0.2, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
@@ -802,6 +844,9 @@ def splitter(d, x, y, lnaout):
     d.box(METALS[TM1], lnaout.left + 2.0, lnaout.bottom - 0.4, c5_top.left + 1.0, lnaout.top + 2.0)
     d.cuts(M5, db.DBox(lnaout.left + 2.4, lnaout.bottom, lnaout.right, lnaout.top), margin=0.1)
     d.box(METALS[M5], c5_bottom.right - 1.0, m5.band.bottom, m5.band.left + 1.0, m5.band.top)
+    strap = d.box(METALS[TM1], c5_top.right + 1.7, m5.band.bottom, m5.band.left + 2.0, m5.band.top)
+
+    d.cuts(M5, db.DBox(strap.left, m5.band.bottom, m5.band.left, m5.band.top), margin=0.5)
     return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL, "tie": tie,
 
             "c5": (c5_top, c5_bottom), "xs": xs}
@@ -1162,9 +1207,13 @@ def build(d):
     straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 14.0),
               ("vdd", found["m1pr"].right - 20.0, found["m1pr"].right - 16.0, found["rails"]["vdd"].bottom),
               ("vss", middle["m2"].left + 16.0, middle["m2"].left + 25.5, middle["rails"]["vss"].top),
-              ("vss", middle["m2r"].left + 0.5, middle["m2r"].right - 0.5, middle["rails"]["vss"].top),
-              ("vdd", middle["m4"].left + 16.0, middle["m4"].left + 25.5, middle["rails"]["vdd"].bottom),
+              ("vss", middle["plate"].left, middle["plate"].right, middle["rails"]["vss"].bottom - 1.0),
+              ("vdd", middle["m4"].left + 13.0, middle["m4"].right, middle["rails"]["vdd"].bottom),
               ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["top"] + 3.0),
+              ("vss", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vss"].top + 12.6),
+              ("vdd", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vdd"].bottom - 12.6),
+
+
 
               ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
               ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
