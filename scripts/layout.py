@@ -269,7 +269,7 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
 
         # take the far strips into Metal2 at the band's end of the active, the near strips straight out
         count = 1 + int((finger - 0.4) / CUT_PITCH) if deep else 1 + (finger >= 1.0) + (finger >= 1.5)
-        wide = max(0.1, min(0.25, (pitch - 0.22) / 2)) if deep else 0.1   # Metal2 strips as wide as their spacing allows
+        wide = max(0.1, min(0.25, pitch - 0.42)) if deep else 0.1   # far Metal2 strips as wide as their spacing allows
         for k, cx in enumerate(strips):
             strip(METALS[M1], cx - half, active[0] if k % 2 == 0 else (-0.4 if near_metal == M1 else active[0]), cx + half, active[1])
             if k % 2 == 0:
@@ -281,7 +281,7 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
                 starts = [active[0] + 0.2 + CUT_PITCH * n for n in range(count)]
                 for u in starts:
                     cut(M1, cx, u)
-                strip(METALS[M2], cx - wide, -0.4, cx + wide, starts[-1] + 0.15)
+                strip(METALS[M2], cx - 0.1, -0.4, cx + 0.1, starts[-1] + 0.15)
 
         # join the fingers with a poly bar contacted over each finger, under a Metal1 bar
         rows = [0.25, 0.59][:contacts]
@@ -496,6 +496,11 @@ def inputs(d, x, y, edge):
     # join rfin in TopMetal1: the pin into C1's plate, C1 over Rf's head stack onto M1N's gate band
     d.pin("rfin", TM1, db.DBox(edge, c1_top.bottom, edge + 2.0, c1_top.bottom + 7.0))
     d.box(METALS[TM1], edge, c1_top.bottom, c1_top.left + 1.0, c1_top.bottom + 7.0)
+
+    # flank the pair with vss pins in TopMetal2, joined down the edge to the vss spine
+    for low in (feed.bottom - 9.0, c1_top.bottom + 9.0):
+        d.pin("vss", TM2, db.DBox(0.0, low, edge + 2.0, low + 7.0))
+    d.box(METALS[TM2], 0.0, SPINE - 1.0, edge, c1_top.bottom + 16.0)
     bridge = d.box(METALS[TM1], c1_top.right - 1.0, y_m + 2.0, m1n.band.left + 6.0, x_bottom - 0.6)
     d.cuts(M5, db.DBox(pad.left, max(pad.bottom, bridge.bottom), pad.right, min(pad.top, bridge.top)), margin=0.5)
 
