@@ -61,8 +61,8 @@ XRU vdd vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries abo
 * The loop holds the drop on RR at the VGS of MSENSE, so I5 follows 1/rsil. MR runs
 * at about a sixth of the current density of M5, so its VGS is lower and that drop maps to
 * about 0.34 V on RS at tt and 0.37 V at ss_hot.
-XMR vdd vb5 sense sense sg13_lv_nmos w=18u l=0.15u ng=9 $ 100 uA, 2 um fingers and the length of M5
-XISO5R sense vdd vss isolbox l=12.37u w=10.5u $ own p-well, as M5
+XMR vdd vb5 sense sense sg13_lv_nmos w=36u l=0.15u ng=12 $ 100 uA, 3 um fingers and the length of M5
+XISO5R sense vdd vss isolbox l=13.96u w=10.5u $ own p-well, as M5
 XRR1 rr1 sense vss rsil w=0.5u l=94u b=0 $ 5.1 kohm in four units, stacked over the RS units with the foot of RS as their vss
 XRR2 rr1 rr2 vss rsil w=0.5u l=94u b=0
 XRR3 rr3 rr2 vss rsil w=0.5u l=94u b=0

@@ -18,7 +18,7 @@ XCC vbc vss cap_cmim w=50u l=50u $ 3.8 pF, holds the cascode gate still against 
 * Tie the p-well to lnaout so that M3 has no body effect, which buys about 0.1 V at lnaout.
 XM3 vdd g3 lnaout lnaout sg13_lv_nmos w=171u l=0.13u ng=57 $ 2.7 mA at gm/Id 11, low VGS for cascode headroom; 3 um fingers for its gate poly
 XISO lnaout vdd vss isolbox l=36.67u w=11.5u $ isolated p-well around M3, as drawn
-XC3 x g3 cap_cmim w=25u l=25u $ 0.95 pF, well above the bootstrapped M3 gate load
+XC3 x g3 cap_cmim w=31u l=25u $ 1.16 pF, eight times the M3 gate load, whose drain side is not bootstrapped
 XRB3 vb3 g3 vss rhigh w=1u l=42u b=0 $ 60 kohm, its noise at 170 MHz stays under 0.02 of F at bcs
 
 * bleed current into lnaout

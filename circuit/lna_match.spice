@@ -6,7 +6,7 @@ XM1N x rfin vss vss sg13_lv_nmos w=100u l=0.18u ng=80 $ gm/Id about 11 at 1.5 mA
 XM1P x gp vdd vdd sg13_lv_pmos w=120u l=0.18u ng=60 $ 30x the vbp1 diode's width, 1.5 mA, gm/Id about 8 so gm1 is near 28 mS; 2 um fingers for its gate poly
 
 * close the shunt feedback
-XRF rfin x vss rppd w=8u l=16.65u b=0 $ about 545 ohm, sets rfin at the DC level of x and the gain at x; 8 um wide for a low-resistance via stack on its rfin head
+XRF rfin x vss rppd w=8u l=16.3u b=0 $ about 534 ohm, sets rfin at the DC level of x and the gain at x; 8 um wide for a low-resistance via stack on its rfin head
 
 * couple and bias the M1P gate
 XC1 rfin gp cap_cmim w=55u l=55u $ 4.5 pF, nine times the M1P gate load with its Miller part

@@ -2,28 +2,23 @@
 .subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 vdd vss
 
 * couple the input and bias the gate
-XC5 lnaout g5 cap_cmim w=57u l=57u $ 4.9 pF, 60x the 65 fF gate load of M5, so the divider passes 0.985
+XC5 lnaout g5 cap_cmim w=57u l=65u $ 5.6 pF, 55x the 0.1 pF gate load of M5, so the divider passes 0.98
 XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0 $ 33 kohm, 160 ns with C5, under 0.005 of noise factor at 170 MHz
 
 * split into drain and source
 * M5 runs at 0.2 V of overdrive at ss_hot, where its current density is lowest. L sits above
 * minimum because the shorter device's threshold at ss_cold would push vb5 against vdd.
-XM5 spn g5 spp spp sg13_lv_nmos w=62u l=0.15u ng=31 $ 2.1 mA, 2 um fingers as the bias replica
+XM5 spn g5 spp spp sg13_lv_nmos w=93u l=0.15u ng=31 $ 2.1 mA, 3 um fingers as the bias replica; the width sets gm5 against RS
 
 * Put M5 in its own p-well tied to spp. Without body effect each side gains
 * about 0.4 dB, and the well junction supplies most of the source-side cap.
-XISO5 spp vdd vss isolbox l=24.03u w=7.35u $ well junction to vdd, as drawn around M5, balanced by the trim bank
+XISO5 spp vdd vss isolbox l=24.03u w=8.35u $ well junction to vdd, as drawn around M5, balanced by the trim bank
 
 * load the drain with four 40 ohm units
 XRD1 vdd rd1 vss rsil w=4u l=21.7u b=0 $ 160 ohm in all, 0.34 V at 2.1 mA
 XRD2 rd1 rd2 vss rsil w=4u l=21.7u b=0
 XRD3 rd2 rd3 vss rsil w=4u l=21.7u b=0
 XRD4 rd3 spn vss rsil w=4u l=21.7u b=0
-
-* balance the drain side
-* The drawn p-well of M5 and the wiring on spp outweigh spn, and this
-* cap restores, so the trim bank again centres on code 3.
-XCBAL spn vdd cap_cmim w=2.5u l=2.5u $ one trim unit, returned to vdd under the RD string
 
 * load the source with the same units
 XRS1 spp rs1 vss rsil w=4u l=21.7u b=0 $ equal to RD, so spn and spp carry equal and opposite signal

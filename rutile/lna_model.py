@@ -34,7 +34,7 @@ STAGES = {
                {"C2": ["XC2A", "XC2B", "XC2C", "XC2D"], "RB2": ["XRB2"], "C3": ["XC3"], "RB3": ["XRB3"],
                 "RB4": ["XRB4"], "C4": ["XC4"], "ISO": ["XISO"]}),
     "split": ("lna_split", ["XM5"],
-              {"C5": ["XC5"], "RB5": ["XRB5"], "ISO5": ["XISO5"], "CBAL": ["XCBAL"],
+              {"C5": ["XC5"], "RB5": ["XRB5"], "ISO5": ["XISO5"],
                "RD": ["XRD1", "XRD2", "XRD3", "XRD4"], "RS": ["XRS1", "XRS2", "XRS3", "XRS4"],
                "TRIM": ["XCT0", "XMT0", "XCT1A", "XCT1B", "XMT1", "XCT2A", "XCT2B", "XCT2C", "XCT2D", "XMT2"]}),
     "follow": ("lna_out", ["XMFP", "XMFN", "XMSP", "XMSN"],

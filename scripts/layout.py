@@ -379,8 +379,8 @@ def isolbox(d, path, left, bottom, right, top):
     model, nets, sizes = d.device(path)
     if model != "isolbox" or nets[1] != "vdd":
         raise SystemExit(f"{path} is not an isolbox with its ring on vdd")
-    size_x, size_y = snap(right - left, 0.01), snap(top - bottom, 0.01)
-    wanted = tuple(sorted((sizes["l"], sizes["w"]), reverse=True))
+    size_x, size_y = round(right - left, 2), round(top - bottom, 2)
+    wanted = tuple(sorted((round(sizes["l"], 2), round(sizes["w"], 2)), reverse=True))
     if tuple(sorted((size_x, size_y), reverse=True)) != wanted:
         d.notes.append(f"{path} drawn {size_x:g} x {size_y:g} um, schematic {wanted[0]:g} x {wanted[1]:g} um")
     d.place("isolbox", {"l": f"{size_x:.2f}u", "w": f"{size_y:.2f}u", "cont_ring": "O"}, left, bottom)
@@ -529,16 +529,18 @@ def core(d, x, y, rail_left):
     out_bottom = c2_bottom + RAIL + h2
     vdd_bottom = out_bottom + RAIL + h3
 
-    # draw M2 and its replicas with their gate bands down on vss, and MC and its replicas over them on c2
+    # draw M2 and its replicas with their gate bands down on vss, and MC and its replicas over them hung
+    # from the lnaout rail, their gate bands down on c2, so that the strips crossing vbc are the quiet ones
     m2 = transistor(d, "xcancel.XM2", x, c2_bottom, False, h1, "xcancel.c2", deep=True)
     m2d = transistor(d, "xbias.XM2D", m2.right + 3.0, c2_bottom, False, h1, "xbias.c2r", deep=True)
     m2r = transistor(d, "xbias.XM2R", m2d.right + 1.0, c2_bottom, False, h1, "xbias.c2rr", deep=True)
-    mc = transistor(d, "xcancel.XMC", x, c2_bottom + RAIL, True, h2, "xcancel.c2", taps=False)
-    mcr = transistor(d, "xbias.XMCR", m2d.left, c2_bottom + RAIL, True, h2, "xbias.c2r", taps=False)
-    mcrr = transistor(d, "xbias.XMCRR", m2r.left, c2_bottom + RAIL, True, h2, "xbias.c2rr", taps=False)
+    mc = transistor(d, "xcancel.XMC", x, out_bottom, False, h2, "lnaout", taps=False, near_metal=M2)
+    mcr = transistor(d, "xbias.XMCR", m2d.left, out_bottom, False, h2, "vb2", taps=False, near_metal=M2)
+    mcrr = transistor(d, "xbias.XMCRR", m2r.left, out_bottom, False, h2, "xbias.lr", taps=False, near_metal=M2)
 
-    # draw M3 in its p-well and M4 on lnaout, and the I3 replicas on lr, gate bands up under vdd
-    m3 = isolated(d, "xcancel.XM3", "xcancel.XISO", x, out_bottom + RAIL, True, h3, "lnaout", (RAIL, SUPPLY_RAIL))
+    # draw M3 in its p-well hung from vdd, its gate band down on lnaout, where the strips that cross it follow
+    # the gate; M4 on lnaout and the I3 replicas on lr, gate bands up under vdd
+    m3 = isolated(d, "xcancel.XM3", "xcancel.XISO", x, vdd_bottom, False, h3, "vdd", (SUPPLY_RAIL, RAIL), far_metal=M2)
     m4 = transistor(d, "xcancel.XM4", m3.right + 1.0, out_bottom + RAIL, True, h3, "lnaout", deep=True)
     m4r = transistor(d, "xbias.XM4R", mcrr.left, out_bottom + RAIL, True, h3, "xbias.lr", deep=True)
     m3r = isolated(d, "xbias.XM3R", "xbias.XISOR", m4r.right + 1.0, out_bottom + RAIL, True, h3, "xbias.lr", (RAIL, SUPPLY_RAIL))
@@ -590,7 +592,7 @@ def core(d, x, y, rail_left):
     d.line("vb2", M3, column.center().x + 5.0, vb2.bottom, d.top_of_band, width=0.6)
     d.box(METALS[M3], column.left, vb2.bottom, column.center().x + 5.3, vb2.top)
 
-    # put C3 over M3, its bottom plate down across the vdd rail onto the band, and C4 over M4 with its top plate so
+    # put C3 over M3, its bottom plate down across the vdd rail and the device onto the band, and C4 over M4 with its top plate so
     (c3_top, c3_bottom), = capacitor(d, "xcancel.XC3", m3.left + 3.0, vdd_top + 1.5)
     d.box(METALS[M5], max(c3_bottom.left, m3.band.left), m3.band.bottom, min(c3_bottom.right, m3.band.right), c3_bottom.bottom + 1.0)
     (c4_top, c4_bottom), = capacitor(d, "xcancel.XC4", m4.left, vdd_top + 1.5)
@@ -600,9 +602,9 @@ def core(d, x, y, rail_left):
     d.stack(M4, M5, db.DBox(m4.left + 16.0, vdd_bottom, m4.left + 25.5, vdd_top))
     d.box(METALS[M5], m4.left + 16.0, vdd_top - 1.0, m4.left + 25.5, c4_bottom.bottom + 1.0)
 
-    # bias M3's and M4's gates through RB3 between C3 and C4 and RB4 on C4's right
-    (g3_head, vb3_head), _ = resistor(d, "xcancel.XRB3", c3_bottom.right + 1.5, c3_bottom.bottom)
-    d.stack(M1, M5, db.DBox(c3_bottom.right - 1.0, g3_head.bottom, g3_head.right, g3_head.top + 1.0))
+    # bias M3's and M4's gates through RB3 over C3's right end and RB4 on C4's right
+    (g3_head, vb3_head), _ = resistor(d, "xcancel.XRB3", c3_bottom.right - 6.0, c3_bottom.top + 1.0)
+    d.stack(M1, M5, db.DBox(g3_head.left - 0.3, c3_bottom.top - 1.0, g3_head.right + 0.3, g3_head.top))
     head_stack(d, vb3_head, M3, "up")
     d.line("vb3", M3, vb3_head.center().x, vb3_head.bottom, d.top_of_band)
     (vb4_head, g4_head), _ = resistor(d, "xcancel.XRB4", c4_bottom.right + 1.5, c4_top.top - 8.0, reverse=True)
@@ -832,18 +834,12 @@ def splitter(d, x, y, lnaout):
     d.cuts(M3, db.DBox(line.left, vb5_head.top, line.right, vb5_head.top + 0.6), margin=0.05)
 
 
-    # put CBAL on spn under the vdd rail, its bottom plate up into the rail
-    (cbal_top, cbal_bottom), = capacitor(d, "xsplit.XCBAL", rd_box.right + 2.0, vdd_bottom - 8.2)
     rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, m5.right + 23.0)])["vdd"][0]
     d.box(METALS[TM1], xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom + SUPPLY_RAIL)
     d.ties.append(("vdd", db.DBox(xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom - 0.6)))
 
 
     end_pad(d, rd["vdd"], rails["vdd"], high=TM1)
-    d.stack(M2, M5, db.DBox(cbal_bottom.left, vdd_bottom, cbal_bottom.right, vdd_bottom + SUPPLY_RAIL))
-    d.rect(METALS[M5], db.DBox(cbal_bottom.left, cbal_bottom.top - 1.0, cbal_bottom.right, vdd_bottom + 0.5))
-    tab = d.box(METALS[TM1], cbal_top.center().x - 0.82, spn.bottom + 0.2, cbal_top.center().x + 0.82, cbal_top.bottom + 0.5)
-    d.cuts(M5, db.DBox(tab.left + 0.32, spn.center().y - 0.21, tab.right - 0.32, spn.center().y + 0.21), margin=0.0)
 
     # take lnaout onto C5's top plate in TopMetal1, and C5's bottom plate onto M5's gate band in Metal5
     d.box(METALS[TM1], lnaout.left + 2.0, lnaout.bottom - 0.4, c5_top.left + 1.0, lnaout.top + 2.0)
@@ -915,17 +911,19 @@ def outputs(d, x, y, spn, spp, edge):
     for band in (msn.band, msp.band):
         d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 2.0, band.top)
 
-    # join each cap's units, feed its bottom plates across the vss rail onto the gate band, and its top plates from the splitter
+    # join each cap's units, feed its top plates across the vss rail onto the gate band, and its bottom plates
+    # from the splitter, so that the bottom plate's own capacitance loads the driven side
     for plates, band, rail_box, up in ((c7, mfn.band, spp, True), (c6, mfp.band, spn, False)):
         (top_a, bottom_a), (top_b, bottom_b) = plates
         d.box(METALS[M5], bottom_a.right - 1.0, bottom_a.center().y - 10.0, bottom_b.left + 1.0, bottom_a.center().y + 10.0)
         d.box(METALS[TM1], top_a.right - 1.0, top_a.center().y - 10.0, top_b.left + 1.0, top_a.center().y + 10.0)
-        edge_y = bottom_a.top if up else bottom_a.bottom
-        d.box(METALS[M5], band.left, edge_y - (1.0 if up else -1.0), min(band.right, bottom_b.right), band.top if up else band.bottom)
+        edge_y = top_a.top if up else top_a.bottom
+        d.box(METALS[TM1], band.left, edge_y - (1.0 if up else -1.0), min(band.right, top_b.right), band.top if up else band.bottom)
         riser = d.box(METALS[TM1], rail_box.right - 6.5, rail_box.top + 0.4 if up else rail_box.bottom - 0.4, rail_box.right - 2.5, top_a.center().y)
-
         d.cuts(M5, db.DBox(riser.left + 0.4, rail_box.bottom, riser.right - 0.4, rail_box.top), margin=0.1)
-        d.box(METALS[TM1], riser.left, top_a.center().y - 10.0, top_a.left + 1.0, top_a.center().y + 10.0)
+        arm = d.box(METALS[TM1], riser.left, top_a.center().y - 10.0, bottom_a.left - 1.1, top_a.center().y + 10.0)
+        d.box(METALS[M5], arm.left, arm.bottom, bottom_a.left + 1.0, arm.top)
+        d.cuts(M5, arm, margin=0.45)
 
     # return the follower gates to vss through RBP and RBN at the right end of their gate bands
     for path, band, rail_box in (("xout.XRBP", mfp.band, rails["vss"][1]), ("xout.XRBN", mfn.band, rails["vss"][0])):
