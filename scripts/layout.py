@@ -76,7 +76,6 @@ def read_schematic(folder, top="rutile_lna"):
                 sizes = dict(word.split("=", 1) for word in words if "=" in word)
                 nodes = [word for word in words[1:] if "=" not in word]
                 blocks[name][1].append((words[0], nodes[:-1], nodes[-1], sizes))
-
     devices = {}
     for instance, nodes, block, _ in blocks[top][1]:
         ports, elements = blocks[block]
@@ -123,22 +122,17 @@ class Drawing:
         self.ties = []    # (net, box): TopMetal1 pads that a supply strap takes through TopVia2
         self.top_of_band = 193.0
         self.rails = []   # [net, box, highest metal stacked along it] of every supply rail
-
-
     def box(self, layer, left, bottom, right, top):
         box = db.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
         self.top.shapes(self.layout.layer(*layer)).insert(box)
         return box
-
     def rect(self, layer, box):
         return self.box(layer, box.left, box.bottom, box.right, box.top)
-
     def device(self, path):
         if path in self.placed:
             raise SystemExit(f"{path} is drawn twice")
         self.placed.add(path)
         return self.schematic[path]
-
     def place(self, pcell, params, x, y, rotation=0, anchor=None):
         """Place a PCell with the lower left corner of its outline, or of its shapes on anchor, at x, y."""
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
@@ -150,12 +144,10 @@ class Drawing:
         trans = db.DCplxTrans(1, rotation, False, x - reference.left, y - reference.bottom)
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
-
     def shapes(self, cell, trans, layer):
         boxes = [shape.dbbox().transformed(trans) for shape in cell.each_shape(self.layout.layer(*layer))
                  if shape.is_box() or shape.is_polygon()]
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
-
     def cuts(self, level, box, margin=0.06):
         """Fill a box with cuts between metal level and the one above, inside a margin."""
         size, pitch = CUTS.get(level, (CUT, CUT_PITCH))
@@ -165,7 +157,6 @@ class Drawing:
             for cy in ys:
                 self.box(VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
         return len(xs) * len(ys)
-
     def stack(self, low, high, box):
         """The same box on every metal from low to high, joined by full arrays of cuts."""
         for level in range(low, high + 1):
@@ -174,26 +165,21 @@ class Drawing:
             margin = {M5: 0.1, TM1: 0.5}.get(level, 0.06)
             self.cuts(level, box.enlarged(-0.32, -0.32) if level == M5 else box, margin)
         return box
-
     def line(self, net, level, x, bottom, top, width=0.4):
         """A vertical line on one metal, with its top end left for the bias row to reach."""
         box = self.box(METALS[level], x - width / 2, bottom, x + width / 2, top)
         self.stubs.append((net, level, box))
         self.label(net, level, x, top - 0.2)
         return box
-
-
     def label(self, net, level, x, y, pin=False):
         """Name a net on a metal; a port is named on its pin alone, as the LEF abstract reads it."""
         if net in PORTS and not pin:
             return
         self.top.shapes(self.layout.layer(METALS[level][0], TEXT)).insert(db.DText(net_name(net), snap(x), snap(y)))
-
     def pin(self, net, level, box):
         self.rect(METALS[level], box)
         self.rect((METALS[level][0], PIN), box)
         self.label(net, level, box.center().x, box.center().y, pin=True)
-
 
 
 # parts
@@ -211,7 +197,6 @@ def well_tap(d, x, y, in_nwell):
     return db.DBox(x, y, x + 1.0, y + 1.0)
 
 
-
 def row_height(d, *paths, iso=()):
     """Height between the rails of a row of transistors: gap, finger, gate band."""
     heights = []
@@ -226,7 +211,7 @@ class Fet:
         self.__dict__.update(items)
 
 
-def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, near_metal=M1, far_metal=M1, gap=GAP, tm1=False,
+def transistor(d, path, x, near, up, height, near_net, taps=True, near_metal=M1, far_metal=M1, gap=GAP, tm1=False,
                tie=None, deep=False):
     """A transistor between two rails, its active GAP from the near rail's inner edge at y = near.
     up puts the gate band and the far rail above the active. The terminal on the near rail reaches
@@ -244,13 +229,10 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
     active = (gap, gap + finger)
     band = (active[1] + 0.2, active[1] + 0.2 + BAND)
     sign = 1 if up else -1
-
     def y(u):
         return near + sign * u
-
     def strip(layer, left, u0, right, u1):
         return d.box(layer, left, y(u0), right, y(u1))
-
     def cut(level, cx, u):
         d.box(VIAS[level], cx - CUT / 2, y(u) - CUT / 2, cx + CUT / 2, y(u) + CUT / 2)
 
@@ -284,12 +266,9 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
                 strip(METALS[M2], cx - 0.1, -0.4, cx + 0.1, starts[-1] + 0.15)
 
         # join the fingers with a poly bar contacted over each finger, under a Metal1 bar
-        rows = [0.25, 0.59][:contacts]
-        left, right = polys[0][0] - 0.1, polys[-1][1] + 0.1
-        strip(POLY, left, active[1] + 0.18, right, active[1] + rows[-1] + 0.23)
+        strip(POLY, polys[0][0] - 0.1, active[1] + 0.18, polys[-1][1] + 0.1, active[1] + 0.48)
         for a, b in polys:
-            for u in rows:
-                strip(CONT, (a + b) / 2 - 0.08, active[1] + u, (a + b) / 2 + 0.08, active[1] + u + 0.16)
+            strip(CONT, (a + b) / 2 - 0.08, active[1] + 0.25, (a + b) / 2 + 0.08, active[1] + 0.41)
         bars.append(strip(METALS[M1], strips[0] - 0.2, band[0], strips[-1] + 0.2, band[1]))
 
         # lift the bar through islands between the far strips
@@ -324,7 +303,6 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, contacts=1, ne
         if tie is None:
             raise SystemExit(f"{path}: its body {body} is on neither rail")
         to_near = tie == "near"
-
         end = y(-0.4) if to_near else y(height + 0.4)
         for tx in taps_x:
             tap = well_tap(d, tx, (y(active[0]) + y(active[1])) / 2 - 0.5, pmos)
@@ -393,14 +371,12 @@ def isolated(d, path, box_path, x, near, up, height, near_net, rails, far_metal=
     rim = 1.05 + 0.5
     fet = transistor(d, path, x + rim, near, up, height, near_net, near_metal=M2, far_metal=far_metal, gap=GAP_ISO, tm1=tm1,
                      deep=deep)
-
     near_rail, far_rail = rails
     sign = 1 if up else -1
     a, b = near - sign * near_rail / 2, near + sign * (height + far_rail / 2)
     box = isolbox(d, box_path, x, min(a, b), fet.right + rim, max(a, b))
     fet.outline, fet.left, fet.right = db.DBox(box.left, fet.outline.bottom, box.right, fet.outline.top), box.left, box.right
     return fet
-
 
 
 def capacitor(d, path, x, y):
@@ -429,7 +405,6 @@ def resistor(d, path, x, y, across=False, reverse=False):
     cell, trans = d.place(model, params, x, y, rotation=(90 if reverse else 270) if across else (180 if reverse else 0))
     heads = sorted(d.shapes(cell, trans, METALS[M1]), key=lambda box: box.left if across else box.bottom)
     return ([heads[-1], heads[0]] if reverse else [heads[0], heads[-1]]), cell.dbbox().transformed(trans)
-
 
 
 def inputs(d, x, y, edge):
@@ -558,9 +533,7 @@ def core(d, x, y, rail_left):
     d.rails = [entry for entry in d.rails if entry[1] != whole]
     rails["vdd"] = db.DBox(whole.left, whole.bottom, m4.right, whole.top)
     d.rails += [["vdd", rails["vdd"], M2], ["vdd", db.DBox(m4.right, whole.bottom, whole.right, whole.top), M2]]
-
     levels_f = rail(d, vdd_bottom, vdd_top, [("xbias.f", m3r.inner[0], m3r.inner[1])], metals=(M2,))
-
 
     # join the cascode gates in Metal1 across the gaps between their bands
     for first, second in ((mc, mcr), (mcr, mcrr)):
@@ -580,7 +553,6 @@ def core(d, x, y, rail_left):
     d.cuts(M4, db.DBox(lnaout.right + 0.3, lnaout.bottom, exit_box.right, lnaout.top))
     strap = d.box(METALS[TM1], lnaout.left, lnaout.bottom, lnaout.right + 2.0, lnaout.top)
     d.cuts(M5, strap, margin=0.5)
-
 
     # take vb2 from the cascode replica's drain down to the replica gates of M2 in Metal3
     vb2 = levels["vb2"][0]
@@ -614,7 +586,6 @@ def core(d, x, y, rail_left):
     head_stack(d, vb4_head, M3, "up")
     d.line("vb4", M3, vb4_head.center().x, vb4_head.bottom, d.top_of_band)
 
-
     # take the replica gates vb3 and vb4 and the replica drain f up to the bias row
     for fet, net in ((m4r, "vb4"), (m3r, "vb3")):
         d.line(net, M3, fet.band.left + 0.4, fet.band.bottom, d.top_of_band, width=0.8)
@@ -622,7 +593,6 @@ def core(d, x, y, rail_left):
     d.box(METALS[M2], f.left, f.bottom, m3r.right + 1.0, f.top)
     d.cuts(M2, db.DBox(m3r.right + 0.2, f.bottom, m3r.right + 1.0, f.top))
     d.line("xbias.f", M3, m3r.right + 0.6, f.bottom, d.top_of_band, width=0.8)
-
 
     # put CC under the core, fed from MC's gate band at its left end in Metal3 and Metal4, and take vbc up at the right end
     (cc_top, cc_bottom), = capacitor(d, "xcancel.XCC", x - 4.0, y - 53.0)
@@ -672,7 +642,6 @@ def core(d, x, y, rail_left):
             "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom), "plate": plate}
 
 
-
 def head_stack(d, head, high, out):
     """A via stack from a resistor head's Metal1 up to metal high, on a pad reaching out from the head."""
     grow = {"left": (-0.6, 0, 0, 0), "right": (0, 0, 0.6, 0), "down": (0, -0.6, 0, 0), "up": (0, 0, 0, 0.6)}[out]
@@ -700,7 +669,6 @@ def string(d, units, x, y, pitch=5.6):
                 pad = db.DBox(low.left - 3.0 if left else low.left, low.bottom, low.right if left else low.right + 3.0, high.top)
                 d.stack(M1, M3, pad)
                 d.label(net, M2, pad.center().x, pad.center().y)
-
             elif not any(net in other for other in rows[k + 1:k + 2]):
                 free[net] = head
     return free, outline
@@ -753,7 +721,6 @@ def splitter(d, x, y, lnaout):
         for level in (M2, M3, M4):
             d.cuts(level, db.DBox(wider.left, edge + sign * 0.2, wider.right, edge + sign * 1.2))
 
-
     # join each string's ends to its rails
     end_pad(d, rs["spp"], spp)
     end_pad(d, rd["spn"], spn)
@@ -794,7 +761,6 @@ def splitter(d, x, y, lnaout):
         column = corridor + 1.0 + 0.7 * (len(switches) - 1 - n)
         d.box(METALS[M4], column - 0.15, level_y - 0.1, riser.right, level_y + 0.1)
         d.line(d.schematic[switch][1][1], M4, column, level_y - 0.1, d.top_of_band, width=0.3)
-
         cursor = max(fet.right, bottom.right) + 2.5
     if cursor > right - 8.0:
         raise SystemExit(f"the trim bank reaches {cursor:g} um, past the end of spp")
@@ -819,7 +785,6 @@ def splitter(d, x, y, lnaout):
     head = rr["xbias.sense"]
     d.stack(M1, M3, db.DBox(head.left - 3.0, head.bottom - 0.1, head.left - 1.6, head.top + 0.1))
     d.box(METALS[M1], head.left - 1.7, head.bottom, head.right, head.top)
-
     d.box(METALS[M3], lines["xbias.sense"] - 0.15, head.bottom - 0.1, head.left - 1.6, head.top + 0.1)
     line = d.line("xbias.sense", M3, lines["xbias.sense"], head.bottom - 0.1, d.top_of_band, width=0.3)
     d.box(METALS[M4], sense.band.right - 0.6, sense.band.bottom, line.right, sense.band.top)
@@ -832,13 +797,9 @@ def splitter(d, x, y, lnaout):
     line = d.line("vb5", M3, lines["vb5"], vb5_head.bottom, d.top_of_band, width=0.3)
     d.box(METALS[M4], vb5_head.left, vb5_head.top, line.right, vb5_head.top + 0.6)
     d.cuts(M3, db.DBox(line.left, vb5_head.top, line.right, vb5_head.top + 0.6), margin=0.05)
-
-
     rails["vdd"] = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", xs - 3.2, m5.right + 23.0)])["vdd"][0]
     d.box(METALS[TM1], xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom + SUPPLY_RAIL)
     d.ties.append(("vdd", db.DBox(xs - 5.0, rd_box.top - 12.0, xs + 14.0, vdd_bottom - 0.6)))
-
-
     end_pad(d, rd["vdd"], rails["vdd"], high=TM1)
 
     # take lnaout onto C5's top plate in TopMetal1, and C5's bottom plate onto M5's gate band in Metal5
@@ -846,10 +807,8 @@ def splitter(d, x, y, lnaout):
     d.cuts(M5, db.DBox(lnaout.left + 2.4, lnaout.bottom, lnaout.right, lnaout.top), margin=0.1)
     d.box(METALS[M5], c5_bottom.right - 1.0, m5.band.bottom, m5.band.left + 1.0, m5.band.top)
     strap = d.box(METALS[TM1], c5_top.right + 1.7, m5.band.bottom, m5.band.left + 2.0, m5.band.top)
-
     d.cuts(M5, db.DBox(strap.left, m5.band.bottom, m5.band.left, m5.band.top), margin=0.5)
     return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL, "tie": tie,
-
             "c5": (c5_top, c5_bottom), "xs": xs}
 
 def outputs(d, x, y, spn, spp, edge):
@@ -870,7 +829,6 @@ def outputs(d, x, y, spn, spp, edge):
     mfn = transistor(d, "xout.XMFN", gx, outn_bottom, False, h_f, "outn", tm1=True)
     msn = transistor(d, "xout.XMSN", gx, outn_bottom + RAIL, True, h_s, "outn", tm1=True)
     mpo = transistor(d, "xbias.XMPO", gx - 8.0, outp_bottom, False, h_s, "vbo")
-
     msp = transistor(d, "xout.XMSP", gx, outp_bottom, False, h_s, "outp", tm1=True)
     mfp = transistor(d, "xout.XMFP", gx, outp_bottom + RAIL, True, h_f, "outp", tm1=True)
     c6 = capacitor(d, "xout.XC6", gx - 10.0, top + SUPPLY_RAIL + 0.3)
@@ -883,7 +841,6 @@ def outputs(d, x, y, spn, spp, edge):
     for box in rails["vss"]:
         raise_rail(d, box, M4)
     raise_rail(d, rails["vdd"], M5)
-
     outs = {}
     for net, low in (("outn", outn_bottom), ("outp", outp_bottom)):
         rail(d, low, low + RAIL, [(net, gx, right)])
@@ -907,7 +864,6 @@ def outputs(d, x, y, spn, spp, edge):
     d.stack(M2, M5, db.DBox(cbo_bottom.right - 1.0, vdd_bottom, mpo.left - 0.6, vdd_bottom + SUPPLY_RAIL))
     for level in (M2, M3, M4, M5):
         d.box(METALS[level], mpo.left - 1.0, vdd_bottom, mpo.left + 0.5, vdd_bottom + SUPPLY_RAIL)
-
     for band in (msn.band, msp.band):
         d.box(METALS[TM1], cbo_top.right - 1.0, band.bottom, band.left + 2.0, band.top)
 
@@ -933,13 +889,10 @@ def outputs(d, x, y, spn, spp, edge):
 
     # take vbo up from CBO's top plate on the left of C6
     tab = d.box(METALS[TM1], cbo_top.left - 5.5, cbo_top.top - 3.0, cbo_top.left + 1.0, cbo_top.top)
-
     pad = d.stack(M4, M5, db.DBox(tab.left, tab.bottom, tab.left + 3.0, tab.top))
     d.cuts(M5, pad, margin=0.45)
     d.line("vbo", M4, pad.left + 0.5, pad.bottom, d.top_of_band, width=1.0)
     return {"rails": rails, "outs": outs, "vbo": vbo, "right": right, "top": c6[0][1].top}
-
-
 
 
 BUS = ["iref", "vbp1", "vb2", "vbc", "vb3", "vb4", "xbias.f", "vbo", "xbias.sense_drain", "vb5", "xbias.sense",
@@ -965,16 +918,13 @@ def bias(d, left, right):
     vdd_bottom = p_near + h_p
     n_piece, p_piece = n_near + RAIL / 2, p_near - RAIL / 2
     fets = {}
-
     def via(level, x, y):
         d.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
     def link(x, low, high, ends=(), width=0.6):
         """A vertical Metal3 link with cuts onto the Metal2 pieces at the heights listed."""
         d.box(METALS[M3], x - width / 2, min(low, high) - 0.3, x + width / 2, max(low, high) + 0.3)
         for y in ends:
             via(M2, x, y)
-
     def to_track(net, x, high, level=M3):
         """A link down to a bus track from a band (level M4) or a piece (level M3)."""
         d.box(METALS[level], x - 0.3, track[net] - 0.3, x + 0.3, high)
@@ -1019,7 +969,6 @@ def bias(d, left, right):
         span_x = (fet.left + 1.6, fet.right - 1.6) if path == "xbias.XMLS" else (fet.left + 0.3, fet.right - 0.3)
         rail(d, low, low + RAIL, [(fet.near, *span_x)], metals=(M2,) if path == "xbias.XMR" else (M1, M2))
 
-
     # tie ML's body to the middle vss rail from taps at its ends
     for tx in (mls.left + 0.3, mls.right - 1.3):
         tap = well_tap(d, tx, p_near + GAP + 1.0, False)
@@ -1046,7 +995,6 @@ def bias(d, left, right):
     for low_path, high_path in (("xbias.XMNA", "xbias.XMPB"), ("xbias.XMN0", "xbias.XMPS")):
         a, b = fets[low_path], fets[high_path]
         x = min(a.right - 1.5, b.band.right - 0.4)
-
         link(x, n_piece, b.band.center().y, ends=(n_piece,))
     f_piece = fets["xbias.XMPF"]
     d.box(METALS[M3], f_piece.right - 2.0, p_piece - 0.3, mls.band.left + 1.0, p_piece + 0.3)
@@ -1058,11 +1006,8 @@ def bias(d, left, right):
         d.box(METALS[M3], x - 0.3, p_piece - 0.3, x + 0.3, p_piece + 0.3)
         via(M3, x, p_piece)
     via(M2, s.right - 1.0, p_piece)
-
     link(mf.band.left + 0.7, p_piece, mf.band.center().y)
-
     column = mf.right + 1.5
-
     link(column, track["vb5"], vb5.center().y, ends=(vb5.center().y,))
     via(M2, column, track["vb5"])
     reach["vb5"].append(column)
@@ -1073,7 +1018,6 @@ def bias(d, left, right):
                       ("vb4", fets["xbias.XMNS"].right - 0.8, n_piece), ("vbo", fets["xbias.XMN0"].right - 0.8, n_piece),
                       ("xbias.sense_drain", fets["xbias.XMN0"].left + 0.8, p_piece),
                       ("xbias.f", fets["xbias.XMPF"].left + 3.0, p_piece), ("xbias.sense", mr.right - 2.0, p_piece)):
-
         via(M2, x, y)
         to_track(net, x, y + 0.3)
         if y == p_piece:
@@ -1087,7 +1031,6 @@ def bias(d, left, right):
     pad = db.DBox(tab.left + 0.5, track["xbias.f"] - 0.4, tab.left + 1.9, track["xbias.f"] + 0.4)
     d.stack(M3, M5, pad)
     d.cuts(M5, pad, margin=0.1)
-
     via(M2, pad.center().x, track["xbias.f"])
     reach["xbias.f"].append(pad.center().x)
     (rv_vdd, rv_vb3), _ = resistor(d, "xbias.XRV3", cf_bottom.right + 3.0, vdd_bottom - 2.2, across=True)
@@ -1096,7 +1039,6 @@ def bias(d, left, right):
     to_track("vb3", rv_vb3.center().x + 0.3, rv_vb3.top)
 
     # bring each line from the blocks up to its track
-
     for net, level, box in d.stubs:
         x = box.center().x
         d.box(METALS[level], box.left, box.top - 0.5, box.right, track[net] + 0.3)
@@ -1156,7 +1098,6 @@ def supply(d, width, height, straps):
             d.cuts(TM1, top, margin=0.5)
 
 
-
 def ring(d, width, height):
     """Tie the substrate all round with a ring, joined to the vss spine along the bottom edge."""
     outer = db.DBox(0.0, 0.0, width, height)
@@ -1188,7 +1129,6 @@ def build(d):
     x_exit, (c3_top, _) = found["x"], middle["c3"]
     drop = d.box(METALS[TM1], x_exit.right - 6.0, c3_top.top - 1.0, x_exit.right, x_exit.top + 0.4)
     d.cuts(M5, db.DBox(drop.left + 0.4, x_exit.bottom, drop.right - 0.4, x_exit.top), margin=0.1)
-
     split = splitter(d, middle["right"] + 6.0, 50.0, middle["lnaout"])
 
     # put M3's gate supply filter CV3 over the splitter, its bottom plate out under the splitter's vss strap
@@ -1199,7 +1139,6 @@ def build(d):
     d.ties.append(("vss", island))
     tab = d.box(METALS[TM1], cv_top.right - 1.0, cv_top.top - 3.0, cv_top.right + 4.0, cv_top.top)
     pad = d.stack(M3, M5, db.DBox(tab.right - 2.5, tab.bottom + 0.5, tab.right - 0.5, tab.top - 0.5))
-
     d.cuts(M5, pad, margin=0.1)
     d.line("vb3", M3, pad.center().x, pad.bottom, d.top_of_band, width=0.6)
     width = split["right"] + 8.0 + 220.0
@@ -1215,9 +1154,6 @@ def build(d):
               ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["top"] + 3.0),
               ("vss", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vss"].top + 12.6),
               ("vdd", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vdd"].bottom - 12.6),
-
-
-
               ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
               ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
               ("vss", width - 24.5, width - 15.0, d.top_of_band + 14.0)]
@@ -1230,7 +1166,6 @@ def build(d):
 def picture(gds, target, width=1000, height=450):
     """Draw the layout as a PNG, without texts, in the kit's layer colours."""
     import klayout.lay as lay
-
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(KIT.parent / "tech/sg13g2.lyp"))
