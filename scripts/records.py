@@ -44,6 +44,8 @@ NET_LINE = re.compile(r"^\s+(vdd|vss)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s", re.M)
 BONDWIRE = re.compile(r"^l(vdd|vss)\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)n\s*$", re.I | re.M)
 
 
+SHORTENED = re.compile(r" and \d+ more$")
+
 def simulate(config, bench, *options, missed_rows=False):
     """Figures of one bench at each corner of a configuration, as {corner: {name: value}}."""
     return simulate_benches(config, [bench], *options, missed_rows=missed_rows)[bench]
@@ -67,6 +69,7 @@ def simulate_benches(config, benches, *options, missed_rows=False):
         values = {}
         for item in match.group(3).split(", "):
             name, _, value = item.partition("=")
+            value = SHORTENED.sub("", value)   # signoff ends a long list with "and N more", left unread
             try:
                 values[name] = float(value)
             except ValueError:
