@@ -71,11 +71,11 @@ The ports of the cell rutile_lna, in the order of its subcircuit:
      - trim0 and trim1 to vdd, trim2 to vss (code 3)
    * - vdd
      - supply
-     - 1.2 V supply, a TopMetal2 spine along the right edge
+     - 1.2 V supply, a TopMetal2 spine along the top edge
      - a decoupled 1.2 V supply, along the whole spine
    * - vss
      - ground
-     - ground, a TopMetal2 spine along the left edge, joined to the substrate ring around the cell
+     - ground, a TopMetal2 spine along the bottom edge, with two pins beside the RF inputs
      - ground, along the whole spine
 
 rfin_cs is a pin of its own only so that the canceling row can ground C2's input on the same extracted netlist. In your design it is always joined to rfin at the pad.
@@ -83,7 +83,7 @@ rfin_cs is a pin of its own only so that the canceling row can ground C2's input
 Pin positions
 -------------
 
-The cell measures 570.3 by 461.6 um, the substrate ring on vss included. vdd and vss enter on TopMetal2 spines that run the whole height of the cell, vss along the left edge and vdd along the right edge. Each spine is 16 um wide inside the substrate ring, and its pin shape takes in the 2 um over the ring as well, so the pin is 18 um wide from the cell edge and 461.6 um tall. Each signal pin is a Metal3 track 0.3 um wide that ends at the inner edge of the substrate ring, 2 um inside the outline on the left or right side, with a pin shape 1 um long. The signal pins lie under the spines, which are on TopMetal2, so you reach them in Metal3 from the cell edge. The positions below are the centres of the pin shapes, measured from the lower left corner of the cell outline, and are the same in the GDS (build/layout/rutile_lna.gds) and the LEF abstract (build/layout/rutile_lna.lef).
+The cell measures 612.3 by 242.5 um. vss enters on a 16 um TopMetal2 spine along the bottom edge and vdd on one along the top edge, each the whole width of the cell and its net's pin. Two more vss pins in TopMetal2, 7 um tall, flank the RF inputs on the left edge and join the spine down that edge. The RF inputs and outputs are TopMetal1 pins as wide as their wires; iref and the trims are Metal2 tracks of the bias row. The positions below are each pin shape's span, measured from the lower left corner of the cell, and are the same in the GDS (build/layout/rutile_lna.gds) and the LEF abstract (build/layout/rutile_lna.lef).
 
 .. list-table::
    :header-rows: 1
@@ -94,57 +94,57 @@ The cell measures 570.3 by 461.6 um, the substrate ring on vss included. vdd and
      - x (um)
      - y (um)
    * - vss
-     - left, whole height
+     - bottom, whole width
      - TopMetal2
-     - 9.0
-     - 230.8
-   * - rfin
-     - left
-     - Metal3
-     - 2.5
-     - 65.9
-   * - iref
-     - left
-     - Metal3
-     - 2.5
-     - 68.3
+     - 0 to 612.3
+     - 0 to 16.0
+   * - vss
+     - left, below rfin_cs
+     - TopMetal2
+     - 0 to 4.0
+     - 114.4 to 121.4
    * - rfin_cs
      - left
-     - Metal3
-     - 2.5
-     - 157.9
-   * - outp
+     - TopMetal1
+     - 2.0 to 4.0
+     - 123.4 to 131.4
+   * - rfin
      - left
-     - Metal3
-     - 2.5
-     - 396.8
-   * - vdd
-     - right, whole height
+     - TopMetal1
+     - 2.0 to 4.0
+     - 135.4 to 142.4
+   * - vss
+     - left, above rfin
      - TopMetal2
-     - 561.3
-     - 230.8
-   * - trim0
-     - right
-     - Metal3
-     - 567.8
-     - 276.9
-   * - trim1
-     - right
-     - Metal3
-     - 567.8
-     - 278.1
-   * - trim2
-     - right
-     - Metal3
-     - 567.8
-     - 279.3
+     - 0 to 4.0
+     - 144.4 to 151.4
+   * - iref
+     - left
+     - Metal2
+     - 2.0 to 4.0
+     - 193.45 to 193.75
+   * - trim0, trim1, trim2
+     - left
+     - Metal2
+     - 2.0 to 4.0
+     - 201.15 to 201.45, 201.85 to 202.15, 202.55 to 202.85
    * - outn
      - right
-     - Metal3
-     - 567.8
-     - 400.4
+     - TopMetal1
+     - 608.3 to 610.3
+     - 92.5 to 95.1
+   * - outp
+     - right
+     - TopMetal1
+     - 608.3 to 610.3
+     - 111.5 to 114.1
+   * - vdd
+     - top, whole width
+     - TopMetal2
+     - 0 to 612.3
+     - 226.5 to 242.5
 
-rfin and rfin_cs both leave on the left edge, 92 um apart, so you join them on your way to the RF pad. iref leaves 2.4 um above rfin, so turn its route away from the RF input at once. The two outputs leave on opposite edges. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
+rfin and rfin_cs leave side by side on the left edge, 4 um apart and flanked by vss, so you join them at the RF pad. iref leaves 51 um above rfin, on the bias row. outp and outn leave side by side on the right edge, 16 um apart. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
 
 Bias and hook-up
 ----------------
@@ -248,7 +248,7 @@ The LNA is specified from 1.14 to 1.26 V and from -40 to 85 C. Every row is judg
      - 85
      - bcs
 
-ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for gain and NF. Ten further crossings of process, supply, temperature and passives were run on the schematic (``make crossings``, record Corner crossings in ``doc/crossings.rst``), and none of them misses a row that the record prints.
+ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for gain and NF. Ten further crossings of process, supply, temperature and passives are run on the extracted LNA (``make crossings``, record Corner crossings in ``doc/crossings.rst``), which also states the least gain against the 12.5 dB aim.
 
 Specification at every corner
 -----------------------------

@@ -327,6 +327,38 @@ Gain in the L band
         - 136.5
         - 158.6
 
+A drawing by signal flow
+------------------------
+
+Figures in this section are extracted, from ``signoff sim signoff/rutile_lna.toml`` of the bench named, unless they say otherwise. Series figures come from the series testbench (``rutile/series.py``), at the technology LEF's process maxima.
+
+RF wiring drawn like bias nets
+   Only the supply and the nets above 0.5 mA had been drawn for their resistance. Every RF net was a 0.3 um track across the cell reached through single via cuts, 161 ohm from the rfin pin to M1N's gates and 190 to 310 ohm on the gate nets. No row saw it, because the extraction holds capacitance only. The cause was that the drop check was the only check of resistance, and it looked at the nets by their current. The drawing now follows the signal: rfin and rfin_cs on the left edge flanked by vss pins, C1, C2 and Rf beside the matching pair, then the core, the splitter beside M5, the followers, and outp and outn side by side on the right edge. Each RF path runs in TopMetal1 or Metal5 plates onto a Metal3 to Metal5 manifold along each gate band, with cut arrays at every level change, and M2, M4 and M5 take Via1 columns along their fingers. The series testbench judges every branch of the plan from the GDS, and every row is met: 0.78 ohm from rfin to M1N's gates, 0.29 ohm from C2 to M2's, at most 2.58 ohm on the other coupled paths (lnaout to M5) and at most 2.26 ohm of own gate resistance (M5).
+
+The mesh of the series check
+   The series testbench solves each branch on the drop check's resistor mesh (``rutile/wiring.py``), with cells of at most 2 um, rather than KLayout's R extractor: the mesh already reads the technology LEF's sheets and cuts, holds a MIM area or a contact as a port, and draws each sink's share of the current. Where both were run on the same branch, they agreed within 1.1%. The gate figures count the poly outside Activ with the R extractor's square counting, since that poly is not in the extraction.
+
+RD and RS over their budget
+   The load string's wiring read 3.15 ohm in series with RD and 2.77 ohm with RS against 2 ohm. Three recorded attempts: the string's vdd end taken up to TopMetal1 on a pad of its own (2.30 and 2.13 ohm); the splitter's vdd and vss plates widened to the string's width (2.16 and 2.03 ohm); and Via1 columns along M5's fingers with their drains lifted to Metal2 (1.78 and 1.80 ohm). After the later changes to M5 they read 1.72 and 1.74 ohm, 0.02 ohm apart.
+
+Phase balance after the redraw
+   The redraw put more wiring on spn than on spp, and the 63 fF XCBAL on spn then overshot. One trim unit (9.8 fF) gave 0.73 degree at tt at code 3. M5 at 3 um fingers then added its gate-drain capacitance to spn, and code 3 gave 1.73 degrees; XCBAL is removed, and code 3 gives 1.24 degrees at tt and 1.41 degrees at ss_hot_bcs, whose spread over the band (about 1.2 degrees) the trim cannot take out.
+
+Gain lost to the extraction
+   At ss_hot_bcs the schematic gives 13.66 dB and the first signal-flow drawing 12.10 dB, 0.86 dB less even at 170 MHz. Removing the wiring capacitors from a copy of the extracted netlist gives back 1.37 dB, and removing them one net at a time puts most of it on the coupling nodes, whose capacitance divides the signal at every frequency: g3 behind the 0.95 pF C3 (0.33 dB), the follower gates behind C6 and C7 (0.29 dB), g5 (0.16 dB) and lnaout (0.16 dB). Much of it is not wiring: Magic counts the edge of each gate over its drain as coupling to the drain's net, about 0.3 fF per um of finger. Clipped extractions of the follower block show it, since xout_gp keeps 193 fF to vss with its diffusion and 28 fF without it. Where a drain is at AC ground, as M3's on vdd and MC's on lnaout behind vbc, that coupling loads a signal node.
+
+Gain margin
+   The project's row gain_margin asks for 12.5 dB at every locked corner, and ``make crossings`` judges the same aim at the ten crossings, with NF, S11, model IIP3 and power to stay no worse than the first drawing's worst (4.08 dB, -10.18 dB, -8.51 dBm, 18.18 mW). Three recorded attempts, each extracted and run with the ac testbench at ss_hot_bcs and, through ``signoff sim benches/crossings.toml``, at ff, 85 C, 1.14 V with bcs passives:
+
+   1. M3 hung from its vdd rail, so that its gate band faces lnaout and the strips that cross it follow the gate, and MC hung from lnaout, so that c2's strips cross vbc (g3 to vdd from 40 to 15 fF, lnaout to vbc from 83 to 14 fF); C6's and C7's bottom plates turned onto spn and spp: 12.45 dB and 12.22 dB, from 12.10 dB and 12.15 dB.
+   2. M5 and its replica MR at 3 um fingers (93 and 36 um), which lowers 1/gm5 against RS, and XCBAL removed: 12.79 dB and 12.52 dB. The supply current rises by 0.07 mA at ss_hot_bcs; power at tt is 17.74 mW.
+   3. C3 to 1.16 pF, with RB3 moved over it, and C5 to 5.6 pF; Rf from 545 to 534 ohm, because S11 at ss_hot had come to -10.12 dB: 12.81 dB and 12.56 dB, S11 -10.24 dB at ss_hot.
+
+   The row is met at every locked corner. The crossings record gives the least gain over the crossings.
+
+Gain in the L band, redrawn
+   The stretch row stays missed: the same three attempts raise the gain to 1.5 GHz at ss_hot_bcs from 9.76 dB on the first signal-flow drawing to 10.56 dB, and it stands in ``signoff/pending`` with that figure.
+
 The model
 ---------
 

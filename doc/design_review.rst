@@ -207,3 +207,63 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - The levers name the right nets, and the project's own rows (the drop check) sit in ``signoff/rutile_lna.toml`` as [[spec]] rows that gate CI like the locked ones.
      - wiring rows in ``signoff run signoff/rutile_lna.toml``; the L-band record in the design notes
      - wiring capacitance of x, lnaout, c2, spn, spp and the outputs, and the gain at 900 MHz and 1.5 GHz, recorded before and after the redraw
+   * - 33
+     - Only the supply and the nets above 0.5 mA were drawn for their resistance: 161 ohm from the rfin pin to M1N's gates, 78 ohm from rfin_cs to C2, 190 to 250 ohm on every RF gate net and 103 ohm from each follower to its pin. As lumps this left 8.97 dB of gain and 9.66 dB of NF at tt. The extraction holds capacitance only, so every row passed.
+     - breaks gain, s11, nf on silicon
+     - The LNA is drawn by signal flow with wide plates, cut arrays and gate manifolds; the series testbench judges every RF branch from the GDS as project rows; the lumps record puts the figures back into the extraction.
+     - series rows in ``signoff run signoff/rutile_lna.toml``; ``make wiring-lumps``
+     - rfin to M1N 0.78 ohm, rfin_cs to C2 0.13 ohm, C2 to M2 0.29 ohm, others at most 2.58 ohm; lumps change gain by under 0.01 dB and NF by at most 0.09 dB (``doc/wiring_lumps.rst``)
+   * - 34
+     - The splitter's string links climbed to 2 um tracks: about 63 ohm in series with RD and 55 ohm with RS.
+     - erodes imbalance margin; breaks VDS5's rule
+     - A compact string with its ends taken up on plates; RD and RS at most 2 ohm each and within 0.5 ohm.
+     - rows series_rd, series_rs, series_rd_rs
+     - 1.72 and 1.74 ohm, 0.02 ohm apart
+   * - 35
+     - outp and outn left on opposite edges 565 um apart, and iref's pin was 2.4 um from rfin's.
+     - erodes balance and isolation in the chip
+     - outp and outn side by side on the right edge; rfin and rfin_cs together on the left edge, flanked by two vss pins; iref on the bias row.
+     - LEF abstract, drawn view's lef check
+     - outp at y 111.5 to 114.1 um and outn at 92.5 to 95.1 um on x = 610.3 um; iref 51 um above rfin
+   * - 36
+     - The L-band stretch row was missed after three recorded attempts but not listed in signoff/pending.
+     - hides an unmet figure
+     - A project row in ``signoff/pending`` with its best figure.
+     - ``signoff/pending``, printed by CI
+     - 10.56 dB at ss_hot_bcs
+   * - 37
+     - Gain stood 0.24 dB over its limit at ss_hot_bcs and 0.04 dB at ff, 85 C, 1.14 V with bcs passives.
+     - thin margin
+     - The project row gain_margin asks for 12.5 dB at every locked corner; ``make crossings`` runs on the extraction and states the least gain against the aim.
+     - row gain_margin; ``make crossings``
+     - 12.81 dB at ss_hot_bcs; crossings in ``doc/crossings.rst``
+   * - 38
+     - With all contacts of a net joined, a gate net's figure counted its bias resistor's head as a sink and shorted the gate bar.
+     - check would pass a bad drawing
+     - One figure per device and branch; only signal contacts are sinks; the current-weighted mean with the worst contact.
+     - ``tests/test_series.py``: a bias head that must not count, a bar fed from one end that must fail
+     - the tests pass in ``make pytest``
+   * - 39
+     - The driving side of each coupling capacitor and the decoupled bias gates had no budget (x to C3 296 ohm, C4 to M4 341 ohm).
+     - breaks nf on silicon
+     - Both sides of a coupling capacitor make one path; g4, vbc and vbo have rows and lumps.
+     - rows series_x_m3, series_lnaout_m5, series_g4_m4, series_vbc_mc, series_vbo_ms; lumps record
+     - 1.62, 2.58, 1.13, 1.58 and 0.37 ohm
+   * - 40
+     - The kit's MOS models give no gate resistance at rfmode = 0; the drawn fingers gave about 3.4 ohm on M1N and 1.2 ohm on M2.
+     - erodes nf; unseen by every row
+     - Each RF device's gate resistance is computed from its fingers and printed with the wiring, and put into the lumps; M1N has 1.25 um and M2 4 um fingers.
+     - rows gate_m1n to gate_mfn; lumps record
+     - M1N 0.50 ohm, M2 0.71 ohm, at most 2.26 ohm (M5)
+   * - 41
+     - The gain margin was aimed at the locked corners, but the least gain in range is at ff, 85 C, 1.14 V with bcs passives.
+     - breaks gain at an unlocked corner
+     - The aim holds over the whole range; the lumps record also runs at that crossing and at ff_cold with wcs passives.
+     - ``make crossings``; ``make wiring-lumps``
+     - 12.56 dB at ff, 85 C, 1.14 V, bcs (``signoff sim benches/crossings.toml ac``); lumps within bounds there
+   * - 42
+     - The review's own script took every shape of a net on the plate's metal as the plate, so thick-metal runs would read as zero ohm.
+     - check would pass a bad drawing
+     - The plate port is the drawn MIM area.
+     - ``tests/test_series.py``: a thick-metal run to a plate must count
+     - the test passes in ``make pytest``

@@ -113,7 +113,7 @@ def row_bounds():
 
 
 def crossings():
-    results = simulate_benches(CROSSINGS, CROSSING_BENCHES, "-j", "2")
+    results = simulate_benches(CROSSINGS, CROSSING_BENCHES, "-j", "4")
     bounds = row_bounds()
     misses, rows, gains = [], [], {}
     for corner in corners_of(CROSSINGS):
