@@ -93,7 +93,7 @@ Four planted faults, each a patch under `tests/faults/` that the sign-off applie
 
 ### Release state
 
-Every binding row of the specification, every drop, replica, current and series-wiring row and the gain margin are met at every locked corner on the extracted LNA by the runs named under Results, and the four planted faults are caught (`signoff run signoff/rutile_lna.toml --only faults`, which timed out on its clean spec run while other simulations shared the machine; each fault's own run failed its row). The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.56 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
+Every binding row of the specification, every drop, replica, current and series-wiring row and the gain margin are met at every locked corner on the extracted LNA by the runs named under Results, but the faults check fails: in `.ci/run` on a clean clone, three of the four planted faults fail their rows, while split_rs_length no longer builds, because its longer RS units collide in the redrawn splitter and the extraction loses the trim0 and vss ports. The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.56 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
 
 ## Testbenches
 
