@@ -188,26 +188,26 @@ The supply current below is what the ac testbench prints as idd_ma from its oper
      - Supply power (mW)
    * - tt
      - 1.20
-     - 15.14
-     - 18.17
+     - 14.78
+     - 17.74
    * - ss_hot
      - 1.14
-     - 13.95
-     - 15.90
+     - 13.59
+     - 15.49
    * - ss_cold
      - 1.14
-     - 14.26
-     - 16.26
+     - 13.88
+     - 15.83
    * - ff_cold
      - 1.26
-     - 16.70
-     - 21.04
+     - 16.35
+     - 20.60
    * - ss_hot_bcs
      - 1.14
-     - 14.43
-     - 16.45
+     - 14.09
+     - 16.06
 
-The power row of the specification bounds the typical corner only, where a transient gives 18.18 mW. At ff_cold, with the highest supply, the LNA draws 21.0 mW.
+The power row of the specification bounds the typical corner only, where a transient gives 17.74 mW. At ff_cold, with the highest supply, the LNA draws 20.6 mW.
 
 Operating conditions
 --------------------
@@ -269,31 +269,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - Status
    * - gain: differential gain from the EMF, least in band (dB)
      - at least 12
-     - 13.66
-     - 13.64
-     - 14.70
-     - 13.46
-     - 12.24
+     - 14.18
+     - 14.16
+     - 15.29
+     - 14.03
+     - 12.81
      - met
    * - s11: S11 with the pad, greatest in band (dB)
      - at most -8
-     - -11.52
-     - -10.18
-     - -11.72
-     - -12.79
-     - -11.07
+     - -11.41
+     - -10.24
+     - -11.55
+     - -12.38
+     - -11.03
      - met
    * - nf: differential NF, greatest in band (dB)
      - at most 4.5
-     - 3.14
-     - 3.87
-     - 2.43
-     - 2.36
-     - 4.08
+     - 3.06
+     - 3.77
+     - 2.38
+     - 2.31
+     - 3.97
      - met
    * - canceling: NF with C2's input grounded less NF as built, 500 MHz (dB)
      - at least 1.0
-     - 2.28
+     - 2.41
      -
      -
      -
@@ -301,47 +301,47 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - imbalance_gain: output amplitude imbalance, trim code 3 (dB)
      - at most 1
-     - 0.258
-     - 0.378
-     - 0.204
-     - 0.148
-     - 0.276
+     - 0.154
+     - 0.264
+     - 0.127
+     - 0.069
+     - 0.161
      - met
    * - imbalance_phase: output phase error from 180 degrees, trim code 3 (degrees)
      - at most 6
-     - 0.59
-     - 0.68
-     - 0.44
-     - 0.35
-     - 0.62
+     - 1.24
+     - 1.49
+     - 0.94
+     - 1.17
+     - 1.41
      - met
    * - imbalance_gain_mismatch: amplitude imbalance over mismatch (dB)
      - at most 1
-     - 0.272
-     - 0.389
-     - 0.217
-     - 0.163
+     - 0.169
+     - 0.278
+     - 0.141
+     - 0.085
      -
      - met
    * - imbalance_phase_mismatch: phase error over mismatch (degrees)
      - at most 6
-     - 0.61
-     - 0.70
-     - 0.45
-     - 0.37
+     - 1.30
+     - 1.58
+     - 1.01
+     - 1.22
      -
      - met
    * - iip3: IIP3 at 500 MHz from the model (dBm)
      - at least -10
-     - -6.00
-     - -8.51
-     - -8.20
-     - -4.92
-     - -7.00
+     - -6.11
+     - -8.36
+     - -7.72
+     - -5.15
+     - -6.86
      - met (model)
    * - power: supply power from a transient (mW)
      - at most 20
-     - 18.18
+     - 17.74
      -
      -
      -
@@ -349,23 +349,23 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - stability: least mu, 10 MHz to 10 GHz
      - at least 1
-     - 1.280
-     - 1.238
-     - 1.305
-     - 1.339
-     - 1.244
+     - 1.287
+     - 1.245
+     - 1.314
+     - 1.347
+     - 1.251
      - met
    * - model_gain: model gain against the transistors at 500 MHz (dB)
      - at most 0.5
-     - 0.27
-     - 0.26
-     - 0.24
-     - 0.27
-     - 0.30
+     - 0.28
+     - 0.29
+     - 0.25
+     - 0.28
+     - 0.33
      - met (model)
    * - function_tt: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 14.59
+     - 15.13
      -
      -
      -
@@ -373,31 +373,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - function: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 14.59
-     - 14.75
-     - 15.69
-     - 14.23
-     - 13.15
+     - 15.13
+     - 15.28
+     - 16.28
+     - 14.83
+     - 13.76
      - met
    * - startup: settling within 1% after the supply ramp (us)
      - at most 5
-     - 2.843
-     - 3.434
-     - 4.448
-     - 2.276
-     - 2.108
+     - 2.950
+     - 3.562
+     - 4.642
+     - 2.359
+     - 2.160
      - met
    * - bias_loops: overshoot of vb4 and vb5 after a 1 uA step (%)
      - at most 20
-     - 0.013
-     - 0.016
-     - 0.023
-     - 0.024
-     - 0.035
+     - 0.019
+     - 0.018
+     - 0.015
+     - 0.036
+     - 0.053
      - met
    * - nf_stretch: differential NF at typical, stretch (dB)
      - at most 3.5
-     - 3.14
+     - 3.06
      -
      -
      -
@@ -405,21 +405,21 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met (stretch)
    * - gain_lband_stretch: gain from the EMF, least over 170 MHz to 1.5 GHz, stretch (dB)
      - at least 12
-     - 11.53
-     - 11.09
-     - 12.49
-     - 11.67
-     - 10.08
-     - missed (stretch) at four corners
+     - 11.99
+     - 11.57
+     - 13.06
+     - 12.20
+     - 10.56
+     - missed (stretch) at three corners
 
-Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 0.98 GHz at ss_hot_bcs and above 1.31 to 1.40 GHz at tt, ss_hot and ff_cold (ac testbench of the same run, extracted), so do not count on 12 dB in the L band. At ss_hot_bcs the gain row itself is met by 0.24 dB at 900 MHz.
+Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 1.14 GHz at ss_hot_bcs, above 1.41 GHz at ss_hot and only at the last point, 1.5 GHz, at tt; it stays above 12 dB at ss_cold and ff_cold (ac testbench of the same run, extracted), so do not count on 12 dB in the L band. At ss_hot_bcs the gain row itself is met by 0.81 dB at 900 MHz.
 
-In the canceling row the NF at 500 MHz and tt is 2.89 dB as built and 5.17 dB with C2's input grounded, so the canceling path is worth 2.28 dB there (cancel testbench of the same run, extracted).
+In the canceling row the NF at 500 MHz and tt is 2.81 dB as built and 5.21 dB with C2's input grounded, so the canceling path is worth 2.41 dB there (cancel testbench of the same run, extracted).
 
 Two-tone intermodulation
 ------------------------
 
-The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.55 and -6.91 dBm.
+The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.64 and -7.07 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -429,27 +429,27 @@ The locked IIP3 row is judged on the model (see Model and transistors). The tran
      - IIP3 at -30 dBm per tone (dBm)
      - IM3 slope (dB per dB)
    * - tt
-     - -6.55
-     - -6.91
-     - 3.06
+     - -6.64
+     - -7.07
+     - 3.07
    * - ss_hot
-     - -8.88
-     - -10.04
-     - 3.21
+     - -8.77
+     - -10.26
+     - 3.28
    * - ss_cold
-     - -8.69
-     - -10.57
-     - 3.35
+     - -8.37
+     - -10.97
+     - 3.50
    * - ff_cold
-     - -5.57
-     - -5.65
-     - 3.01
+     - -5.82
+     - -5.95
+     - 3.02
    * - ss_hot_bcs
-     - -7.41
-     - -8.07
-     - 3.12
+     - -7.35
+     - -8.24
+     - 3.16
 
-At ss_hot and ss_cold IM3 rises by 3.2 to 3.4 dB for each dB of tone level, so the intercept falls as the tones rise. At -30 dBm per tone it is 1.2 to 1.9 dB lower there than at -40 dBm, and under -10 dBm. Take the -30 dBm column when you plan for strong blockers.
+At ss_hot and ss_cold IM3 rises by 3.3 to 3.5 dB for each dB of tone level, so the intercept falls as the tones rise. At -30 dBm per tone it is 1.5 to 2.6 dB lower there than at -40 dBm, and under -10 dBm. Take the -30 dBm column when you plan for strong blockers.
 
 Model and transistors
 ---------------------
@@ -468,47 +468,47 @@ The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 
      - IIP3, transistors (dBm)
      - IIP3, model (dBm)
    * - tt
-     - 14.59
-     - 14.86
-     - 0.27
-     - 2.89
-     - 2.86
-     - -6.55
-     - -6.00
+     - 15.13
+     - 15.41
+     - 0.28
+     - 2.81
+     - 2.78
+     - -6.64
+     - -6.11
    * - ss_hot
-     - 14.75
-     - 15.01
-     - 0.26
-     - 3.57
-     - 3.55
-     - -8.88
-     - -8.51
+     - 15.29
+     - 15.57
+     - 0.29
+     - 3.47
+     - 3.44
+     - -8.77
+     - -8.36
    * - ss_cold
-     - 15.70
-     - 15.94
-     - 0.24
-     - 2.23
-     - 2.21
-     - -8.69
-     - -8.20
-   * - ff_cold
-     - 14.23
-     - 14.50
-     - 0.27
+     - 16.29
+     - 16.54
+     - 0.25
      - 2.17
-     - 2.15
-     - -5.57
-     - -4.92
+     - 2.16
+     - -8.37
+     - -7.72
+   * - ff_cold
+     - 14.83
+     - 15.11
+     - 0.28
+     - 2.11
+     - 2.09
+     - -5.82
+     - -5.15
    * - ss_hot_bcs
-     - 13.16
-     - 13.46
-     - 0.30
-     - 3.79
-     - 3.75
-     - -7.41
-     - -7.00
+     - 13.77
+     - 14.09
+     - 0.33
+     - 3.67
+     - 3.63
+     - -7.35
+     - -6.86
 
-The model's gain is at most 0.30 dB above the transistors', within the 0.5 dB of the specification. The model holds the cascode gate vbc at AC ground while lnaout's swing moves it a little, and it leaves out the wiring capacitance on the inner nets of resistors and switches. Its IIP3 lies 0.37 to 0.66 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.36 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
+The model's gain is at most 0.33 dB above the transistors', within the 0.5 dB of the specification. The model holds the cascode gate vbc at AC ground while lnaout's swing moves it a little, and it leaves out the wiring capacitance on the inner nets of resistors and switches. Its IIP3 lies 0.41 to 0.66 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.43 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
 
 Taken stage by stage, with only one stage's devices nonlinear, the model puts the intercept mostly in the splitter:
 
@@ -522,19 +522,19 @@ Taken stage by stage, with only one stage's devices nonlinear, the model puts th
      - Followers (dBm)
      - Whole LNA (dBm)
    * - tt
-     - +2.32
-     - -0.08
-     - -3.68
-     - +9.53
-     - -6.00
+     - +2.58
+     - -0.89
+     - -3.54
+     - +9.08
+     - -6.11
    * - ss_hot
-     - +0.77
-     - -1.02
-     - -6.98
-     - +8.58
-     - -8.51
+     - +0.75
+     - -1.61
+     - -6.63
+     - +8.16
+     - -8.36
 
-With the drain and cross terms removed, so that each device keeps a constant gds, the same model gives -4.18 dBm at tt and -4.62 dBm at ss_hot, 3.9 dB above the figure with them at ss_hot. The split of that difference by device comes from a separate probe of the model, which has not been repeated on the redrawn LNA (Design notes, The model).
+With the drain and cross terms removed, so that each device keeps a constant gds, the same model gives -4.78 dBm at tt and -5.34 dBm at ss_hot, 3.0 dB above the figure with them at ss_hot. The split of that difference by device comes from a separate probe of the model, which has not been repeated on the redrawn LNA (Design notes, The model).
 
 Stability, start-up and bias loops
 ----------------------------------
@@ -550,36 +550,36 @@ These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracte
      - Overshoot of vb4 (%)
      - Overshoot of vb5 (%)
    * - tt
-     - 1.280
-     - 2.843
-     - 0.013
-     - 0.008
+     - 1.287
+     - 2.950
+     - 0.019
+     - 0.015
    * - ss_hot
-     - 1.238
-     - 3.434
-     - 0.007
-     - 0.016
+     - 1.245
+     - 3.562
+     - 0.010
+     - 0.018
    * - ss_cold
-     - 1.305
-     - 4.448
+     - 1.314
+     - 4.642
      - 0.002
-     - 0.023
+     - 0.015
    * - ff_cold
-     - 1.339
-     - 2.276
-     - 0.024
-     - 0.004
+     - 1.347
+     - 2.359
+     - 0.036
+     - 0.012
    * - ss_hot_bcs
-     - 1.244
-     - 2.108
-     - 0.035
-     - 0.005
+     - 1.251
+     - 2.160
+     - 0.053
+     - 0.006
 
 mu is taken for the differential-mode two-port, port 1 at the board side of the DC block at 50 ohm and port 2 across the outputs at 100 ohm, from 10 MHz to 10 GHz. It is above 1 over the whole span at every corner, so the LNA is unconditionally stable there. Its least value sits at 10 GHz, the top of the span, at every corner, and the LNA has not been simulated above 10 GHz.
 
-Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 4.45 us against a limit of 5 us.
+Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 4.64 us against a limit of 5 us.
 
-The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 0.035%, on vb4 at ss_hot_bcs, against a limit of 20%.
+The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 0.053%, on vb4 at ss_hot_bcs, against a limit of 20%.
 
 Supply wiring
 -------------
@@ -601,46 +601,46 @@ The figures below are from the wiring testbench in the sign-off run of ``signoff
      - ss_hot_bcs
    * - drop_vdd: static drop on vdd, pin to the worst device terminal (mV)
      - at most 10
-     - 6.05
-     - 4.92
-     - 7.06
-     - 8.14
-     - 6.35
+     - 6.15
+     - 5.80
+     - 5.49
+     - 6.52
+     - 5.80
    * - drop_vss: static drop on vss, pin to the worst device terminal (mV)
      - at most 10
-     - 4.96
-     - 4.92
-     - 4.90
-     - 5.01
-     - 4.92
+     - 6.04
+     - 5.68
+     - 5.44
+     - 6.46
+     - 5.68
    * - wiring_replica: largest difference in mean source drop between a bias device and its replica (mV)
      - at most 1
-     - 0.45
-     - 0.41
-     - 0.39
-     - 0.49
-     - 0.41
+     - 0.76
+     - 0.71
+     - 0.66
+     - 0.82
+     - 0.71
    * - wiring_current: largest current over the LEF's DC limit, every wire and cut on vdd, vss and each net above 0.5 mA
      - at most 1
-     - 0.66
+     - 0.64
      - 0.60
-     - 0.63
-     - 0.72
+     - 0.56
+     - 0.69
      - 0.60
 
 The replica row compares M2, M4, M1P, the follower sources and the foot of RS with the replicas that bias them, since a drop that lifts a device and not its replica moves its current. The check holds each spine at its supply over the whole of its area, so these figures assume that you feed each spine along its length, for example from a supply ring or from straps over it. A feed at one point adds the drop along the spine, which the check does not count.
 
-The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn wiring at ss_hot_bcs in series with vdd and vss as lumps of 0.44 and 0.34 ohm. It lowers the supply at the devices by 11.3 mV, which costs 0.05 dB of gain in band, adds 0.02 dB of NF and lowers the model's IIP3 by 0.27 dB. The record ``doc/package.rst`` (``make package``, extracted) runs the LNA with 1 nH in series with vdd and 0.5 nH in series with vss at tt and ss_hot_bcs. There the gain in band falls by 0.10 and 0.12 dB, the NF rises by 0.21 and 0.23 dB, to 4.31 dB at ss_hot_bcs, and the least mu stays above 1.24. No row judges either record.
+The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn wiring at ss_hot_bcs in series with vdd and vss as lumps of 0.41 and 0.40 ohm. It lowers the supply at the devices by 11.5 mV, which costs 0.05 dB of gain in band, adds 0.02 dB of NF and lowers the model's IIP3 by 0.26 dB. The record ``doc/package.rst`` (``make package``, extracted) runs the LNA with 1 nH in series with vdd and 0.5 nH in series with vss at tt and ss_hot_bcs. There the gain in band falls by 0.07 and 0.09 dB, the NF rises by 0.21 and 0.22 dB, to 4.19 dB at ss_hot_bcs, and the least mu stays above 1.24. No row judges either record.
 
 Supply to output gain
 ---------------------
 
-``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.9 dB at 1 MHz, +2.6 dB at 4 MHz and -1.9 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 14.59 dB (ac testbench, tt), ripple on vdd acts like a source EMF 16.5 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
+``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.2 dB at 1 MHz, +2.6 dB at 4 MHz and -1.3 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 15.13 dB (ac testbench, tt), ripple on vdd acts like a source EMF 16.4 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
 
 What the figures leave out
 --------------------------
 
-The extraction holds the wiring capacitance of the layout, 3699 fF in all by the count of ``scripts/extract.py``, but no wiring resistance, so no simulated figure includes the static drop along the supply wiring. The drop check bounds that drop, and the lump record gives its effect at ss_hot_bcs (see Supply wiring). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
+The extraction holds the wiring capacitance of the layout, 3934 fF in all by the count of ``scripts/extract.py``, but no wiring resistance, so no simulated figure includes the static drop along the supply wiring. The drop check bounds that drop, and the lump record gives its effect at ss_hot_bcs (see Supply wiring). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
 
 Plots
 -----
@@ -661,4 +661,4 @@ The plots are drawn by ``make plots`` from its own runs of ``signoff/rutile_lna.
 
 .. figure:: layout.png
 
-   The drawn LNA, 570.3 by 461.6 um with its substrate ring, as extracted for every figure above. The vss spine runs up the left edge and the vdd spine up the right edge, and the hatched TopMetal2 straps between the rows join them to the devices.
+   The drawn LNA, 612.3 by 242.5 um with its substrate ring, as extracted for every figure above. The signal runs from rfin on the left edge to outp and outn on the right edge. The vss spine runs along the bottom edge and the vdd spine along the top edge, and the hatched TopMetal2 straps across the rows join them to the devices.

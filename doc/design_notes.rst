@@ -359,6 +359,9 @@ Gain margin
 Gain in the L band, redrawn
    The stretch row stays missed: the same three attempts raise the gain to 1.5 GHz at ss_hot_bcs from 9.76 dB on the first signal-flow drawing to 10.56 dB, and it stands in ``signoff/pending`` with that figure.
 
+The RS fault that no longer built
+   On the signal-flow drawing the planted fault of 27.1 um RS units stopped building: the extraction lacked the ports trim0 and vss, so the faults check could not judge it. The layout script placed the trim bank 3 um past M5's ring, which the 21.7 um string of RS does not reach (it ends at 331.0 um, the ring at 332.3 um), but the longer string ends at 336.4 um and ran into the first trim switch. The trim bank now starts 3 um past whichever of the ring and RS reaches further, and spp runs on by as much. The drawn LNA is the same shape for shape (an XOR of the GDS before and after the change is empty), and the fault builds again: ``signoff run signoff/rutile_lna.toml --only faults`` catches it with 1.72 to 1.77 dB of amplitude imbalance at the five locked corners, and the other three faults with it.
+
 The model
 ---------
 

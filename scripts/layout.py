@@ -708,7 +708,7 @@ def splitter(d, x, y, lnaout):
     vdd_bottom = rd_box.top + 0.6
 
     # draw the rails: spn and spp in Metal2 over M5's ring, stacked to Metal5 on past the trim bank to the outputs
-    right = m5.right + 52.0
+    right = max(m5.right, rs_box.right) + 52.0
     rails = {}
     spp = rail(d, spp_bottom, spp_bottom + RAIL, [("spp", xs - 3.2, right)], metals=(M2,))["spp"][0]
     spn = rail(d, spn_bottom, spn_bottom + RAIL, [("spn", xs - 3.2, right)], metals=(M2,))["spn"][0]
@@ -735,12 +735,13 @@ def splitter(d, x, y, lnaout):
     tie = db.DBox(ring.right + 17.0, cy - 1.1, ring.right + 23.0, cy + 1.1)
     d.ties.append(("vdd", tie))
 
-    # draw the trim bank under spp: binary units switched to vss, their top plates up onto spp
+    # draw the trim bank under spp, past M5's ring or RS, whichever reaches further: binary units
+    # switched to vss, their top plates up onto spp
     units = [("xsplit.XCT0",), ("xsplit.XCT1A", "xsplit.XCT1B"), ("xsplit.XCT2A", "xsplit.XCT2B", "xsplit.XCT2C", "xsplit.XCT2D")]
     switches = ["xsplit.XMT0", "xsplit.XMT1", "xsplit.XMT2"]
     h_t = row_height(d, *switches, "xbias.XMSENSE") + 1.55
     piece_bottom = y + SUPPLY_RAIL + h_t
-    cursor = ring.right + 3.0
+    cursor = max(ring.right, rs_box.right) + 3.0
     for n, (group, switch) in enumerate(zip(units, switches)):
         fet = transistor(d, switch, cursor, piece_bottom, False, h_t, d.schematic[switch][1][0], gap=2.0)
         piece = rail(d, piece_bottom, piece_bottom + RAIL, [(fet.near, fet.left, fet.right)])[fet.near][0]

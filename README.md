@@ -24,24 +24,24 @@ rutile-cancel is a wideband noise-canceling low-noise amplifier for a DAB Band I
 
 ## Results
 
-Every figure below is an extracted figure: the whole LNA drawn by `scripts/layout.py`, extracted with its wiring capacitance by `scripts/extract.py` (3934 fF of wiring), and simulated at each locked corner. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, -40 C, high-resistance passives), ff_cold (1.26 V, -40 C, low-resistance passives) and ss_hot_bcs (1.14 V, 85 C, low-resistance passives). Figures marked a come from `signoff sim signoff/rutile_lna.toml ac` and from `make wiring-lumps` (its plain extraction) on the final drawing; figures marked b from `signoff sim signoff/rutile_lna.toml ac noise cancel tran sparam startup loops model --samples 0` on the drawing before the last attempt of the gain margin (C3, C5 and Rf, design notes, Gain margin), which changed gain by at most 0.04 dB and S11 by 0.12 dB. The mismatch rows are judged by `signoff run` with 20 fixed-seed samples a corner. Rows still open are listed in `signoff/pending`.
+Every figure below is an extracted figure: the whole LNA drawn by `scripts/layout.py`, extracted with its wiring capacitance by `scripts/extract.py` (3934 fF of wiring), and simulated at each locked corner. The typical corner is tt, 1.2 V, 27 C. The worst corner is the worst of tt, ss_hot (1.14 V, 85 C, high-resistance passives), ss_cold (1.14 V, -40 C, high-resistance passives), ff_cold (1.26 V, -40 C, low-resistance passives) and ss_hot_bcs (1.14 V, 85 C, low-resistance passives). All figures come from the spec check of `signoff run signoff/rutile_lna.toml` on the final drawing, and the ac and noise figures again from the runs of `make plots`, which gave the same values. The mismatch rows are judged by `signoff run` with 20 fixed-seed samples a corner. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Differential gain from the EMF, 170 to 900 MHz (a) | at least 12 dB | 14.18 dB | 12.81 dB (ss_hot_bcs) | met |
-| Gain margin, the same figure (project, a) | at least 12.5 dB | 14.18 dB | 12.81 dB (ss_hot_bcs) | met |
-| S11 with the pad, 170 to 900 MHz (a) | at most -8 dB | -11.41 dB | -10.24 dB (ss_hot) | met |
-| NF, differential, 170 to 900 MHz (a) | at most 4.5 dB | 3.06 dB | 3.97 dB (ss_hot_bcs) | met |
-| Canceling gain in NF at 500 MHz (b) | at least 1.0 dB | 2.45 dB | tt only | met |
-| Output imbalance, trim code 3 (b) | at most 1 dB | 0.15 dB | 0.26 dB (ss_hot) | met |
-| Output phase error, trim code 3 (b) | at most 6 degrees | 1.24 degrees | 1.49 degrees (ss_hot) | met |
-| IIP3 at 500 MHz (model, b) | at least -10 dBm | -6.18 dBm | -8.42 dBm (ss_hot) | met |
-| Supply power (b) | at most 20 mW | 17.74 mW | tt only | met |
-| Least mu, 10 MHz to 10 GHz (b) | above 1 | 1.29 | 1.24 (ss_hot) | met |
-| Model gain against transistors (model, b) | within 0.5 dB | 0.31 dB | 0.35 dB (ss_hot_bcs) | met |
-| Gain of a 500 MHz tone, transient (b) | at least 12 dB | 15.13 dB | 13.77 dB (ss_hot_bcs) | met |
-| Start-up settling within 1% (b) | at most 5 us | 2.94 us | 4.62 us (ss_cold) | met |
-| Bias loop overshoot after a 1 uA step (b) | at most 20% | 0.023% | 0.060% (ss_hot_bcs) | met |
+| Differential gain from the EMF, 170 to 900 MHz | at least 12 dB | 14.18 dB | 12.81 dB (ss_hot_bcs) | met |
+| Gain margin, the same figure (project) | at least 12.5 dB | 14.18 dB | 12.81 dB (ss_hot_bcs) | met |
+| S11 with the pad, 170 to 900 MHz | at most -8 dB | -11.41 dB | -10.24 dB (ss_hot) | met |
+| NF, differential, 170 to 900 MHz | at most 4.5 dB | 3.06 dB | 3.97 dB (ss_hot_bcs) | met |
+| Canceling gain in NF at 500 MHz | at least 1.0 dB | 2.41 dB | tt only | met |
+| Output imbalance, trim code 3 | at most 1 dB | 0.15 dB | 0.26 dB (ss_hot) | met |
+| Output phase error, trim code 3 | at most 6 degrees | 1.24 degrees | 1.49 degrees (ss_hot) | met |
+| IIP3 at 500 MHz (model) | at least -10 dBm | -6.11 dBm | -8.36 dBm (ss_hot) | met |
+| Supply power | at most 20 mW | 17.74 mW | tt only | met |
+| Least mu, 10 MHz to 10 GHz | above 1 | 1.29 | 1.24 (ss_hot) | met |
+| Model gain against transistors (model) | within 0.5 dB | 0.28 dB | 0.33 dB (ss_hot_bcs) | met |
+| Gain of a 500 MHz tone, transient | at least 12 dB | 15.13 dB | 13.76 dB (ss_hot_bcs) | met |
+| Start-up settling within 1% | at most 5 us | 2.95 us | 4.64 us (ss_cold) | met |
+| Bias loop overshoot after a 1 uA step | at most 20% | 0.019% | 0.053% (ss_hot_bcs) | met |
 | Static drop on vdd, pin to any device (project) | at most 10 mV | | 6.52 mV (ff_cold) | met |
 | Static drop on vss, pin to any device (project) | at most 10 mV | | 6.46 mV (ff_cold) | met |
 | Device against its bias replica (project) | at most 1 mV | | 0.82 mV (ff_cold) | met |
@@ -50,8 +50,8 @@ Every figure below is an extracted figure: the whole LNA drawn by `scripts/layou
 | Series wiring, every other coupled path, output and decoupled gate (project) | at most 3 ohm each | at most 2.58 ohm (lnaout to M5) | geometry, one corner | met |
 | Series wiring with RD and RS, and between them (project) | at most 2 and 0.5 ohm | 1.72, 1.74 and 0.02 ohm | geometry, one corner | met |
 | Own gate resistance, M1N and M2; other RF devices (project) | at most 1; 3 ohm | 0.50, 0.71; at most 2.26 ohm (M5) | geometry, one corner | met |
-| NF at typical (stretch, a) | at most 3.5 dB | 3.06 dB | | met |
-| Gain to 1.5 GHz (stretch, a) | at least 12 dB | 11.99 dB | 10.56 dB (ss_hot_bcs) | missed, pending |
+| NF at typical (stretch) | at most 3.5 dB | 3.06 dB | | met |
+| Gain to 1.5 GHz (stretch) | at least 12 dB | 11.99 dB | 10.56 dB (ss_hot_bcs) | missed, pending |
 
 The drop, replica and current rows come from the drop check (`rutile/wiring.py`, `signoff sim signoff/rutile_lna.toml wiring`), which solves vdd, vss and every net above 0.5 mA from the GDS as a resistor mesh with the technology LEF's resistances. The series rows come from the series testbench (`rutile/series.py`), which solves each RF branch of the plan on the same mesh, from its source (the pin, the drawn MIM area or the driving diffusion) to the Metal1 over the device's signal contacts, and each RF device's own gate poly from its drawn fingers.
 
@@ -93,7 +93,7 @@ Four planted faults, each a patch under `tests/faults/` that the sign-off applie
 
 ### Release state
 
-Every binding row of the specification, every drop, replica, current and series-wiring row and the gain margin are met at every locked corner on the extracted LNA by the runs named under Results, but the faults check fails: in `.ci/run` on a clean clone, three of the four planted faults fail their rows, while split_rs_length no longer builds, because its longer RS units collide in the redrawn splitter and the extraction loses the trim0 and vss ports. The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.56 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
+Every binding row of the specification, every drop, replica, current and series-wiring row and the gain margin are met at every locked corner on the extracted LNA by the runs named under Results, and each of the four planted faults fails its row (`signoff run signoff/rutile_lna.toml --only faults`, and again in `.ci/run` on a clean clone). The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.56 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
 
 ## Testbenches
 
@@ -132,7 +132,7 @@ The measurement code in `rutile/` turns the testbench files into figures. The so
 - `doc/datasheet.rst`: the datasheet, with pins, bias, operating conditions, every row at every corner and the plots.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
-- `doc/twotone.rst`, `doc/package.rst`, `doc/supply_lumps.rst` and `doc/crossings.rst`: records generated by `make twotone`, `make package`, `make lumps` and `make crossings`; their figures predate the signal-flow drawing except the crossings'.
+- `doc/twotone.rst`, `doc/package.rst`, `doc/supply_lumps.rst` and `doc/crossings.rst`: records generated by `make twotone`, `make package`, `make lumps` and `make crossings`, all on the final drawing.
 - `doc/wiring_lumps.rst`: the signal wiring and the devices' own gate resistance as lumps in the extraction, generated by `make wiring-lumps`.
 - `doc/layout.png`: the drawn LNA, generated by `make layout-png`.
 - `doc/response_corners.png`, `doc/balance_corners.png`, `doc/twotone_tt.png`, `doc/response_tt.png` and `doc/gmid_tt.png`: gain, S11 and NF at every corner, output balance at every corner, the two-tone spectrum at tt and the typical response, all of the extracted LNA, and the gm/Id curves of single devices used for sizing, drawn by `make plots` (`scripts/plots.py`) from its own runs.
