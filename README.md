@@ -79,7 +79,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run took 20 minutes 5 s on 8 cores with an empty HOME: the spec check of the extracted LNA took about 12 minutes (the drop check adds one run a corner), its three planted faults 93 s, and the drawn view about 6 minutes.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 19 minutes 45 s on 8 cores with an empty HOME: the spec check of the extracted LNA took 676 s (the drop check adds one run a corner), its four planted faults 101 s, and the drawn view about 7 minutes.
 
 ## Sign-off
 
