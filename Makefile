@@ -80,7 +80,7 @@ crossings: setup layout
 noise-contributors: setup
 	$(PYTHON) scripts/records.py noise $(CORNER)
 
-# print the supply to differential output gain at tt
+# record the supply to differential output gain at 1, 4, 100 and 500 MHz and the ripple a user must hold, at every locked corner, in doc/supply.rst
 supply: setup layout
 	$(PYTHON) scripts/records.py supply
 

@@ -11,8 +11,8 @@ XMP1R vbp1 vbp1 vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 $ replica of M1P at one t
 * bias the M2 gate through a cascoded replica
 * The replica's cascode puts its M2 finger at the drain voltage of M2, so I2 holds over corners.
 XMPB vb2 vbp1 vdd vdd sg13_lv_pmos w=5.5u l=0.18u ng=2 $ 69 uA from the M1P replica gate, I2 over 108
-XM2D c2r vb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of M2
-XMCR vb2 vbc c2r vss sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of MC
+XM2D c2r vb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M2 at 1/108 of its width, one 5 um finger
+XMCR vb2 vbc c2r vss sg13_lv_nmos w=5u l=0.13u ng=1 $ MC at 1/108 of its width, one 5 um finger
 
 * set the cascode gate
 * A dense diode of the cascode's length tracks its VGS, so c2 keeps about 70 mV over the
@@ -28,8 +28,8 @@ XMPF f pl vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 75 uA, I3 over 36
 * replicate the M2, M3, M4 branch at one thirty-sixth
 * M3R must carry exactly the current of MPF, so the loop through MLS moves vb4 until M4R
 * makes up the rest of the M2R current, with lr at the level of lnaout.
-XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of M2
-XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ three fingers of MC
+XM2R c2rr vb2 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 $ M2 at 1/36 of its width, three 5 um fingers
+XMCRR lr vbc c2rr vss sg13_lv_nmos w=15u l=0.13u ng=3 $ MC at 1/36 of its width, three 5 um fingers
 XM3R f vb3 lr lr sg13_lv_nmos w=4.75u l=0.13u ng=1 $ M3 at one thirty-sixth, gate on vb3 as M3
 XISOR lr vdd vss isolbox l=11.5u w=8.11u $ own p-well, as M3
 XM4R lr vb4 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 $ M4 at one thirty-sixth

@@ -635,7 +635,33 @@ The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn w
 Supply to output gain
 ---------------------
 
-``make supply`` ripples vdd and reads the differential output, at tt on the extracted LNA. The gain from vdd to outp minus outn is -1.2 dB at 1 MHz, +2.6 dB at 4 MHz and -1.3 dB at 500 MHz. Ripple on vdd therefore reaches the output at about its own size. At 500 MHz, where the signal gain is 15.13 dB (ac testbench, tt), ripple on vdd acts like a source EMF 16.4 dB smaller than the ripple. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). No row bounds the supply rejection, so decouple vdd close to the cell.
+``make supply`` ripples vdd and reads the differential output at every locked corner on the extracted LNA, with an ideal vdd source, trim code 3 and the source held quiet (record Supply to output gain). Ripple on vdd reaches the output at about its own size: the gain from vdd to outp minus outn lies between -8.4 and +3.8 dB over the corners at 1, 4, 100 and 500 MHz. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). A filter in series with RD cannot help below about 100 MHz, since at ss_hot VDS5 leaves room for only about 34 ohm in series with I5 (Design review, row 28). No row bounds the supply rejection, so decouple vdd close to the cell.
+
+The table gives, at each frequency, the largest ripple on vdd whose spur at the output stays under the output noise of an 8 MHz channel. The noise is taken in the quietest 8 MHz channel from 170 to 900 MHz (the supply testbench's .noise, with the source's noise at 290 K): 16.6 to 19.9 uV rms at the differential output over the corners. The largest ripple is that noise divided by the gain from vdd. A spur at 1 or 4 MHz does not fall in the band itself, but it can reach a channel through the mixer and its LO, so each frequency is held under the quietest channel's noise. The figure given is the least over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency
+     - Gain from vdd, tt (dB)
+     - Gain from vdd, greatest (dB)
+     - Largest ripple on vdd (uV rms)
+   * - 1 MHz
+     - -1.2
+     - +3.1 (ss_cold)
+     - 13.5 (ss_cold)
+   * - 4 MHz
+     - +2.6
+     - +3.8 (ss_cold)
+     - 12.3 (ff_cold)
+   * - 100 MHz
+     - -0.9
+     - +1.7 (ss_cold)
+     - 15.9 (ss_cold)
+   * - 500 MHz
+     - -1.3
+     - +1.3 (ss_cold)
+     - 16.6 (ss_cold)
 
 What the figures leave out
 --------------------------

@@ -365,7 +365,7 @@ The RS fault that no longer built
 The model
 ---------
 
-The model bench (``python3 -m rutile.lna_model``, bench ``model``) runs the whole LNA once for its operating point, its gain and its .noise at 500 MHz, and once more for eleven signal devices (M1N, M1P, M2, MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L, at the gate and drain voltages read from the LNA's nets. Each device is swept over a grid of 11 by 11 points, 50 mV either side in VGS and 100 mV in VDS, and a fifth-order polynomial fit gives the drain current's derivatives to third order with the cross terms. The same deck measures each device's y-parameters and drain noise at 500 MHz, and the admittance of every resistor, capacitor, isolbox and the trim bank at its drawn size and bias. With the wiring capacitance read from the extracted netlist, these make a 16-node network solved by the method of nonlinear currents (``rutile/model.py``). Bias nets, including vbc and vbo, are held at AC ground. Figures in this section are extracted. They were measured on the drawing before the supply was redrawn, except the comparison with the two-tone transient, which ``make twotone`` has repeated on the redrawn LNA.
+The model bench (``python3 -m rutile.lna_model``, bench ``model``) runs the whole LNA once for its operating point, its gain and its .noise at 500 MHz, and once more for eleven signal devices (M1N, M1P, M2, MC, M3, M4, M5 and the four follower devices) placed at their drawn W and L, at the gate and drain voltages read from the LNA's nets. Each device is swept over a grid of 11 by 11 points, 50 mV either side in VGS and 100 mV in VDS, and a fifth-order polynomial fit gives the drain current's derivatives to third order with the cross terms. The same deck measures each device's y-parameters and drain noise at 500 MHz, and the admittance of every resistor, capacitor, isolbox and the trim bank at its drawn size and bias. With the wiring capacitance read from the extracted netlist, these make a 16-node network solved by the method of nonlinear currents (``rutile/model.py``). Bias nets, including vbc and vbo, are held at AC ground. Figures in this section are extracted. They were measured on the drawing before the supply was redrawn, except the comparison with the two-tone transient, which ``make twotone`` has repeated on the signal-flow drawing.
 
 Sweeps that would not converge
    The device deck first set abstol to 1e-16 and vntol to 1e-12, so that the currents would be exact enough for third derivatives. ngspice then failed the operating point of the sweep ("timestep too small" at the drain-noise nodes). The deck now tightens reltol alone, to 1e-6, and the fitted coefficients agree with those of the kit's default tolerance to four digits.
@@ -380,7 +380,7 @@ Drain terms in the intercept
    With the drain and cross terms set to zero, so that every device keeps a constant gds, the same model gives -4.25 dBm at tt and -4.65 dBm at ss_hot, against -6.16 dBm and -8.63 dBm with them. At ss_hot a constant gds would overstate the intercept by 4 dB. Taking the drain terms out of one group of devices at a time (a probe of the model on the same sweeps) puts most of it in M5, whose drain swings with spn: -6.19 dBm at ss_hot with a constant gds in M5 alone, -8.01 dBm in the matching pair alone and -8.25 dBm in M3 and M4 alone. The cascode keeps M2's drain still, and the drain terms of M2 and MC change the figure by less than 0.01 dB at ss_hot (0.33 dB at tt). The model bench prints the constant-gds figure as ``iip3_constant_gds_dbm`` beside ``iip3_dbm``.
 
 Model against the two-tone transient
-   The model's IIP3 lies 0.37 to 0.66 dB above the two-tone transient's at -40 dBm per tone on the redrawn LNA, so the two agree within 1 dB at every corner (tt -6.00 dBm against -6.55 dBm, ss_hot -8.51 against -8.88, ss_cold -8.20 against -8.69, ff_cold -4.92 against -5.57, ss_hot_bcs -7.00 against -7.41; ``doc/twotone.rst``). On the drawing before the supply was redrawn it lay 0.35 to 0.61 dB above. The cascode gate is not the cause: the two-tone run at tt with vbc tied to ground through 1 uF gives -6.73 dBm. Part of the gap is fifth-order distortion, since the transistor figure still falls by 0.39 dB from -40 to -30 dBm per tone at tt and the model holds third order only. The rest is most likely the charge terms that the model leaves out, because it holds every capacitance linear at its operating point, the drain and well junctions of M2, MC, M3 and M5 included. The model's NF at 500 MHz is 2.86 dB at tt against 2.89 dB from the noise testbench, and within 0.04 dB of it at every corner.
+   The model's IIP3 lies 0.41 to 0.66 dB above the two-tone transient's at -40 dBm per tone on the signal-flow drawing, so the two agree within 1 dB at every corner (tt -6.11 dBm against -6.64 dBm, ss_hot -8.36 against -8.77, ss_cold -7.72 against -8.37, ff_cold -5.15 against -5.82, ss_hot_bcs -6.86 against -7.35; ``doc/twotone.rst``). On the drawing before the supply was redrawn it lay 0.35 to 0.61 dB above, and after that redraw 0.37 to 0.66 dB. The cascode gate is not the cause: on the drawing before the signal-flow redraw the two-tone run at tt with vbc tied to ground through 1 uF gave -6.73 dBm against -6.55 dBm as built. Part of the gap is fifth-order distortion, since the transistor figure still falls by 0.43 dB from -40 to -30 dBm per tone at tt and the model holds third order only. The rest is most likely the charge terms that the model leaves out, because it holds every capacitance linear at its operating point, the drain and well junctions of M2, MC, M3 and M5 included. The model's NF at 500 MHz is 2.78 dB at tt against 2.81 dB from the noise testbench, and within 0.04 dB of it at every corner.
 
 Planted fault on the model
    The fault must move a figure of the model until a model row fails. Five slips were tried, each drawn, extracted and run through the model bench at every corner:

@@ -180,9 +180,9 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
    * - 28
      - Supply rejection by an on-chip filter on RD and M1P's supply cannot reach -20 dB below about 100 MHz: at ss_hot VDS5 leaves room for about 34 ohm in series with I5, which would need about 35 nF at 1 MHz, and filtering M1P's source while its replica stays on raw vdd opens a new path.
      - impossible aim
-     - Supply rejection stays a record at every corner at 1, 4, 100 and 500 MHz, and the datasheet will state the ripple a user must hold; rejection below about 100 MHz needs another topology.
-     - supply bench at every corner, not built yet (power-down and views)
-     - not built yet
+     - Supply rejection stays a record at every corner at 1, 4, 100 and 500 MHz, and the datasheet states the ripple a user must hold; rejection below about 100 MHz needs another topology.
+     - supply bench at every corner, ``make supply`` (record Supply to output gain), extracted
+     - -1.2 dB at 1 MHz, +2.6 dB at 4 MHz, -0.9 dB at 100 MHz, -1.3 dB at 500 MHz (worst +3.8 dB at 4 MHz, ss_cold); ripple on vdd to hold under the output noise of an 8 MHz channel: at most 12.3 uV rms (4 MHz, ff_cold)
    * - 29
      - A drop budget set from lumps in series with the pins lifts a device and its replica together and hides a difference between them: 10 mV between M2 and its replicas moves I2 by about 12% and lands on I3, which sets IIP3; a via stack sized by current alone drops about 30 mV.
      - breaks iip3 and power by a hidden shift
