@@ -22,13 +22,13 @@ let lnaout_ripple = db(v(xdut.lnaout))
 meas ac lnaout_1mhz_db find lnaout_ripple at=1e6
 meas ac lnaout_4mhz_db find lnaout_ripple at=4e6
 
-* the output noise over the band, with the source's noise at 290 K: 4 k 290 K 50 ohm = 8.008e-19 V^2/Hz,
-* carried to the output by the gain from the EMF, onoise over inoise
+* the output noise over the band, with the source's noise at 290 K (4 k 290 K 50 ohm) carried to the
+* output by the gain from the EMF, onoise over inoise
 alter vdd acmag=0
 alter vemf acmag=1
 noise v(outp, outn) vemf lin 74 170e6 900e6
 setplot noise1
-let density = sqrt(onoise_spectrum^2 + 8.008e-19 * (onoise_spectrum / inoise_spectrum)^2)
+let density = sqrt(onoise_spectrum^2 + 4 * boltz * 290 * 50 * (onoise_spectrum / inoise_spectrum)^2)
 * the quietest 8 MHz channel in the band, in uV rms at the differential output
 let channel_noise_uv = 1e6 * sqrt(8e6) * vecmin(density)
 print channel_noise_uv
