@@ -6,11 +6,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise cancel tran sparam startup loops model
+BENCHES := ac noise cancel tran sparam startup loops sleep wake model
 CORNER ?= tt
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+# SCHEMATIC=1 builds the views from the schematic, for work while the drawing lags it
+SCHEMATIC ?=
 
-.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps wiring-lumps crossings noise-contributors supply oppoint
+.PHONY: all setup lna plots test pytest signoff pending clean layout layout-png twotone package lumps wiring-lumps crossings noise-contributors supply oppoint views update-views
 
 all: test
 
@@ -88,13 +90,21 @@ supply: setup layout
 oppoint: setup
 	$(PYTHON) scripts/records.py oppoint
 
+# build the Touchstone views of the extracted LNA at every locked corner in build/views
+views: setup $(if $(SCHEMATIC),,layout)
+	PYTHONPATH=. $(PYTHON) scripts/views.py $(if $(SCHEMATIC),--schematic)
+
+# build the views and copy them to views for committing
+update-views: views
+	cp build/views/*.s3p views/
+
 # run the measurement tests, then the whole sign-off on every configuration
 test: pytest signoff pending
 
 pytest: setup layout
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup layout
+signoff: setup layout views
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

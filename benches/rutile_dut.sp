@@ -1,15 +1,5 @@
-* rutile_lna as the benches see it
-.include ../circuit/rutile_lna.spice
+* rutile_lna as the benches see it, awake
+.include rutile_place.sp
 
-* place the LNA
-xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 rutile_lna
-
-* load rfin with the pad
-cpad rfin 0 300f
-
-* hold the trim code
-.include trim_code.sp
-
-* load the outputs as the mixer inputs do
-cloadp outp 0 250f
-cloadn outn 0 250f
+* hold pd low
+vpd pd 0 0

@@ -1,8 +1,13 @@
 * rutile_lna bias network
-.subckt lna_bias iref vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss
+.subckt lna_bias iref pd pdb vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss
+
+* invert pd for the switches to vdd
+XMIP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static, drives only the gates of four narrow switches
+XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * take the reference
 XMREF iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 100 uA, 2 um of width for each 50 uA in every NMOS mirror
+XSWR iref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds the NMOS mirror gates at vss asleep, when iref is off
 
 * bias the M1P gate
 XMNA vbp1 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 50 uA
@@ -42,7 +47,9 @@ XCF f vss cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the replica loop
 * filter the M3 gate supply
 * vb3 carries no DC current, so it sits at vdd and keeps the headroom at lnaout, while the
 * filter keeps supply ripple above 0.5 MHz off the follower gates.
-XRV3 vdd vb3 vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm
+XRV3 rv3 vb3 vss rhigh w=0.5u l=29.4u b=0 $ 80 kohm
+XSWV rv3 pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ opens RV3 asleep; no DC current awake, so narrow
+XSW3 vb3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ takes M3 and M3R off asleep through RB3, which would leave lnaout high and the M2 stack leaking
 XCV3 vb3 vss cap_cmim w=51.6u l=51.6u $ 4 pF, 0.32 us with XRV3
 
 * mirror the follower source reference
@@ -55,7 +62,8 @@ XMSENSE sense_drain sense vss vss sg13_lv_nmos w=2.4u l=1u ng=1 $ zero tempco ne
 
 * drive vb5
 XMF vss sense_drain vb5 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ level shift that keeps MSENSE saturated
-XRU vdd vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries about 7 uA with vb5 near vdd at ss_cold
+XRU ru vb5 vss rppd w=0.5u l=8u b=0 $ 4.2 kohm pull-up, so MF still carries about 7 uA with vb5 near vdd at ss_cold
+XSWU ru pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ opens RU asleep, which would otherwise hold vb5 near 0.8 V and leave RU and MR drawing about 0.18 mA; at 4 um it adds about 0.5 kohm, which the vb5 loop takes up
 
 * replicate M5 on a scaled rsil source load
 * The loop holds the drop on RR at the VGS of MSENSE, so I5 follows 1/rsil. MR runs

@@ -1,5 +1,5 @@
 * rutile_lna noise-canceling stage
-.subckt lna_cancel rfin_cs x lnaout vb2 vb3 vb4 vbc vdd vss
+.subckt lna_cancel rfin_cs x lnaout vb2 vb3 vb4 vbc pd pdb vdd vss
 
 * drive lnaout from the input through M2
 XM2 c2 g2 vss vss sg13_lv_nmos w=540u l=0.13u ng=135 $ 108x the vb2 replica's width, 7.4 mA at gm/Id 12, gm2 89 mS; 4 um fingers hold its gate poly under 1 ohm
@@ -7,7 +7,7 @@ XC2A g2 rfin_cs cap_cmim w=52.5u l=52.5u $ four units, 16.5 pF, over twenty time
 XC2B g2 rfin_cs cap_cmim w=52.5u l=52.5u
 XC2C g2 rfin_cs cap_cmim w=52.5u l=52.5u
 XC2D g2 rfin_cs cap_cmim w=52.5u l=52.5u
-XRB2 vb2 g2 vss rhigh w=1u l=20.2u b=0 $ 30 kohm, just under 0.5 us with C2
+XRB2 vb2 g2 vss rhigh w=1u l=10u b=0 $ 15 kohm, 0.25 us with C2, so that g2 recovers from the step of rfin on waking
 
 * cascode M2
 * The cascode takes M2's drain conductance off lnaout and its Miller charge off rfin.
@@ -25,5 +25,11 @@ XRB3 vb3 g3 vss rhigh w=1u l=42u b=0 $ 60 kohm, its noise at 170 MHz stays under
 XM4 lnaout g4 vdd vdd sg13_lv_pmos w=216u l=0.3u ng=36 $ 36x the replica M4R, 4.9 mA at gm/Id 4.4
 XRB4 vb4 g4 vss rhigh w=1u l=6.65u b=0 $ 10 kohm
 XC4 g4 vdd cap_cmim w=50u l=50u $ 3.8 pF keeps the M4 gate quiet at RF
+
+* turn M2, MC and M4 off asleep
+* M3 needs no switch of its own: lna_bias pulls vb3 to vss, and g3 follows through RB3.
+XSW2 g2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ carries only leakage, so narrow: about 0.5 fF on g2
+XSWC vbc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ also takes the replica cascodes off
+XSW4 g4 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ also lifts vb4 through RB4, which holds MLS off
 
 .ends lna_cancel

@@ -1,5 +1,5 @@
 * rutile_lna output followers
-.subckt lna_out spn spp outp outn vbo vdd vss
+.subckt lna_out spn spp outp outn vbo pdb vdd vss
 
 * follow spn on outp
 XC6 gp spn cap_cmim w=86u l=86u $ 11 pF, about 50 times the follower gate load; bottom plate on the driven side
@@ -15,5 +15,8 @@ XMSN outn vbo vdd vdd sg13_lv_pmos w=280u l=0.5u ng=70 $ 70 fingers of the vbo r
 
 * decouple the source gates
 XCBO vbo vdd cap_cmim w=45u l=20u $ 1.35 pF, holds vbo against output feedthrough; low enough to sit between the gate feeds
+
+* turn the follower sources off asleep
+XSWO vbo pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ also takes MPS off; carries only leakage
 
 .ends lna_out

@@ -1,9 +1,10 @@
 * rutile_lna phase splitter
-.subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 vdd vss
+.subckt lna_split lnaout spn spp vb5 trim0 trim1 trim2 pd vdd vss
 
 * couple the input and bias the gate
 XC5 lnaout g5 cap_cmim w=57u l=65u $ 5.6 pF, 55x the 0.1 pF gate load of M5, so the divider passes 0.98
 XRB5 g5 vb5 vss rhigh w=0.5u l=10u b=0 $ 33 kohm, 160 ns with C5, under 0.005 of noise factor at 170 MHz
+XSW5 g5 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ turns M5 off asleep and pulls vb5 down through RB5; carries only leakage
 
 * split into drain and source
 * M5 runs at 0.2 V of overdrive at ss_hot, where its current density is lowest. L sits above

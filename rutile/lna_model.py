@@ -122,7 +122,7 @@ def read_layout_capacitors(netlist, extracted):
     if not extracted:
         return {}
     flat = {node.replace(".", "_"): node for node in NODES}
-    quiet = {"vdd", "vss", "iref", "vbp1", "vb2", "vb3", "vb4", "vb5", "vbo", "vbc", "trim0", "trim1", "trim2"}
+    quiet = {"vdd", "vss", "iref", "vbp1", "vb2", "vb3", "vb4", "vb5", "vbo", "vbc", "trim0", "trim1", "trim2", "pd", "pdb"}
     capacitors, inside = {}, False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -176,7 +176,7 @@ def deck_net(net, extracted):
     """The bench's name for an LNA net."""
     if net == "vss":
         return "0"
-    if net in ("rfin", "outp", "outn", "iref", "trim0", "trim1", "trim2", "vdd"):
+    if net in ("rfin", "outp", "outn", "iref", "trim0", "trim1", "trim2", "pd", "vdd"):
         return net
     return "xdut." + (net.replace(".", "_") if extracted else net)
 
@@ -188,7 +188,7 @@ def bench_lines(title, includes, cell=TOP):
     return [
         title,
         *[f".include {path}" for path in includes],
-        f"xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd 0 {cell}",
+        f"xdut rfin rfin_cs outp outn iref trim0 trim1 trim2 pd vdd 0 {cell}",
         f"cpad rfin 0 {PAD_FARADS}",
         f".include {TRIM_CODE}",
         f"cloadp outp 0 {LOAD_FARADS}",
@@ -199,6 +199,7 @@ def bench_lines(title, includes, cell=TOP):
         f"rsrc emf port {SOURCE_OHMS} noisy=0",
         f"cblock port rfin {BLOCK_FARADS}",
         "vjoin rfin_cs rfin 0",
+        "vpd pd 0 0",
     ]
 
 

@@ -34,6 +34,7 @@ STEP_TIME_S = 100e-9
 STEP_BEFORE_S = 50e-9
 STEP_FINAL_S = 100e-9
 MIN_STEP_VOLTS = 1e-4
+SLEEP_WINDOW_S = 5e-6
 
 
 class MeasureError(ValueError):
@@ -251,3 +252,30 @@ def settle_time(time, signals, window=SETTLE_WINDOW_S, fraction=SETTLE_FRACTION)
             index = int(np.flatnonzero(outside)[-1])
             last = index if last is None else max(last, index)
     return float(time[0] if last is None else time[last])
+
+
+# time the pd edge and average the sleep current
+
+def edge_time(time, signal):
+    """Time at which a signal first crosses halfway between its first and last values."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    check_uniform(time)
+    first, last = signal[0], signal[-1]
+    if abs(last - first) < MIN_STEP_VOLTS:
+        raise MeasureError(f"edge moves by {abs(last - first) * 1e3:.3g} mV, under {MIN_STEP_VOLTS * 1e3:g} mV")
+    beyond = np.flatnonzero((signal - 0.5 * (first + last)) * np.sign(last - first) >= 0)
+    return float(time[beyond[0]])
+
+
+def mean_after(time, signal, edge, window=SLEEP_WINDOW_S):
+    """Mean of a signal over the final window, which must start after the edge."""
+    time = np.asarray(time, dtype=float)
+    step = check_uniform(time)
+    start = time[-1] - window
+    if start <= edge:
+        raise MeasureError(f"the final {window * 1e6:g} us window starts before the edge at {edge * 1e6:g} us")
+    final = time >= start - step / 2
+    if np.count_nonzero(final) < MIN_WINDOW_POINTS:
+        raise MeasureError(f"only {np.count_nonzero(final)} points in the final window")
+    return float(np.asarray(signal, dtype=float)[final].mean())

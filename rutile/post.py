@@ -185,6 +185,25 @@ def post_startup(folder):
     }, f"{data['time'].size} points from startup.txt"
 
 
+def post_sleep(folder):
+    data = read_wrdata(folder / "sleep.txt", "time", [("i(vdd)", REAL), ("i(vpd)", REAL), ("v(pd)", REAL)])
+    edge = measure.edge_time(data["time"], data["v(pd)"])
+    supply = -(data["i(vdd)"] + data["i(vpd)"])
+    return {
+        "sleep_ua": measure.mean_after(data["time"], supply, edge) * 1e6,
+    }, f"{data['time'].size} points from sleep.txt, pd rising at {edge * 1e6:.3g} us"
+
+
+def post_wake(folder):
+    data = read_wrdata(folder / "wake.txt", "time",
+                       [("i(vdd)", REAL), ("v(outp)", REAL), ("v(outn)", REAL), ("v(pd)", REAL)])
+    edge = measure.edge_time(data["time"], data["v(pd)"])
+    signals = {"|i(vdd)|": np.abs(data["i(vdd)"]), "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"]}
+    return {
+        "wake_us": (measure.settle_time(data["time"], signals) - edge) * 1e6,
+    }, f"{data['time'].size} points from wake.txt, pd falling at {edge * 1e6:.3g} us"
+
+
 BENCHES = {
     "ac": post_ac,
     "noise": post_noise,
@@ -194,6 +213,8 @@ BENCHES = {
     "twotone": post_twotone,
     "loops": post_loops,
     "startup": post_startup,
+    "sleep": post_sleep,
+    "wake": post_wake,
 }
 
 

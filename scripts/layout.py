@@ -50,7 +50,7 @@ SPINE = 16.0       # height of the vss and vdd spines along the bottom and top e
 RING = 2.0
 MIM_AREA = 5625.0  # largest MIM device (MIM.g)
 
-PORTS = "rfin rfin_cs outp outn iref trim0 trim1 trim2 vdd vss".split()
+PORTS = "rfin rfin_cs outp outn iref trim0 trim1 trim2 pd vdd vss".split()
 
 
 def number(text):
@@ -313,7 +313,10 @@ def transistor(d, path, x, near, up, height, near_net, taps=True, near_metal=M1,
             else:
                 d.box(METALS[M1], tx + 0.08, centre, tx + 0.92, end)
     if pmos:
-        strip(NWELL, x, active[0] - 0.31, right, active[1] + 0.31)
+        # Hold the well 0.24 um round the 1 um taps, which a finger under 0.86 um would not.
+        middle = (active[0] + active[1]) / 2
+        half = max(finger / 2 + 0.31, 0.74)
+        strip(NWELL, x, middle - half, right, middle + half)
     outline = db.DBox(x, min(y(0), y(height)), right, max(y(0), y(height)))
     return Fet(path=path, outline=outline, band=manifold, near=near_net, far=far_net, gate=gate,
                left=x, right=right, inner=(x + TAP - 0.2, taps_x[-1] - 0.3))
@@ -451,10 +454,11 @@ def inputs(d, x, y, edge):
     m1p = transistor(d, "xmatch.XM1P", mx, x_top, True, h_p, "x")
     m1pr = transistor(d, "xbias.XMP1R", m1n.right + 1.0, x_top, True, h_p, "vbp1")
     vdd_bottom = x_top + h_p
+    swp = transistor(d, "xmatch.XSWP", m1p.band.left - 9.0, vdd_bottom + SUPPLY_RAIL, True, row_height(d, "xmatch.XSWP"), "vdd")
 
-    # draw the rails, x from Rf's head on, stacked to Metal5
+    # draw the rails, vdd on past the pair under SWP, x from Rf's head on, stacked to Metal5
     rails = {"vss": rail(d, y_m, y_m + SUPPLY_RAIL, [("vss", m1n.left, m1pr.right)])["vss"][0],
-             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", m1p.left, m1pr.right)])["vdd"][0]}
+             "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", swp.left, m1pr.right)])["vdd"][0]}
     levels = rail(d, x_bottom, x_top, [("x", rf_x.left, m1n.right), ("vbp1", m1pr.left, m1pr.right)])
     x_rail = levels["x"][0]
     d.stack(M2, M5, x_rail)
@@ -490,6 +494,11 @@ def inputs(d, x, y, edge):
     head_stack(d, vbp1_head, M3, "right")
     d.line("vbp1", M3, vbp1_head.center().x + 0.3, vbp1_head.bottom, d.top_of_band)
     d.line("vbp1", M3, m1pr.band.left + 0.4, m1pr.band.bottom, d.top_of_band, width=0.8)
+
+    # turn M1P off asleep through SWP on the rail beside RB1, its drain on a piece over to RB1's gp head
+    gp = rail(d, swp.outline.top, swp.outline.top + RAIL, [("xmatch.gp", swp.left + 0.3, gp_head.right + 0.2)])["xmatch.gp"][0]
+    d.box(METALS[M1], gp_head.left - 0.2, gp_head.top - 0.4, gp_head.right + 0.2, gp.top)
+    d.line("pdb", M3, swp.band.center().x, swp.band.bottom, d.top_of_band)
     return {"rails": rails, "c2": plates, "x": x_exit, "m1n": m1n, "m1p": m1p, "m1pr": m1pr,
             "right": m1pr.right, "top": top}
 
@@ -614,7 +623,7 @@ def core(d, x, y, rail_left):
     d.line("vbc", M3, m3r.right + 2.1, mcrr.band.bottom, d.top_of_band, width=1.0)
 
     # bias M2's gate from vb2 through RB2 under the vss rail, each head up across the rail in Metal3
-    (g2_head, vb2_head), _ = resistor(d, "xcancel.XRB2", m2d.band.left + 1.0 - 21.6, y - 2.2, across=True)
+    (g2_head, vb2_head), rb2_box = resistor(d, "xcancel.XRB2", m2d.band.left + 1.0 - 11.4, y - 2.2, across=True)
     for head, band in ((g2_head, m2.band), (vb2_head, m2d.band)):
         d.stack(M1, M3, db.DBox(head.left - 0.2, head.bottom, head.right + 0.2, head.top))
         d.box(METALS[M3], head.left - 0.2, head.bottom, head.right + 0.2, band.top)
@@ -638,8 +647,34 @@ def core(d, x, y, rail_left):
     for left, right in ((m2.left + 2.0, m2.left + 15.5), (m2.left + 26.0, cc_bottom.right - 12.5)):
         for level in (M2, M3):
             d.cuts(level, db.DBox(left, y, right, y + SUPPLY_RAIL - 0.05))
+
+    # turn M2 off asleep through SW2 under the vss rail past RB2, its drain on a piece back under RB2 to the g2 head
+    sw2 = transistor(d, "xcancel.XSW2", rb2_box.right + 0.6, y, False, row_height(d, "xcancel.XSW2"), "vss")
+    low = sw2.outline.bottom
+    g2 = rail(d, low - RAIL, low, [("xcancel.g2", g2_head.left - 0.2, sw2.right - 0.3)])["xcancel.g2"][0]
+    d.box(METALS[M1], g2_head.left - 0.2, g2.top - 0.4, g2_head.right + 0.2, g2_head.top)
+
+    # turn MC off asleep through SWC under CC, on a vss rail that the vss spine takes, its drain up onto CC's vbc plate
+    swc_rail = rail(d, 5.0, 5.0 + SUPPLY_RAIL, [("vss", cc_bottom.right - 12.0, cc_bottom.right - 6.5)])["vss"][0]
+    swc = transistor(d, "xcancel.XSWC", swc_rail.left, swc_rail.top, True, row_height(d, "xcancel.XSWC"), "vss")
+    vbc = rail(d, swc.outline.top, swc.outline.top + RAIL, [("vbc", swc.left - 2.5, swc.right - 0.3)])["vbc"][0]
+    pad = d.stack(M2, M5, db.DBox(vbc.left, vbc.bottom, vbc.left + 2.0, vbc.top))
+    d.box(METALS[TM1], pad.left, pad.bottom, pad.right, cc_top.bottom + 1.0)
+    d.cuts(M5, pad, margin=0.45)
+
+    # turn M4 off asleep through SW4 over C4, on a vdd rail joined to C4's bottom plate, its drain up from C4's g4 plate
+    rail_box = rail(d, c4_bottom.top + 0.3, c4_bottom.top + 0.3 + SUPPLY_RAIL, [("vdd", m4.right + 4.0, m4.right + 9.5)])["vdd"][0]
+    raise_rail(d, rail_box, M5)
+    d.box(METALS[M5], rail_box.left, c4_bottom.top - 0.5, rail_box.right, rail_box.top)
+    sw4 = transistor(d, "xcancel.XSW4", rail_box.left, rail_box.top, True, row_height(d, "xcancel.XSW4"), "vdd")
+    g4 = rail(d, sw4.outline.top, sw4.outline.top + RAIL, [("xcancel.g4", m4.right + 1.0, sw4.right - 0.3)])["xcancel.g4"][0]
+    pad = d.stack(M2, M5, db.DBox(g4.left, g4.bottom, g4.left + 2.0, g4.top))
+    d.box(METALS[TM1], pad.left, c4_top.top - 1.0, pad.right, pad.top)
+    d.cuts(M5, pad, margin=0.45)
+    d.line("pdb", M3, sw4.band.center().x, sw4.band.bottom, d.top_of_band)
     return {"rails": rails, "m2": m2, "mc": mc, "m3": m3, "m4": m4, "m2d": m2d, "m2r": m2r, "mcr": mcr, "m4r": m4r, "m3r": m3r,
-            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom), "plate": plate}
+            "lnaout": exit_box, "vb2": vb2, "top": vdd_top, "right": m3r.right + 3.0, "c3": (c3_top, c3_bottom), "plate": plate,
+            "sw2": sw2, "swc": swc}
 
 
 def head_stack(d, head, high, out):
@@ -772,6 +807,13 @@ def splitter(d, x, y, lnaout):
     d.box(METALS[TM1], xs - 5.0, y, xs + 14.0, rs_box.bottom + 12.0)
     d.ties.append(("vss", db.DBox(xs - 5.0, y + SUPPLY_RAIL + 0.6, xs + 14.0, rs_box.bottom + 12.0)))
     end_pad(d, rs["vss"], rails["vss"])
+
+    # turn M5 off asleep through SW5 under the vss rail past C5's corner, its drain on a piece joined to C5's g5 plate
+    sw5 = transistor(d, "xsplit.XSW5", sense.left, y, False, row_height(d, "xsplit.XSW5"), "vss")
+    low = sw5.outline.bottom
+    g5 = rail(d, low - RAIL, low, [("xsplit.g5", c5_bottom.right + 0.8, sw5.right - 0.3)])["xsplit.g5"][0]
+    pad = d.stack(M2, M5, db.DBox(g5.left, g5.bottom, g5.left + 1.6, g5.top))
+    d.box(METALS[M5], c5_bottom.right - 1.0, g5.bottom, pad.right, c5_bottom.bottom + 1.0)
     rr, rr_box = string(d, [("xbias.XRR1", "xbias.sense"), ("xbias.XRR2", "xbias.rr2"), ("xbias.XRR3", "xbias.rr2"),
                             ("xbias.XRR4", "vss")], xs, y - 7.2, pitch=1.6)
     end_pad(d, rr["vss"], rails["vss"])
@@ -810,7 +852,7 @@ def splitter(d, x, y, lnaout):
     strap = d.box(METALS[TM1], c5_top.right + 1.7, m5.band.bottom, m5.band.left + 2.0, m5.band.top)
     d.cuts(M5, db.DBox(strap.left, m5.band.bottom, m5.band.left, m5.band.top), margin=0.5)
     return {"rails": rails, "spn": spn, "spp": spp, "m5": m5, "right": right, "top": vdd_bottom + SUPPLY_RAIL, "tie": tie,
-            "c5": (c5_top, c5_bottom), "xs": xs}
+            "c5": (c5_top, c5_bottom), "xs": xs, "sw5": sw5}
 
 def outputs(d, x, y, spn, spp, edge):
     """The follower pair: outn's follower and source under a shared vdd rail and outp's mirrored over it,
@@ -893,26 +935,41 @@ def outputs(d, x, y, spn, spp, edge):
     pad = d.stack(M4, M5, db.DBox(tab.left, tab.bottom, tab.left + 3.0, tab.top))
     d.cuts(M5, pad, margin=0.45)
     d.line("vbo", M4, pad.left + 0.5, pad.bottom, d.top_of_band, width=1.0)
+
+    # turn the follower sources off asleep through SWO left of CBO, on a vdd rail joined to CBO's bottom plate,
+    # its drain up onto the vbo pad
+    rail_box = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", cbo_bottom.left - 8.0, cbo_bottom.left - 0.3)])["vdd"][0]
+    raise_rail(d, rail_box, M5)
+    d.box(METALS[M5], rail_box.right - 1.0, rail_box.bottom, cbo_bottom.left + 0.5, rail_box.top)
+    swo = transistor(d, "xout.XSWO", rail_box.left + 0.5, rail_box.top, True, row_height(d, "xout.XSWO"), "vdd")
+    piece = rail(d, swo.outline.top, swo.outline.top + RAIL, [("vbo", swo.left + 0.3, pad.right)])["vbo"][0]
+    d.stack(M2, M4, db.DBox(pad.right - 1.4, piece.bottom, pad.right, pad.top))
+    d.line("pdb", M3, swo.band.center().x, swo.band.bottom, d.top_of_band)
     return {"rails": rails, "outs": outs, "vbo": vbo, "right": right, "top": c6[0][1].top}
 
 
 BUS = ["iref", "vbp1", "vb2", "vbc", "vb3", "vb4", "xbias.f", "vbo", "xbias.sense_drain", "vb5", "xbias.sense",
-       "trim0", "trim1", "trim2"]
+       "trim0", "trim1", "trim2", "pd", "pdb"]
+
+
+def bus_top(d):
+    """Top of the bias bus, where the bias row's vss rail begins."""
+    return d.top_of_band + 0.9 + 0.7 * len(BUS)
 
 
 def bias(d, left, right):
     """The reference, its mirrors and the replica loops' drivers along the top edge: a bus of one Metal2
     track a bias net over the lines that come up from the blocks, NMOS devices on a vss rail over it,
-    a second vss rail, and PMOS devices under the vdd rail, with iref and the trim pins at the left edge.
-    Each device sits over or under the one whose piece feeds its gate. Returns the top of the vdd rail."""
+    a second vss rail, and PMOS devices under the vdd rail, with iref, the trims and pd pinned at the left
+    edge. Each device sits over or under the one whose piece feeds its gate. Returns the top of the vdd rail."""
     t = d.top_of_band
     track = {net: t + 0.6 + 0.7 * k for k, net in enumerate(BUS)}
     reach = {net: [] for net in BUS}
-    lower = ["xbias.XMREF", "xbias.XMNA", "xbias.XMBC", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0"]
+    lower = ["xbias.XMREF", "xbias.XMNA", "xbias.XMBC", "xbias.XMNB", "xbias.XMNS", "xbias.XMN0", "xbias.XSWR"]
     upper = ["xbias.XMPB", "xbias.XMPC", "xbias.XMPL", "xbias.XMPF", "xbias.XMLS", "xbias.XMPS", "xbias.XMF", "xbias.XMR"]
     h_n = row_height(d, *lower)
     h_p = row_height(d, *upper, iso=("xbias.XMR",))
-    vss_bottom = t + 0.6 + 0.7 * len(BUS) + 0.3
+    vss_bottom = bus_top(d)
     n_near = vss_bottom + SUPPLY_RAIL + h_n
     middle = n_near + RAIL + 0.6
     p_near = middle + 2 * RAIL + 0.6
@@ -957,12 +1014,11 @@ def bias(d, left, right):
     mls, mf, mr = fets["xbias.XMLS"], fets["xbias.XMF"], fets["xbias.XMR"]
 
     # draw the rails, vb5 and RU in a gap of the vdd rail over MF, and every piece
-    (ru_vdd, ru_vb5), ru_box = resistor(d, "xbias.XRU", mf.right + 3.0, vdd_bottom + 1.0, across=True, reverse=True)
+    (ru_top, ru_vb5), ru_box = resistor(d, "xbias.XRU", mf.right + 3.0, vdd_bottom + 1.0, across=True, reverse=True)
     rails = {"vss": rail(d, vss_bottom, vss_bottom + SUPPLY_RAIL, [("vss", left - 1.0, right - SPINE)])["vss"][0]}
     rail(d, middle, middle + RAIL, [("vss", left - 1.0, mr.left - 1.0)])
     rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", left + 1.0, mf.inner[0] - 0.3), ("vdd", ru_box.right + 0.5, right - 1.0)])
     vb5 = rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vb5", mf.inner[0], ru_vb5.right)])["vb5"][0]
-    d.rect(METALS[M1], db.DBox(ru_vdd.left, ru_vdd.bottom, ru_box.right + 1.0, ru_vdd.top))
     for path, fet in fets.items():
         if path == "xbias.XMF":
             continue
@@ -1014,17 +1070,29 @@ def bias(d, left, right):
     reach["vb5"].append(column)
     d.box(METALS[M3], column - 0.3, mr.band.bottom, mr.band.left + 1.0, mr.band.top)
 
+    # switch RU's top end to vdd through SWU standing on the rail, its head taken up in Metal1 through the gap
+    # The vdd spine ties the vdd rail all along in Metal3 to Metal5, so pd crosses in Metal4 over RU.
+    top = vdd_bottom + SUPPLY_RAIL
+    swu = transistor(d, "xbias.XSWU", ru_box.right + 0.5, top, True, row_height(d, "xbias.XSWU"), "vdd")
+    piece = rail(d, swu.outline.top, swu.outline.top + RAIL, [("xbias.ru", ru_top.left, swu.right - 0.3)])["xbias.ru"][0]
+    d.box(METALS[M1], ru_top.left, ru_top.bottom, ru_top.right, piece.top)
+    x = (ru_vb5.right + ru_top.left) / 2
+    to_track("pd", x, top + 1.3, level=M4)
+    d.box(METALS[M4], x - 0.3, top + 0.7, swu.band.center().x + 0.3, top + 1.3)
+    d.box(METALS[M4], swu.band.center().x - 0.3, top + 0.7, swu.band.center().x + 0.3, swu.band.top)
+
     # take the pieces down to the bus at the lower devices' tap columns or in the clear
     for net, x, y in (("vbp1", fets["xbias.XMNA"].right - 0.8, n_piece), ("vb2", fets["xbias.XMNA"].left + 0.8, p_piece),
                       ("vb4", fets["xbias.XMNS"].right - 0.8, n_piece), ("vbo", fets["xbias.XMN0"].right - 0.8, n_piece),
                       ("xbias.sense_drain", fets["xbias.XMN0"].left + 0.8, p_piece),
-                      ("xbias.f", fets["xbias.XMPF"].left + 3.0, p_piece), ("xbias.sense", mr.right - 2.0, p_piece)):
+                      ("xbias.f", fets["xbias.XMPF"].left + 3.0, p_piece), ("xbias.sense", mr.right - 2.0, p_piece),
+                      ("iref", fets["xbias.XSWR"].right - 0.8, n_piece)):
         via(M2, x, y)
         to_track(net, x, y + 0.3)
         if y == p_piece:
             d.box(METALS[M3], x - 0.3, n_piece, x + 0.3, y + 0.3)
 
-    # put CF on f over the vss rail right of the rows, and RV3 from vdd under the vdd rail beyond it
+    # put CF on f over the vss rail right of the rows, and RV3 under the vdd rail beyond it, clear of its switch
     (cf_top, cf_bottom), = capacitor(d, "xbias.XCF", mr.right + 4.0, vss_bottom + SUPPLY_RAIL + 0.4)
     d.stack(M2, M5, db.DBox(cf_bottom.left, vss_bottom, cf_bottom.right, vss_bottom + SUPPLY_RAIL))
     d.box(METALS[M5], cf_bottom.left, vss_bottom + 1.0, cf_bottom.right, cf_bottom.bottom + 1.0)
@@ -1034,10 +1102,32 @@ def bias(d, left, right):
     d.cuts(M5, pad, margin=0.1)
     via(M2, pad.center().x, track["xbias.f"])
     reach["xbias.f"].append(pad.center().x)
-    (rv_vdd, rv_vb3), _ = resistor(d, "xbias.XRV3", cf_bottom.right + 3.0, vdd_bottom - 2.2, across=True)
-    d.box(METALS[M1], rv_vdd.left, rv_vdd.bottom, rv_vdd.right, vdd_bottom + 1.0)
+    (rv_top, rv_vb3), _ = resistor(d, "xbias.XRV3", cf_bottom.right + 9.0, vdd_bottom - 2.2, across=True)
     head_stack(d, rv_vb3, M3, "right")
     to_track("vb3", rv_vb3.center().x + 0.3, rv_vb3.top)
+
+    # switch RV3's top end to vdd through SWV in the upper row on its left, its head taken down in Metal1
+    swv = transistor(d, "xbias.XSWV", rv_top.left - 7.0, p_near, True, h_p, "xbias.rv3")
+    rail(d, p_near - RAIL, p_near, [("xbias.rv3", swv.left + 0.3, rv_top.right)])
+    d.box(METALS[M1], rv_top.left, p_near - RAIL, rv_top.right, rv_top.top)
+    to_track("pd", swv.band.center().x, swv.band.top, level=M4)
+
+    # pull vb3 down beside RV3's vb3 head, on a piece that its track line crosses
+    sw3 = transistor(d, "xbias.XSW3", rv_vb3.right + 1.0, n_near, False, h_n, "vb3")
+    rail(d, n_near, n_near + RAIL, [("vb3", rv_vb3.center().x, sw3.right - 0.3)])
+    via(M2, rv_vb3.center().x + 0.3, n_piece)
+    to_track("pd", sw3.band.center().x, sw3.band.top, level=M4)
+
+    # invert pd into pdb past it, the gates fed together in Metal4 and the drains joined on the way to the track
+    nmos = transistor(d, "xbias.XMIN", sw3.right + 1.0, n_near, False, h_n, "pdb")
+    pmos = transistor(d, "xbias.XMIP", nmos.left, p_near, True, h_p, "pdb")
+    rail(d, n_near, n_near + RAIL, [("pdb", nmos.left + 0.3, nmos.right - 0.3)])
+    rail(d, p_near - RAIL, p_near, [("pdb", pmos.left + 0.3, pmos.right - 0.3)])
+    to_track("pd", pmos.band.center().x, pmos.band.top, level=M4)
+    x = min(nmos.right, pmos.right) - 0.8
+    to_track("pdb", x, p_piece + 0.3)
+    for y in (n_piece, p_piece):
+        via(M2, x, y)
 
     # bring each line from the blocks up to its track
     for net, level, box in d.stubs:
@@ -1049,7 +1139,7 @@ def bias(d, left, right):
             d.box(METALS[M3], x - 0.25, track[net] - 0.25, x + 0.25, track[net] + 0.25)
         reach[net].append(x)
 
-    # draw the tracks, and the pins of iref and the trims at the left edge
+    # draw the tracks, and the pins of iref, the trims and pd at the left edge
     for net, xs in reach.items():
         if not xs:
             raise SystemExit(f"the bias net {net} reaches nothing")
@@ -1132,6 +1222,13 @@ def build(d):
     d.cuts(M5, db.DBox(drop.left + 0.4, x_exit.bottom, drop.right - 0.4, x_exit.top), margin=0.1)
     split = splitter(d, middle["right"] + 6.0, 50.0, middle["lnaout"])
 
+    # take pd to the switches of g2, vbc and g5 up the gap between the core and C5
+    riser = middle["right"] + 1.0
+    bands = [middle["sw2"].band, middle["swc"].band, split["sw5"].band]
+    for band in bands:
+        d.box(METALS[M3], min(band.left, riser), band.center().y - 0.3, max(band.right, riser + 0.3), band.center().y + 0.3)
+    d.line("pd", M3, riser, min(band.center().y for band in bands) - 0.3, d.top_of_band, width=0.6)
+
     # put M3's gate supply filter CV3 over the splitter, its bottom plate out under the splitter's vss strap
     (cv_top, cv_bottom), = capacitor(d, "xbias.XCV3", split["xs"] - 3.0, split["top"] + 4.5)
     island = db.DBox(split["m5"].right + 3.0, split["top"] + 0.6, split["m5"].right + 12.5, split["top"] + 3.0)
@@ -1147,7 +1244,8 @@ def build(d):
 
     # feed every block's rails from straps between and beside the RF paths
     gap_left = plates[1][1].right + 1.0
-    straps = [("vss", gap_left, gap_left + 4.0, d.top_of_band + 14.0),
+    bias_vss = bus_top(d) + SUPPLY_RAIL + 0.3
+    straps = [("vss", gap_left, gap_left + 4.0, bias_vss),
               ("vdd", found["m1pr"].right - 20.0, found["m1pr"].right - 16.0, found["rails"]["vdd"].bottom),
               ("vss", middle["m2"].left + 16.0, middle["m2"].left + 25.5, middle["rails"]["vss"].top),
               ("vss", middle["plate"].left, middle["plate"].right, middle["rails"]["vss"].bottom - 1.0),
@@ -1157,7 +1255,7 @@ def build(d):
               ("vdd", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vdd"].bottom - 12.6),
               ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
               ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
-              ("vss", width - 24.5, width - 15.0, d.top_of_band + 14.0)]
+              ("vss", width - 24.5, width - 15.0, bias_vss)]
     height = bias(d, RING, width - RING) - SUPPLY_RAIL + SPINE
     supply(d, width, height, straps)
     ring(d, width, height)

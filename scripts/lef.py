@@ -25,6 +25,7 @@ PORT_KINDS = {
     "trim0": ("INPUT", "SIGNAL"),
     "trim1": ("INPUT", "SIGNAL"),
     "trim2": ("INPUT", "SIGNAL"),
+    "pd": ("INPUT", "SIGNAL"),
     "outp": ("OUTPUT", "SIGNAL"),
     "outn": ("OUTPUT", "SIGNAL"),
 }

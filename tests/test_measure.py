@@ -440,6 +440,80 @@ def test_startup_never_settles(tmp_path):
     assert_fails(run_post("startup", tmp_path))
 
 
+# check the sleep current and the wake time
+
+SLEEP_TIME = np.arange(4101) * 10e-9
+WAKE_TIME = np.arange(11001) * 1e-9
+
+
+def pd_edge(time, rising):
+    """pd moving between 0 and 1.2 V from 1.0 to 1.1 us, halfway at 1.05 us."""
+    ramp = np.clip((time - 1e-6) / 100e-9, 0.0, 1.0)
+    return 1.2 * (ramp if rising else 1.0 - ramp)
+
+
+def write_sleep(path, vdd_amps, pd_amps, time=SLEEP_TIME, rising=True):
+    """14 mA awake, then vdd_amps plus a decaying tail from vdd and pd_amps from the pd source."""
+    asleep = time >= 1.05e-6
+    tail = 5e-6 * np.exp(-np.maximum(time - 1.05e-6, 0.0) / 1e-6)
+    vdd_current = -np.where(asleep, vdd_amps + tail, 14e-3)
+    pd_current = -np.where(asleep, pd_amps, 0.0)
+    write_wrdata(path, "time", time, [("i(vdd)", vdd_current), ("i(vpd)", pd_current),
+                                      ("v(pd)", pd_edge(time, rising))])
+
+
+@pytest.mark.parametrize("vdd_amps, pd_amps", [(0.3e-6, 0.02e-6), (0.02e-6, 0.3e-6)])
+def test_sleep_current(tmp_path, vdd_amps, pd_amps):
+    expected = (vdd_amps + pd_amps) * 1e6
+    print(f"check: sleep_ua adds vdd and pd over the final 5 us, {expected:g} uA")
+    write_sleep(tmp_path / "sleep.txt", vdd_amps, pd_amps)
+    figures = figures_of(run_post("sleep", tmp_path))
+    assert figures["sleep_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_sleep_without_edge(tmp_path):
+    print("check: a record whose pd never moves fails")
+    write_sleep(tmp_path / "sleep.txt", 0.3e-6, 0.0, time=np.arange(4101) * 10e-9 + 2e-6)
+    assert_fails(run_post("sleep", tmp_path))
+
+
+def test_sleep_window_before_edge(tmp_path):
+    print("check: a record that ends within 5 us of the pd edge fails")
+    write_sleep(tmp_path / "sleep.txt", 0.3e-6, 0.0, time=np.arange(501) * 10e-9)
+    assert_fails(run_post("sleep", tmp_path))
+
+
+def write_wake(path, late_supply, late_output, rising=False):
+    """Supply current and outputs that step up after pd falls, each with one late excursion."""
+    time = WAKE_TIME
+    awake = time >= 1.1e-6
+    current = -np.where(awake, 14e-3, 20e-9)
+    current[round(late_supply / 1e-9)] *= 1.05
+    outp = np.where(awake, 0.65, 0.0)
+    outn = np.where(awake, 0.64, 0.0)
+    outn[round(late_output / 1e-9)] = 0.6
+    write_wrdata(path, "time", time, [("i(vdd)", current), ("v(outp)", outp), ("v(outn)", outn),
+                                      ("v(pd)", pd_edge(time, rising))])
+
+
+@pytest.mark.parametrize("late_supply, late_output", [(4.7e-6, 2.5e-6), (3.5e-6, 4.2e-6)])
+def test_wake_time(tmp_path, late_supply, late_output):
+    expected = (max(late_supply, late_output) - 1.05e-6) * 1e6
+    print(f"check: wake_us runs from the pd edge to the last excursion, {expected:g} us")
+    write_wake(tmp_path / "wake.txt", late_supply, late_output)
+    figures = figures_of(run_post("wake", tmp_path))
+    assert figures["wake_us"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_wake_without_edge(tmp_path):
+    print("check: a wake record without a pd edge fails")
+    write_wake(tmp_path / "wake.txt", 3e-6, 3e-6)
+    data = (tmp_path / "wake.txt").read_text().splitlines()
+    flat = [data[0]] + [" ".join(line.split()[:-1] + ["0.0"]) for line in data[1:]]
+    (tmp_path / "wake.txt").write_text("\n".join(flat) + "\n")
+    assert_fails(run_post("wake", tmp_path))
+
+
 # reject garbled and short files
 
 def good_noise_lines():

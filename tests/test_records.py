@@ -67,16 +67,22 @@ def test_exit_without_missed_row_fails(monkeypatch):
 # figures near the extracted LNA's at ff_cold_wcs, each inside its row
 TYPICAL = {("ac", "s11_db"): -12.0, ("noise", "nf_db"): 2.23, ("ac", "imbalance_deg"): 0.4, ("tran", "gain_db"): 15.9,
            ("sparam", "mu_min"): 1.33, ("startup", "settle_us"): 3.69, ("loops", "overshoot_pct"): 0.0084,
-           ("ac", "lnaout_v"): 0.719, ("ac", "vds5_v"): 0.639, ("ac", "idd_ma"): 16.1}
+           ("ac", "lnaout_v"): 0.719, ("ac", "vds5_v"): 0.639, ("ac", "idd_ma"): 16.1,
+           ("sleep", "sleep_ua"): 0.008, ("wake", "wake_us"): 3.9}
 
 
-def crossing_figures(gains, drop=None):
+def crossing_figures(gains, drop=None, sleeps=None):
     corners = records.corners_of(records.CROSSINGS)
     figures = {bench: {corner: {} for corner in corners} for bench in records.CROSSING_BENCHES}
     for bench, figure in records.CROSSING_FIGURES:
         for corner in corners:
-            gain = (bench, figure) == ("ac", "gain_db")
-            figures[bench][corner][figure] = gains.get(corner, 14.0) if gain else TYPICAL[bench, figure]
+            if (bench, figure) == ("ac", "gain_db"):
+                value = gains.get(corner, 14.0)
+            elif (bench, figure) == ("sleep", "sleep_ua"):
+                value = (sleeps or {}).get(corner, TYPICAL[bench, figure])
+            else:
+                value = TYPICAL[bench, figure]
+            figures[bench][corner][figure] = value
     if drop:
         bench, corner, figure = drop
         del figures[bench][corner][figure]
@@ -110,3 +116,18 @@ def test_crossings_missing_figure_fails(monkeypatch):
     status, body = crossings_with(monkeypatch, crossing_figures({}, drop=("sparam", "ss_cold_bcs", "mu_min")))
     assert status == 1
     assert "Misses: ss_cold_bcs sparam.mu_min missing." in body
+
+
+@pytest.mark.parametrize("sleeps, leakiest", [({"ss_cold_bcs": 0.5, "ff_hot_hv_wcs": 0.96}, "ff_hot_hv_wcs"),
+                                              ({"ss_cold_bcs": 0.96, "ff_hot_hv_wcs": 0.5}, "ss_cold_bcs")])
+def test_crossings_largest_sleep_current(monkeypatch, sleeps, leakiest):
+    status, body = crossings_with(monkeypatch, crossing_figures({}, sleeps=sleeps))
+    assert status == 0
+    assert "Misses: none." in body
+    assert f"The largest sleep current is 0.96 uA at {leakiest}, against at most 1 uA." in body
+
+
+def test_crossings_sleep_over_row(monkeypatch):
+    status, body = crossings_with(monkeypatch, crossing_figures({}, sleeps={"ff_hot_hv_wcs": 1.2}))
+    assert status == 0
+    assert "Misses: ff_hot_hv_wcs sleep.sleep_ua 1.2." in body
