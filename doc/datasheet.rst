@@ -5,7 +5,7 @@ rutile_lna is a wideband noise-canceling low-noise amplifier for a DAB Band III 
 
 Every transistor figure in this datasheet is an extracted figure, and the model's figures come from the same extraction. The LNA is simulated as drawn, with the wiring capacitance of its layout, by the project's testbenches. The supply wiring, which the extraction holds as capacitance only, is judged from the GDS by the drop check (see Supply wiring). Each table and plot names the run it comes from.
 
-This IP has no logic, because its trim bits are static pins, and so it has no logic bench, no OpenROAD flow and no logic fault.
+This IP has no logic, because its trim bits and pd are static pins, and so it has no logic bench, no OpenROAD flow and no logic fault.
 
 Block diagram
 -------------
@@ -29,6 +29,7 @@ Block diagram
 
     iref --> lna_bias: every gate bias, from diodes and replicas of the devices they feed,
              and the M3 gate from vdd through an RC filter
+    pd ----> switches in every block: each gate to its off rail while pd is high
 
 The matching stage lna_match is an NMOS and PMOS pair with shunt feedback through Rf, and it matches the input to the 50 ohm source. In lna_cancel the common-source device M2, coupled to the input through C2, drives lnaout together with the follower M3 from node x, so the noise of the matching pair cancels at lnaout while its signal adds. The splitter lna_split turns lnaout into two antiphase signals on equal rsil loads, and a three-bit capacitor bank on its source side sets the phase balance. The PMOS followers of lna_out drive the two outputs. lna_bias derives every bias from the 100 uA reference.
 
@@ -69,6 +70,10 @@ The ports of the cell rutile_lna, in the order of its subcircuit:
      - static input
      - gates of the trim switches that put 1, 2 and 4 units of 9.8 fF on spp
      - trim0 and trim1 to vdd, trim2 to vss (code 3)
+   * - pd
+     - static input
+     - power-down, high asleep: switches in every block take each gate to its off rail, and an inverter in lna_bias drives the switches to vdd
+     - vss to run, vdd to sleep, with iref off while asleep (see Power-down)
    * - vdd
      - supply
      - 1.2 V supply, a TopMetal2 spine along the top edge
@@ -83,7 +88,7 @@ rfin_cs is a pin of its own only so that the canceling row can ground C2's input
 Pin positions
 -------------
 
-The cell measures 612.3 by 242.5 um. vss enters on a 16 um TopMetal2 spine along the bottom edge and vdd on one along the top edge, each the whole width of the cell and its net's pin. Two more vss pins in TopMetal2, 7 um tall, flank the RF inputs on the left edge and join the spine down that edge. The RF inputs and outputs are TopMetal1 pins as wide as their wires; iref and the trims are Metal2 tracks of the bias row. The positions below are each pin shape's span, measured from the lower left corner of the cell, and are the same in the GDS (build/layout/rutile_lna.gds) and the LEF abstract (build/layout/rutile_lna.lef).
+The cell measures 612.3 by 243.9 um. vss enters on a 16 um TopMetal2 spine along the bottom edge and vdd on one along the top edge, each the whole width of the cell and its net's pin. Two more vss pins in TopMetal2, 7 um tall, flank the RF inputs on the left edge and join the spine down that edge. The RF inputs and outputs are TopMetal1 pins as wide as their wires; iref, the trims and pd are Metal2 tracks of the bias row. The positions below are each pin shape's span, measured from the lower left corner of the cell, and are the same in the GDS (build/layout/rutile_lna.gds) and the LEF abstract (build/layout/rutile_lna.lef).
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +133,11 @@ The cell measures 612.3 by 242.5 um. vss enters on a 16 um TopMetal2 spine along
      - Metal2
      - 2.0 to 4.0
      - 201.15 to 201.45, 201.85 to 202.15, 202.55 to 202.85
+   * - pd
+     - left
+     - Metal2
+     - 2.0 to 4.0
+     - 203.25 to 203.55
    * - outn
      - right
      - TopMetal1
@@ -142,7 +152,7 @@ The cell measures 612.3 by 242.5 um. vss enters on a 16 um TopMetal2 spine along
      - top, whole width
      - TopMetal2
      - 0 to 612.3
-     - 226.5 to 242.5
+     - 227.9 to 243.9
 
 rfin and rfin_cs leave side by side on the left edge, 4 um apart and flanked by vss, so you join them at the RF pad. iref leaves 51 um above rfin, on the bias row. outp and outn leave side by side on the right edge, 16 um apart. Route them to the mixer with equal length and load, since the balance figures below hold for 250 fF on each side and nothing else.
 
@@ -188,26 +198,26 @@ The supply current below is what the ac testbench prints as idd_ma from its oper
      - Supply power (mW)
    * - tt
      - 1.20
-     - 14.78
-     - 17.74
+     - 14.77
+     - 17.72
    * - ss_hot
      - 1.14
-     - 13.59
-     - 15.49
+     - 13.58
+     - 15.48
    * - ss_cold
      - 1.14
      - 13.88
      - 15.83
    * - ff_cold
      - 1.26
-     - 16.35
-     - 20.60
+     - 16.33
+     - 20.57
    * - ss_hot_bcs
      - 1.14
-     - 14.09
-     - 16.06
+     - 14.08
+     - 16.05
 
-The power row of the specification bounds the typical corner only, where a transient gives 17.74 mW. At ff_cold, with the highest supply, the LNA draws 20.6 mW.
+The power row of the specification bounds the typical corner only, where a transient gives 17.72 mW. At ff_cold, with the highest supply, the LNA draws 20.6 mW.
 
 Operating conditions
 --------------------
@@ -269,31 +279,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - Status
    * - gain: differential gain from the EMF, least in band (dB)
      - at least 12
-     - 14.18
      - 14.16
-     - 15.29
-     - 14.03
-     - 12.81
+     - 14.14
+     - 15.27
+     - 14.01
+     - 12.78
      - met
    * - s11: S11 with the pad, greatest in band (dB)
      - at most -8
-     - -11.41
-     - -10.24
-     - -11.55
-     - -12.38
-     - -11.03
+     - -11.39
+     - -10.22
+     - -11.53
+     - -12.35
+     - -11.02
      - met
    * - nf: differential NF, greatest in band (dB)
      - at most 4.5
-     - 3.06
-     - 3.77
-     - 2.38
-     - 2.31
-     - 3.97
+     - 3.07
+     - 3.78
+     - 2.39
+     - 2.32
+     - 3.99
      - met
    * - canceling: NF with C2's input grounded less NF as built, 500 MHz (dB)
      - at least 1.0
-     - 2.41
+     - 2.40
      -
      -
      -
@@ -301,47 +311,47 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - imbalance_gain: output amplitude imbalance, trim code 3 (dB)
      - at most 1
-     - 0.154
-     - 0.264
-     - 0.127
-     - 0.069
-     - 0.161
+     - 0.151
+     - 0.260
+     - 0.125
+     - 0.068
+     - 0.158
      - met
    * - imbalance_phase: output phase error from 180 degrees, trim code 3 (degrees)
      - at most 6
-     - 1.24
-     - 1.49
-     - 0.94
-     - 1.17
-     - 1.41
+     - 1.28
+     - 1.54
+     - 0.98
+     - 1.21
+     - 1.45
      - met
    * - imbalance_gain_mismatch: amplitude imbalance over mismatch (dB)
      - at most 1
-     - 0.169
-     - 0.278
+     - 0.166
+     - 0.273
      - 0.141
-     - 0.085
+     - 0.084
      -
      - met
    * - imbalance_phase_mismatch: phase error over mismatch (degrees)
      - at most 6
-     - 1.30
-     - 1.58
-     - 1.01
-     - 1.22
+     - 1.33
+     - 1.61
+     - 1.04
+     - 1.26
      -
      - met
    * - iip3: IIP3 at 500 MHz from the model (dBm)
      - at least -10
-     - -6.11
-     - -8.36
-     - -7.72
+     - -6.08
+     - -8.30
+     - -7.70
      - -5.15
-     - -6.86
+     - -6.80
      - met (model)
    * - power: supply power from a transient (mW)
      - at most 20
-     - 17.74
+     - 17.72
      -
      -
      -
@@ -361,11 +371,11 @@ Every row of the locked specification, at every corner where it is judged, from 
      - 0.29
      - 0.25
      - 0.28
-     - 0.33
+     - 0.32
      - met (model)
    * - function_tt: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 15.13
+     - 15.11
      -
      -
      -
@@ -373,31 +383,31 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met
    * - function: gain of a 500 MHz tone, transient (dB)
      - at least 12
-     - 15.13
-     - 15.28
-     - 16.28
-     - 14.83
-     - 13.76
+     - 15.11
+     - 15.26
+     - 16.27
+     - 14.81
+     - 13.74
      - met
    * - startup: settling within 1% after the supply ramp (us)
      - at most 5
-     - 2.950
-     - 3.562
-     - 4.642
-     - 2.359
-     - 2.160
+     - 2.400
+     - 2.791
+     - 3.539
+     - 1.949
+     - 1.600
      - met
    * - bias_loops: overshoot of vb4 and vb5 after a 1 uA step (%)
      - at most 20
-     - 0.019
+     - 0.021
      - 0.018
-     - 0.015
-     - 0.036
-     - 0.053
+     - 0.016
+     - 0.037
+     - 0.060
      - met
    * - nf_stretch: differential NF at typical, stretch (dB)
      - at most 3.5
-     - 3.06
+     - 3.07
      -
      -
      -
@@ -405,21 +415,21 @@ Every row of the locked specification, at every corner where it is judged, from 
      - met (stretch)
    * - gain_lband_stretch: gain from the EMF, least over 170 MHz to 1.5 GHz, stretch (dB)
      - at least 12
-     - 11.99
-     - 11.57
-     - 13.06
-     - 12.20
-     - 10.56
+     - 11.96
+     - 11.53
+     - 13.03
+     - 12.17
+     - 10.53
      - missed (stretch) at three corners
 
-Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 1.14 GHz at ss_hot_bcs, above 1.41 GHz at ss_hot and only at the last point, 1.5 GHz, at tt; it stays above 12 dB at ss_cold and ff_cold (ac testbench of the same run, extracted), so do not count on 12 dB in the L band. At ss_hot_bcs the gain row itself is met by 0.81 dB at 900 MHz.
+Stretch rows are printed and gate nothing. The gain to 1.5 GHz falls under 12 dB above 1.14 GHz at ss_hot_bcs, above 1.41 GHz at ss_hot and only at the last point, 1.5 GHz, at tt; it stays above 12 dB at ss_cold and ff_cold (ac testbench of the same run, extracted), so do not count on 12 dB in the L band. At ss_hot_bcs the gain row itself is met by 0.78 dB at 900 MHz.
 
-In the canceling row the NF at 500 MHz and tt is 2.81 dB as built and 5.21 dB with C2's input grounded, so the canceling path is worth 2.41 dB there (cancel testbench of the same run, extracted).
+In the canceling row the NF at 500 MHz and tt is 2.82 dB as built and 5.22 dB with C2's input grounded, so the canceling path is worth 2.40 dB there (cancel testbench of the same run, extracted).
 
 Two-tone intermodulation
 ------------------------
 
-The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.64 and -7.07 dBm.
+The locked IIP3 row is judged on the model (see Model and transistors). The transistor two-tone transient of the extracted LNA, with tones at 490 and 510 MHz from 50 ohm through the 1 nF block, gives the intercepts below, in dBm available from the source and taken from the differential output. The figures are from ``make twotone`` (``signoff sim signoff/rutile_lna.toml twotone``, extracted), as kept in the record Two-tone intermodulation and the model. The tt run of ``make plots`` gives the same -6.62 and -7.03 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -429,24 +439,24 @@ The locked IIP3 row is judged on the model (see Model and transistors). The tran
      - IIP3 at -30 dBm per tone (dBm)
      - IM3 slope (dB per dB)
    * - tt
-     - -6.64
-     - -7.07
+     - -6.62
+     - -7.03
      - 3.07
    * - ss_hot
-     - -8.77
-     - -10.26
-     - 3.28
+     - -8.72
+     - -10.19
+     - 3.27
    * - ss_cold
-     - -8.37
-     - -10.97
-     - 3.50
+     - -8.34
+     - -10.92
+     - 3.49
    * - ff_cold
-     - -5.82
-     - -5.95
+     - -5.81
+     - -5.94
      - 3.02
    * - ss_hot_bcs
-     - -7.35
-     - -8.24
+     - -7.29
+     - -8.16
      - 3.16
 
 At ss_hot and ss_cold IM3 rises by 3.3 to 3.5 dB for each dB of tone level, so the intercept falls as the tones rise. At -30 dBm per tone it is 1.5 to 2.6 dB lower there than at -40 dBm, and under -10 dBm. Take the -30 dBm column when you plan for strong blockers.
@@ -468,47 +478,47 @@ The model bench (``model`` in ``signoff/rutile_lna.toml``) judges the rows iip3 
      - IIP3, transistors (dBm)
      - IIP3, model (dBm)
    * - tt
-     - 15.13
-     - 15.41
-     - 0.28
-     - 2.81
-     - 2.78
-     - -6.64
-     - -6.11
-   * - ss_hot
-     - 15.29
-     - 15.57
-     - 0.29
-     - 3.47
-     - 3.44
-     - -8.77
-     - -8.36
-   * - ss_cold
-     - 16.29
-     - 16.54
-     - 0.25
-     - 2.17
-     - 2.16
-     - -8.37
-     - -7.72
-   * - ff_cold
-     - 14.83
      - 15.11
+     - 15.40
      - 0.28
-     - 2.11
-     - 2.09
-     - -5.82
+     - 2.82
+     - 2.79
+     - -6.62
+     - -6.08
+   * - ss_hot
+     - 15.27
+     - 15.56
+     - 0.29
+     - 3.48
+     - 3.46
+     - -8.72
+     - -8.30
+   * - ss_cold
+     - 16.27
+     - 16.52
+     - 0.25
+     - 2.18
+     - 2.16
+     - -8.34
+     - -7.70
+   * - ff_cold
+     - 14.81
+     - 15.09
+     - 0.28
+     - 2.12
+     - 2.10
+     - -5.81
      - -5.15
    * - ss_hot_bcs
-     - 13.77
-     - 14.09
-     - 0.33
-     - 3.67
-     - 3.63
-     - -7.35
-     - -6.86
+     - 13.75
+     - 14.07
+     - 0.32
+     - 3.69
+     - 3.65
+     - -7.29
+     - -6.80
 
-The model's gain is at most 0.33 dB above the transistors', within the 0.5 dB of the specification. The model holds the cascode gate vbc at AC ground while lnaout's swing moves it a little, and it leaves out the wiring capacitance on the inner nets of resistors and switches. Its IIP3 lies 0.41 to 0.66 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.43 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
+The model's gain is at most 0.32 dB above the transistors', within the 0.5 dB of the specification. The model holds the cascode gate vbc at AC ground while lnaout's swing moves it a little, and it leaves out the wiring capacitance on the inner nets of resistors and switches. Its IIP3 lies 0.42 to 0.66 dB above the two-tone figure, so the two agree within 1 dB at every corner. The model holds every capacitance linear and stops at third order, and the transistor figure still falls by 0.41 dB from -40 to -30 dBm per tone at tt (Design notes, section The model).
 
 Taken stage by stage, with only one stage's devices nonlinear, the model puts the intercept mostly in the splitter:
 
@@ -524,15 +534,15 @@ Taken stage by stage, with only one stage's devices nonlinear, the model puts th
    * - tt
      - +2.58
      - -0.89
-     - -3.54
-     - +9.08
-     - -6.11
+     - -3.50
+     - +9.10
+     - -6.08
    * - ss_hot
      - +0.75
-     - -1.61
-     - -6.63
-     - +8.16
-     - -8.36
+     - -1.60
+     - -6.55
+     - +8.17
+     - -8.30
 
 With the drain and cross terms removed, so that each device keeps a constant gds, the same model gives -4.78 dBm at tt and -5.34 dBm at ss_hot, 3.0 dB above the figure with them at ss_hot. The split of that difference by device comes from a separate probe of the model, which has not been repeated on the redrawn LNA (Design notes, The model).
 
@@ -551,35 +561,35 @@ These figures are from the sign-off run of ``signoff/rutile_lna.toml``, extracte
      - Overshoot of vb5 (%)
    * - tt
      - 1.287
-     - 2.950
-     - 0.019
-     - 0.015
+     - 2.400
+     - 0.021
+     - 0.014
    * - ss_hot
      - 1.245
-     - 3.562
-     - 0.010
+     - 2.791
+     - 0.012
      - 0.018
    * - ss_cold
      - 1.314
-     - 4.642
+     - 3.539
      - 0.002
-     - 0.015
+     - 0.016
    * - ff_cold
      - 1.347
-     - 2.359
-     - 0.036
-     - 0.012
+     - 1.949
+     - 0.037
+     - 0.010
    * - ss_hot_bcs
      - 1.251
-     - 2.160
-     - 0.053
-     - 0.006
+     - 1.600
+     - 0.060
+     - 0.007
 
 mu is taken for the differential-mode two-port, port 1 at the board side of the DC block at 50 ohm and port 2 across the outputs at 100 ohm, from 10 MHz to 10 GHz. It is above 1 over the whole span at every corner, so the LNA is unconditionally stable there. Its least value sits at 10 GHz, the top of the span, at every corner, and the LNA has not been simulated above 10 GHz.
 
-Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 4.64 us against a limit of 5 us.
+Start-up is the time from the start of a 100 ns ramp of vdd and iref together until the supply current and both output levels stay within 1% of their final values. The slowest corner is ss_cold, at 3.54 us against a limit of 5 us.
 
-The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 0.053%, on vb4 at ss_hot_bcs, against a limit of 20%.
+The two replica loops of lna_bias, which hold I3 through vb4 and I5 through vb5, are shown by a 1 uA step with a 1 ns edge injected at each loop's high-impedance node. The greatest overshoot is 0.060%, on vb4 at ss_hot_bcs, against a limit of 20%.
 
 Supply wiring
 -------------
@@ -601,11 +611,11 @@ The figures below are from the wiring testbench in the sign-off run of ``signoff
      - ss_hot_bcs
    * - drop_vdd: static drop on vdd, pin to the worst device terminal (mV)
      - at most 10
-     - 6.15
-     - 5.80
-     - 5.49
-     - 6.52
-     - 5.80
+     - 6.16
+     - 5.81
+     - 5.50
+     - 6.53
+     - 5.81
    * - drop_vss: static drop on vss, pin to the worst device terminal (mV)
      - at most 10
      - 6.04
@@ -615,27 +625,27 @@ The figures below are from the wiring testbench in the sign-off run of ``signoff
      - 5.68
    * - wiring_replica: largest difference in mean source drop between a bias device and its replica (mV)
      - at most 1
-     - 0.76
-     - 0.71
-     - 0.66
-     - 0.82
-     - 0.71
+     - 0.72
+     - 0.67
+     - 0.62
+     - 0.77
+     - 0.67
    * - wiring_current: largest current over the LEF's DC limit, every wire and cut on vdd, vss and each net above 0.5 mA
      - at most 1
-     - 0.64
-     - 0.60
-     - 0.56
-     - 0.69
-     - 0.60
+     - 0.62
+     - 0.58
+     - 0.55
+     - 0.67
+     - 0.58
 
 The replica row compares M2, M4, M1P, the follower sources and the foot of RS with the replicas that bias them, since a drop that lifts a device and not its replica moves its current. The check holds each spine at its supply over the whole of its area, so these figures assume that you feed each spine along its length, for example from a supply ring or from straps over it. A feed at one point adds the drop along the spine, which the check does not count.
 
-The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn wiring at ss_hot_bcs in series with vdd and vss as lumps of 0.41 and 0.40 ohm. It lowers the supply at the devices by 11.5 mV, which costs 0.05 dB of gain in band, adds 0.02 dB of NF and lowers the model's IIP3 by 0.26 dB. The record ``doc/package.rst`` (``make package``, extracted) runs the LNA with 1 nH in series with vdd and 0.5 nH in series with vss at tt and ss_hot_bcs. There the gain in band falls by 0.07 and 0.09 dB, the NF rises by 0.21 and 0.22 dB, to 4.19 dB at ss_hot_bcs, and the least mu stays above 1.24. No row judges either record.
+The record ``doc/supply_lumps.rst`` (``make lumps``, extracted) puts the drawn wiring at ss_hot_bcs in series with vdd and vss as lumps of 0.42 and 0.40 ohm. It lowers the supply at the devices by 11.5 mV, which costs 0.05 dB of gain in band, adds 0.02 dB of NF and lowers the model's IIP3 by 0.26 dB. The record ``doc/package.rst`` (``make package``, extracted) runs the LNA with 1 nH in series with vdd and 0.5 nH in series with vss at tt and ss_hot_bcs. There the gain in band falls by 0.08 dB at both corners, the NF rises by 0.21 and 0.22 dB, to 4.21 dB at ss_hot_bcs, and the least mu stays above 1.24. No row judges either record.
 
 Supply to output gain
 ---------------------
 
-``make supply`` ripples vdd and reads the differential output at every locked corner on the extracted LNA, with an ideal vdd source, trim code 3 and the source held quiet (record Supply to output gain). Ripple on vdd reaches the output at about its own size: the gain from vdd to outp minus outn lies between -8.4 and +3.8 dB over the corners at 1, 4, 100 and 500 MHz. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). A filter in series with RD cannot help below about 100 MHz, since at ss_hot VDS5 leaves room for only about 34 ohm in series with I5 (Design review, row 28). No row bounds the supply rejection, so decouple vdd close to the cell.
+``make supply`` ripples vdd and reads the differential output at every locked corner on the extracted LNA, with an ideal vdd source, trim code 3 and the source held quiet (record Supply to output gain). Ripple on vdd reaches the output at about its own size: the gain from vdd to outp minus outn lies between -8.8 and +3.6 dB over the corners at 1, 4, 100 and 500 MHz. Two paths carry it, because RD ties spn to vdd and M1P has its source on vdd (Design notes, Supply ripple). A filter in series with RD cannot help below about 100 MHz, since at ss_hot VDS5 leaves room for only about 34 ohm in series with I5 (Design review, row 28). No row bounds the supply rejection, so decouple vdd close to the cell.
 
 The table gives, at each frequency, the largest ripple on vdd whose spur at the output stays under the output noise of an 8 MHz channel. The noise is taken in the quietest 8 MHz channel from 170 to 900 MHz (the supply testbench's .noise, with the source's noise at 290 K): 16.6 to 19.9 uV rms at the differential output over the corners. The largest ripple is that noise divided by the gain from vdd. A spur at 1 or 4 MHz does not fall in the band itself, but it can reach a channel through the mixer and its LO, so each frequency is held under the quietest channel's noise. The figure given is the least over the five corners.
 
@@ -647,13 +657,13 @@ The table gives, at each frequency, the largest ripple on vdd whose spur at the 
      - Gain from vdd, greatest (dB)
      - Largest ripple on vdd (uV rms)
    * - 1 MHz
-     - -1.2
-     - +3.1 (ss_cold)
-     - 13.5 (ss_cold)
+     - -2.1
+     - +2.5 (ss_cold)
+     - 14.5 (ss_cold)
    * - 4 MHz
-     - +2.6
-     - +3.8 (ss_cold)
-     - 12.3 (ff_cold)
+     - +2.4
+     - +3.6 (ss_cold)
+     - 12.7 (ff_cold)
    * - 100 MHz
      - -0.9
      - +1.7 (ss_cold)
@@ -661,12 +671,56 @@ The table gives, at each frequency, the largest ripple on vdd whose spur at the 
    * - 500 MHz
      - -1.3
      - +1.3 (ss_cold)
-     - 16.6 (ss_cold)
+     - 16.7 (ss_cold)
+
+Power-down
+----------
+
+Pull pd to vdd to put the LNA to sleep between DVB-H bursts, and turn the reference off with it. Asleep, switches in each block hold every gate at its off rail: gp, g4 and vbo at vdd, and g2, g5, vbc, vb3 and the NMOS mirror gates at vss. Two PMOS switches open RU and the vb3 filter resistor RV3, so no resistor draws current between the rails. An inverter in lna_bias drives the switches to vdd. pd is a static CMOS input that draws no DC current, and it must not float. Hold pd at vss whenever the LNA runs. Every figure elsewhere in this datasheet is taken with pd at vss.
+
+Keep iref off while pd is high. The mirror switch holds iref's node at vss, so a reference left on flows through it and the LNA draws the whole 100 uA.
+
+The sleep current is the mean of the currents from vdd and from the pd source over the last 5 us of a 40 us transient after pd rises (sleep testbench). The wake time runs from pd's falling edge, with iref rising over the same 100 ns, until the supply current and both outputs stay within 1% of their final values (wake testbench). The board DC block and the 300 fF pad are in place, as in every testbench, since the 1 nF block must charge to rfin's new level on waking. Both are the project's own rows, sleep at most 1 uA and wake at most 5 us, judged at every locked corner.
+
+The figures below are from the sleep and wake testbenches of the sign-off run of ``signoff/rutile_lna.toml``, extracted, the sleep current from a run of ``signoff sim signoff/rutile_lna.toml sleep`` at every corner. At ss_cold ngspice found the operating point asleep only by its transient fallback, after gmin and source stepping failed, and the wake time there starts from that state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current (uA)
+     - Wake time (us)
+   * - tt
+     - 0.019
+     - 2.53
+   * - ss_hot
+     - 0.047
+     - 2.93
+   * - ss_cold
+     - 0.004
+     - 3.81
+   * - ff_cold
+     - 0.007
+     - 2.04
+   * - ss_hot_bcs
+     - 0.046
+     - 1.76
+
+At ff, 85 C, 1.26 V with wcs passives, where leakage is largest, the crossings record gives 0.964 uA asleep (``make crossings``, extracted). An operating point of the schematic at that crossing puts most of it in the off current of the widest devices at full drain voltage: M5 (0.31 uA), M1N and M1P (0.13 uA), MR (0.12 uA) and each follower (0.07 uA).
+
+Views
+-----
+
+The directory views holds a Touchstone file of the extracted LNA at each locked corner, rutile_lna_CORNER.s3p, for use in an RF simulator or with scikit-rf. Port 1 is rfin at the pin with rfin_cs joined to it, and ports 2 and 3 are outp and outn at the pins. Every port is referred to ground at 50 ohm, from 10 MHz to 10 GHz, with the band from 170 to 900 MHz in 10 MHz steps. The pad, the DC block and the output loads are not in the files, so you add your own. The LNA is biased as in the testbenches (an ideal supply at the corner's voltage, 100 uA reference, trim code 3, pd low), and each file's comment lines say so and name its corner. The files come from current-driven open-circuit runs (benches/views.sp), so no port loads the operating point, and ``make views`` builds them again from the extraction. The extraction holds capacitance only, so the files hold no wiring resistance.
+
+With the 300 fF pad, the 1 nF block from a 50 ohm source and 250 fF on each output, the files give the same gain and S11 as the ac testbench at 170, 500 and 900 MHz at every corner (tests/test_views.py, within 0.1 dB).
+
+views/rutile_lna.sym is an xschem symbol of rutile_lna with its pins in the order of the subcircuit. Include circuit/rutile_lna.spice and its blocks, or the extracted netlist, in the netlist that uses it.
 
 What the figures leave out
 --------------------------
 
-The extraction holds the wiring capacitance of the layout, 3934 fF in all by the count of ``scripts/extract.py``, but no wiring resistance, so no simulated figure includes the static drop along the supply wiring. The drop check bounds that drop, and the lump record gives its effect at ss_hot_bcs (see Supply wiring). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
+The extraction holds the wiring capacitance of the layout, 4109 fF in all by the count of ``scripts/extract.py``, but no wiring resistance, so no simulated figure includes the static drop along the supply wiring. The drop check bounds that drop, and the lump record gives its effect at ss_hot_bcs (see Supply wiring). The NF takes the source's noise at 290 K at every corner, and S11 is referred to the board side of the DC block with the pad inside the reference plane.
 
 Plots
 -----
@@ -687,4 +741,4 @@ The plots are drawn by ``make plots`` from its own runs of ``signoff/rutile_lna.
 
 .. figure:: layout.png
 
-   The drawn LNA, 612.3 by 242.5 um with its substrate ring, as extracted for every figure above. The signal runs from rfin on the left edge to outp and outn on the right edge. The vss spine runs along the bottom edge and the vdd spine along the top edge, and the hatched TopMetal2 straps across the rows join them to the devices.
+   The drawn LNA, 612.3 by 243.9 um with its substrate ring, as extracted for every figure above. The signal runs from rfin on the left edge to outp and outn on the right edge. The vss spine runs along the bottom edge and the vdd spine along the top edge, and the hatched TopMetal2 straps across the rows join them to the devices.

@@ -362,6 +362,17 @@ Gain in the L band, redrawn
 The RS fault that no longer built
    On the signal-flow drawing the planted fault of 27.1 um RS units stopped building: the extraction lacked the ports trim0 and vss, so the faults check could not judge it. The layout script placed the trim bank 3 um past M5's ring, which the 21.7 um string of RS does not reach (it ends at 331.0 um, the ring at 332.3 um), but the longer string ends at 336.4 um and ran into the first trim switch. The trim bank now starts 3 um past whichever of the ring and RS reaches further, and spp runs on by as much. The drawn LNA is the same shape for shape (an XOR of the GDS before and after the change is empty), and the fault builds again: ``signoff run signoff/rutile_lna.toml --only faults`` catches it with 1.72 to 1.77 dB of amplitude imbalance at the five locked corners, and the other three faults with it.
 
+Power-down
+----------
+
+Asleep, pd is high and iref is off. Every gate goes to its off rail: gp, g4 and vbo to vdd, g2, g5, vbc, vb3 and the NMOS mirror gates to vss, and XRU and XRV3 are opened by series PMOS switches so that no resistor draws current between the rails. The sleep testbench takes the whole supply current (vdd and the pd source) as the mean over the last 5 us of a 40 us transient after pd rises, and the wake testbench is the start-up testbench with pd and iref as the edge. Figures in this section are schematic figures from ``signoff sim signoff/rutile_lna.toml`` and ``signoff sim benches/crossings.toml`` with ``--schematic``, unless they say otherwise.
+
+Waking slower than start-up
+   The first cut woke in 5.38 us at ss_cold, against 4.45 us for start-up from a dead supply. Asleep, rfin and x sit at 0.08 V, and on waking they rise to 0.61 V while the 1 nF board block charges. C2 carries that step onto g2, which came back to vb2 through the 30 kohm RB2 with a time constant of 0.5 us. Until it did, M2 ran high and the supply current reached 21 mA at 3 us. RB2 is now 15 kohm (0.25 us with C2), which gives 3.58 us at ss_cold and costs 0.01 dB of NF at tt (2.894 dB against 2.886 dB). Start-up gains too: on the extraction it now settles in 3.54 us at ss_cold, against 4.64 us before (sign-off run).
+
+Leakage at the fast, hot crossing
+   With only the gates of the plan switched, the sleep current was 0.05 uA at the locked corners but 1.10 uA at ff, 85 C, 1.26 V with wcs passives. M3's gate stayed at vdd through RB3 and RV3, so M3 held lnaout near vdd less a threshold and the M2 and MC stack leaked 0.28 uA at full voltage. XRV3 is now opened by XSWV and vb3 pulled to vss by XSW3, which takes M3 and M3R off: 0.97 uA at that crossing, and the stack leaks 0.15 uA. What remains is spread over the widest devices at full drain voltage, M5 (0.31 uA), M1N and M1P (0.13 uA), MR (0.12 uA) and each follower (0.07 uA). Waking at ss_cold takes 3.73 us, since vb3 now charges again through RV3. On the extraction the sign-off run gives 3.81 us at ss_cold, and the crossings record 0.964 uA at the fast, hot crossing.
+
 The model
 ---------
 
@@ -380,7 +391,7 @@ Drain terms in the intercept
    With the drain and cross terms set to zero, so that every device keeps a constant gds, the same model gives -4.25 dBm at tt and -4.65 dBm at ss_hot, against -6.16 dBm and -8.63 dBm with them. At ss_hot a constant gds would overstate the intercept by 4 dB. Taking the drain terms out of one group of devices at a time (a probe of the model on the same sweeps) puts most of it in M5, whose drain swings with spn: -6.19 dBm at ss_hot with a constant gds in M5 alone, -8.01 dBm in the matching pair alone and -8.25 dBm in M3 and M4 alone. The cascode keeps M2's drain still, and the drain terms of M2 and MC change the figure by less than 0.01 dB at ss_hot (0.33 dB at tt). The model bench prints the constant-gds figure as ``iip3_constant_gds_dbm`` beside ``iip3_dbm``.
 
 Model against the two-tone transient
-   The model's IIP3 lies 0.41 to 0.66 dB above the two-tone transient's at -40 dBm per tone on the signal-flow drawing, so the two agree within 1 dB at every corner (tt -6.11 dBm against -6.64 dBm, ss_hot -8.36 against -8.77, ss_cold -7.72 against -8.37, ff_cold -5.15 against -5.82, ss_hot_bcs -6.86 against -7.35; ``doc/twotone.rst``). On the drawing before the supply was redrawn it lay 0.35 to 0.61 dB above, and after that redraw 0.37 to 0.66 dB. The cascode gate is not the cause: on the drawing before the signal-flow redraw the two-tone run at tt with vbc tied to ground through 1 uF gave -6.73 dBm against -6.55 dBm as built. Part of the gap is fifth-order distortion, since the transistor figure still falls by 0.43 dB from -40 to -30 dBm per tone at tt and the model holds third order only. The rest is most likely the charge terms that the model leaves out, because it holds every capacitance linear at its operating point, the drain and well junctions of M2, MC, M3 and M5 included. The model's NF at 500 MHz is 2.78 dB at tt against 2.81 dB from the noise testbench, and within 0.04 dB of it at every corner.
+   The model's IIP3 lies 0.42 to 0.66 dB above the two-tone transient's at -40 dBm per tone on the final drawing, so the two agree within 1 dB at every corner (tt -6.08 dBm against -6.62 dBm, ss_hot -8.30 against -8.72, ss_cold -7.70 against -8.34, ff_cold -5.15 against -5.81, ss_hot_bcs -6.80 against -7.29; ``doc/twotone.rst``). On the drawing before the supply was redrawn it lay 0.35 to 0.61 dB above, after that redraw 0.37 to 0.66 dB, and on the signal-flow drawing before the power-down switches 0.41 to 0.66 dB. The cascode gate is not the cause: on the drawing before the signal-flow redraw the two-tone run at tt with vbc tied to ground through 1 uF gave -6.73 dBm against -6.55 dBm as built. Part of the gap is fifth-order distortion, since the transistor figure still falls by 0.41 dB from -40 to -30 dBm per tone at tt and the model holds third order only. The rest is most likely the charge terms that the model leaves out, because it holds every capacitance linear at its operating point, the drain and well junctions of M2, MC, M3 and M5 included. The model's NF at 500 MHz is 2.79 dB at tt against 2.82 dB from the noise testbench, and within 0.04 dB of it at every corner.
 
 Planted fault on the model
    The fault must move a figure of the model until a model row fails. Five slips were tried, each drawn, extracted and run through the model bench at every corner:

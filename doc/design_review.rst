@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan. Rows 15 to 21 come from a review of the first cut, read as netlists and waveforms and measured with the project's testbenches and probe decks, rows 22 to 26 from a review of the revised plan and the sign-off tool, row 27 from the first cut's review outside its rows, and rows 28 to 32 from a review of the plan for a buildable drawing and for the modes and views. Rows 28, 30 and 31 belong to the modes and views, which are not built yet.
+The plan of rutile_lna was reviewed before any circuit was drawn up. The reviewers had only the requirements and the plan, worked concrete cases by hand from the kit's model files, and reported only faults that they could show. The table keeps each failing case, its severity, the fix taken into the design, and the bench or run that covers it. Rows 1 to 12 are from the first review and rows 13 and 14 from a second reading of the plan. Rows 15 to 21 come from a review of the first cut, read as netlists and waveforms and measured with the project's testbenches and probe decks, rows 22 to 26 from a review of the revised plan and the sign-off tool, row 27 from the first cut's review outside its rows, and rows 28 to 32 from a review of the plan for a buildable drawing and for the modes and views.
 
 Figures in the last column are extracted figures from ``signoff run signoff/rutile_lna.toml`` (the drawn LNA with its wiring capacitance) at the typical corner (tt, 1.2 V, 27 C), with the worst corner in parentheses where the row is judged at every corner, unless the entry names another run. Figures marked schematic come from make targets run with ``--schematic`` or on the schematic before drawing. A row marked open is listed in ``signoff/pending``.
 
@@ -86,7 +86,7 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - breaks startup
      - Every bench uses a 1 nF board DC block.
      - startup bench at every corner
-     - 2.84 us (4.45 us at ss_cold)
+     - 2.40 us (3.54 us at ss_cold), extracted
    * - 13
      - The IIP3 model takes three derivatives in gate voltage and a constant gds. lnaout swings 0.22 V under two -30 dBm tones while M2 has 0.22 to 0.27 V of VDS, so M2's drain-voltage distortion alone can set IIP3 near -10 dBm and the model would pass a circuit that misses.
      - breaks iip3
@@ -182,7 +182,7 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - impossible aim
      - Supply rejection stays a record at every corner at 1, 4, 100 and 500 MHz, and the datasheet states the ripple a user must hold; rejection below about 100 MHz needs another topology.
      - supply bench at every corner, ``make supply`` (record Supply to output gain), extracted
-     - -1.2 dB at 1 MHz, +2.6 dB at 4 MHz, -0.9 dB at 100 MHz, -1.3 dB at 500 MHz (worst +3.8 dB at 4 MHz, ss_cold); ripple on vdd to hold under the output noise of an 8 MHz channel: at most 12.3 uV rms (4 MHz, ff_cold)
+     - -2.1 dB at 1 MHz, +2.4 dB at 4 MHz, -0.9 dB at 100 MHz, -1.3 dB at 500 MHz (worst +3.6 dB at 4 MHz, ss_cold); ripple on vdd to hold under the output noise of an 8 MHz channel: at most 12.7 uV rms (4 MHz, ff_cold)
    * - 29
      - A drop budget set from lumps in series with the pins lifts a device and its replica together and hides a difference between them: 10 mV between M2 and its replicas moves I2 by about 12% and lands on I3, which sets IIP3; a via stack sized by current alone drops about 30 mV.
      - breaks iip3 and power by a hidden shift
@@ -192,15 +192,15 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
    * - 30
      - Power-down as first planned holds coupling gates at their operating level and leaves iref applied, so the sleep current reads at least 100 uA and wake-up is not faster.
      - breaks the sleep row
-     - Every gate goes to its off rail with XRU switched, and asleep means pd high and iref off.
-     - sleep and wake benches, not built yet (power-down and views)
-     - not built yet
+     - Every gate goes to its off rail with XRU switched, and asleep means pd high and iref off. The vb3 filter is opened and vb3 pulled to vss too, since with M3 on, lnaout sat high and the LNA drew 1.10 uA asleep at ff, 85 C, 1.26 V on the schematic (Design notes, Power-down).
+     - rows sleep and wake at every corner (sleep and wake testbenches), ``make crossings``, fault sleep_ru_switch
+     - sleep at most 0.047 uA (ss_hot), wake at most 3.81 us (ss_cold), extracted; 0.96 uA at ff, 85 C, 1.26 V; the fault reads 135 to 235 uA
    * - 31
      - Touchstone files taken with ngspice's ports would load the operating point, and files taken from the product benches would hold the pad and loads that a user adds again.
      - wrong view
      - Current-driven open-circuit runs with reference planes at the pins, and a test that terminates each file again and reproduces gain and S11 within 0.1 dB.
-     - Touchstone test, not built yet (power-down and views)
-     - not built yet
+     - ``tests/test_views.py`` on the committed files of ``make views``, and the rebuilt check of ``signoff run``
+     - gain and S11 within 1e-8 dB of the ac testbench at 170, 500 and 900 MHz at every corner, extracted
    * - 32
      - The L-band lever named M2's drain capacitance on lnaout, but behind the cascode M2's drain is c2; lnaout carries MC's and M4's drains and M3's p-well. The project's own rows also had no place to gate CI.
      - misleads
@@ -230,13 +230,13 @@ Figures in the last column are extracted figures from ``signoff run signoff/ruti
      - hides an unmet figure
      - A project row in ``signoff/pending`` with its best figure.
      - ``signoff/pending``, printed by CI
-     - 10.56 dB at ss_hot_bcs
+     - 10.53 dB at ss_hot_bcs
    * - 37
      - Gain stood 0.24 dB over its limit at ss_hot_bcs and 0.04 dB at ff, 85 C, 1.14 V with bcs passives.
      - thin margin
      - The project row gain_margin asks for 12.5 dB at every locked corner; ``make crossings`` runs on the extraction and states the least gain against the aim.
      - row gain_margin; ``make crossings``
-     - 12.81 dB at ss_hot_bcs; crossings in ``doc/crossings.rst``
+     - 12.78 dB at ss_hot_bcs; crossings in ``doc/crossings.rst``
    * - 38
      - With all contacts of a net joined, a gate net's figure counted its bias resistor's head as a sink and shorted the gate bar.
      - check would pass a bad drawing
