@@ -263,7 +263,7 @@ ss_hot_bcs, slow devices with low-resistance passives, is the worst corner for g
 Specification at every corner
 -----------------------------
 
-Every row of the locked specification, at every corner where it is judged, from the sign-off run of ``signoff/rutile_lna.toml`` (``signoff run``), extracted. An empty cell is a corner where the row is not judged. The rows iip3 and model_gain are model figures, from the model bench run on the extracted LNA. The mismatch rows give the worst of 20 fixed-seed samples at each corner. Bands are 170 to 900 MHz unless a row says otherwise. The project's own rows on the drawn wiring are under Supply wiring.
+Every row of the locked specification, at every corner where it is judged, from the sign-off run of ``signoff/rutile_lna.toml`` (``signoff run``), extracted. An empty cell is a corner where the row is not judged. The rows iip3 and model_gain are model figures, from the model bench run on the extracted LNA. The mismatch rows give the worst of 20 fixed-seed samples at each corner. Bands are 170 to 900 MHz unless a row says otherwise. The project's own rows on the drawn wiring are under Supply wiring, and its power-down rows under Power-down.
 
 .. list-table::
    :header-rows: 1

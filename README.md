@@ -99,7 +99,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`.ci/run` installs what the checks use and runs `make test`. A clean run took 19 minutes 45 s on 8 cores with an empty HOME: the spec check of the extracted LNA took 676 s (the drop check adds one run a corner), its four planted faults 101 s, and the drawn view about 7 minutes.
+`.ci/run` installs what the checks use and runs `make test`. A clean run took 18 minutes 54 s on 8 cores with an empty HOME: the tests took 47 s, the spec check of the extracted LNA 665 s (the drop check adds one run a corner), its five planted faults 102 s, and the drawn view about 5 minutes.
 
 ## Sign-off
 
