@@ -2,7 +2,7 @@
 .subckt lna_bias iref pd pdb vbp1 vb2 vb3 vb4 vb5 vbo vbc vdd vss
 
 * invert pd for the switches to vdd
-XMIP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static, drives only the gates of four narrow switches
+XMIP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static, drives only the gates of three narrow switches
 XMIN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * take the reference

@@ -113,7 +113,7 @@ Five planted faults, each a patch under `tests/faults/` that the sign-off applie
 
 ### Release state
 
-Every binding row of the specification, every drop, replica, current and series-wiring row, the gain margin and the sleep and wake rows are met at every locked corner on the extracted LNA by the runs named under Results, and each of the five planted faults fails its row (`signoff run signoff/rutile_lna.toml --only faults`, and again in `.ci/run` on a clean clone). The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.53 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
+Every binding row of the specification, every drop, replica, current and series-wiring row, the gain margin and the sleep and wake rows are met at every locked corner on the extracted LNA by the runs named under Results, and each of the five planted faults fails its row (`signoff run signoff/rutile_lna.toml`, and again in `.ci/run` on a clean clone). The drawn view ends `SIGNOFF OPEN`, because its LVS stands in `signoff/pending`, so the IP as a whole is not signed off. The stretch row for gain to 1.5 GHz is missed (10.53 dB at ss_hot_bcs), gates nothing and stands in `signoff/pending`. The extraction holds capacitance only; the drop check and the series testbench stand in for the wiring's resistance, and the lumps record shows what it would change.
 
 ## Testbenches
 
