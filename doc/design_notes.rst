@@ -373,6 +373,12 @@ Waking slower than start-up
 Leakage at the fast, hot crossing
    With only the gates of the plan switched, the sleep current was 0.05 uA at the locked corners but 1.10 uA at ff, 85 C, 1.26 V with wcs passives. M3's gate stayed at vdd through RB3 and RV3, so M3 held lnaout near vdd less a threshold and the M2 and MC stack leaked 0.28 uA at full voltage. XRV3 is now opened by XSWV and vb3 pulled to vss by XSW3, which takes M3 and M3R off: 0.97 uA at that crossing, and the stack leaks 0.15 uA. What remains is spread over the widest devices at full drain voltage, M5 (0.31 uA), M1N and M1P (0.13 uA), MR (0.12 uA) and each follower (0.07 uA). Waking at ss_cold takes 3.73 us, since vb3 now charges again through RV3. On the extraction the sign-off run gives 3.81 us at ss_cold, and the crossings record 0.964 uA at the fast, hot crossing.
 
+The narrow PMOS switches against DRC
+   The layout script drew each PMOS's n-well as a strip 0.31 um past its active. The switches on gp, g4, vbo and RV3 have 0.5 um fingers, so that strip no longer held the 1 um body taps at the ends with the 0.24 um of n-well that DRC asks round them. The strip is now at least 1.48 um tall, centred on the active, and PMOS devices of 0.86 um fingers or more are drawn as before.
+
+A sleep run of the planted fault that took minutes
+   The first sleep testbench stepped its 41 us transient at its 10 ns print step. Each corner then took about a minute on the extraction, and because a planted fault reruns its row at one corner after another, the RU fault alone took 337 s of the sign-off. The testbench now lets ngspice take steps of up to 200 ns. The sleep currents are the same to four digits (0.018845 uA at tt before and after), and the fault check of the whole sign-off took 98 s in the last clean run.
+
 The model
 ---------
 

@@ -176,12 +176,16 @@ def post_sparam(folder):
     }, f"{freq.size} points from sparam1.txt and sparam2.txt"
 
 
+def settling_signals(data):
+    """The supply current and both outputs, which must all settle."""
+    return {"|i(vdd)|": np.abs(data["i(vdd)"]), "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"]}
+
+
 def post_startup(folder):
     data = read_wrdata(folder / "startup.txt", "time",
                        [("i(vdd)", REAL), ("v(outp)", REAL), ("v(outn)", REAL)])
-    signals = {"|i(vdd)|": np.abs(data["i(vdd)"]), "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"]}
     return {
-        "settle_us": measure.settle_time(data["time"], signals) * 1e6,
+        "settle_us": measure.settle_time(data["time"], settling_signals(data)) * 1e6,
     }, f"{data['time'].size} points from startup.txt"
 
 
@@ -198,9 +202,8 @@ def post_wake(folder):
     data = read_wrdata(folder / "wake.txt", "time",
                        [("i(vdd)", REAL), ("v(outp)", REAL), ("v(outn)", REAL), ("v(pd)", REAL)])
     edge = measure.edge_time(data["time"], data["v(pd)"])
-    signals = {"|i(vdd)|": np.abs(data["i(vdd)"]), "v(outp)": data["v(outp)"], "v(outn)": data["v(outn)"]}
     return {
-        "wake_us": (measure.settle_time(data["time"], signals) - edge) * 1e6,
+        "wake_us": (measure.settle_time(data["time"], settling_signals(data)) - edge) * 1e6,
     }, f"{data['time'].size} points from wake.txt, pd falling at {edge * 1e6:.3g} us"
 
 

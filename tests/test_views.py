@@ -1,6 +1,5 @@
 # rutile_lna Touchstone view tests
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -10,23 +9,15 @@ import pytest
 import skrf
 
 from rutile import measure
+from rutile.lna_model import BLOCK_FARADS, LOAD_FARADS, PAD_FARADS
 from rutile.post import COMPLEX, read_wrdata
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-SCRIPTS = REPOSITORY / "scripts"
 
-
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# load the generator, which finds records beside it
-sys.path.insert(0, str(SCRIPTS))
-records = load_script("records")
-views = load_script("views")
+# import the generator, which imports records beside it
+sys.path.insert(0, str(REPOSITORY / "scripts"))
+import records  # noqa: E402
+import views  # noqa: E402
 
 VIEWS = REPOSITORY / "views"
 AC_RUNS = REPOSITORY / "build" / "signoff" / "rutile_lna.sim.ac" / "spec" / "ac"
@@ -38,9 +29,6 @@ SAME_HZ = 1e-9
 # place the LNA as benches/rutile_place.sp and benches/ac.sp do
 EMF_VOLTS = measure.EMF_VOLTS
 SOURCE_OHMS = measure.SOURCE_OHMS
-BLOCK_FARADS = 1e-9
-PAD_FARADS = 300e-15
-LOAD_FARADS = 250e-15
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 FIRST_ROW = re.compile(rf"^{NUMBER}(?:\s+{NUMBER}){{6}}$")
