@@ -239,6 +239,9 @@ Kit PCell quirks
 Capacitors and well ties at the new sizes
    C6 and C7 at 86 by 86 um exceed the largest MIM device (5625 um2, MIM.g), so each is drawn as two equal units. The 480 um followers and 280 um sources were too far from a well tie (LU.a), so every PMOS array is split into segments of at most 34 um with taps.
 
+Substrate ties and cut landings
+   Every part of N+ active outside NWell must lie within 20 um of a p+ tie in its own p-well (LU.b), and every cut wholly inside the metals it joins (TV1.c, TV2.d and the other enclosure rules). The kit's KLayout deck flags only N+ shapes that reach no tie at all and measures enclosure only on the edges of a cut that lie inside its metal, so ``rutile/rules.py`` reads the GDS against both rules in full, and ``tests/test_rules.py`` runs it on the drawn LNA. M1N and M2 have body taps at their ends only, so a p+ strip under the vss rail along each ties the substrate, and the strip under M2 also holds MC's active above it within 20 um. A supply tie is cut through to its TopMetal2 strap only where the strap covers the whole tie.
+
 Wiring capacitance
    The first complete drawing, with a stub from every source and drain strip and 0.5 um tracks at 1 um pitch, carried 4665 fF of wiring, with 367 fF from outp to vdd and 348 fF from spn to spp, and gave 11.59 dB of transient gain at tt against 13.12 dB on the schematic of that time. Sources joined in Metal1 and drains strapped in Metal2 brought it to 2750 fF, and 0.3 um tracks at 1.2 um pitch with trunks on the nearer side and a mirrored output row to about 1870 fF. The drawing before the supply was redrawn carried 2690 fF, with 180 fF on lnaout (59 fF of it to c2 inside the cascode's fingers) and about 137 fF on each output.
 

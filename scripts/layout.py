@@ -197,6 +197,17 @@ def well_tap(d, x, y, in_nwell):
     return db.DBox(x, y, x + 1.0, y + 1.0)
 
 
+def substrate_tie(d, box):
+    """A p+ strip under a vss rail, its contacts up to the rail's Metal1: pSD on the box, active 0.1 um inside it.
+    One along each long NMOS row holds every part of its N+ active within 20 um of a tie (LU.b)."""
+    d.rect(PSD, box)
+    active = d.rect(ACTIV, box.enlarged(-0.1, -0.1))
+    for cx in cut_centres(active.left + 0.2, active.right - 0.2, 0.16, 0.5):
+        for cy in cut_centres(active.bottom + 0.2, active.top - 0.2, 0.16, 0.5):
+            d.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    return box
+
+
 def row_height(d, *paths, iso=()):
     """Height between the rails of a row of transistors: gap, finger, gate band."""
     heights = []
@@ -459,6 +470,7 @@ def inputs(d, x, y, edge):
     # draw the rails, vdd on past the pair under SWP, x from Rf's head on, stacked to Metal5
     rails = {"vss": rail(d, y_m, y_m + SUPPLY_RAIL, [("vss", m1n.left, m1pr.right)])["vss"][0],
              "vdd": rail(d, vdd_bottom, vdd_bottom + SUPPLY_RAIL, [("vdd", swp.left, m1pr.right)])["vdd"][0]}
+    substrate_tie(d, db.DBox(m1n.left + 0.3, y_m + 0.5, m1n.right - 0.3, y_m + SUPPLY_RAIL - 0.5))
     levels = rail(d, x_bottom, x_top, [("x", rf_x.left, m1n.right), ("vbp1", m1pr.left, m1pr.right)])
     x_rail = levels["x"][0]
     d.stack(M2, M5, x_rail)
@@ -532,6 +544,8 @@ def core(d, x, y, rail_left):
     # draw the rails
     rails = {}
     rails["vss"] = rail(d, y, y + SUPPLY_RAIL, [("vss", rail_left, m2r.right)])["vss"][0]
+    # tie the substrate under the vss rail along M2, which also holds MC's active above it within reach
+    substrate_tie(d, db.DBox(m2.left + 0.3, y + 0.5, m2.right - 0.3, y + SUPPLY_RAIL - 0.5))
     rail(d, c2_bottom, c2_bottom + RAIL, [(fet.near, fet.left, fet.right) for fet in (m2, m2d, m2r)])
     levels = rail(d, out_bottom, out_bottom + RAIL, [("lnaout", x, mc.right), ("vb2", mcr.left, mcr.right),
                                                     ("xbias.lr", mcrr.left, m3r.inner[1])], metals=(M2,))
@@ -589,9 +603,11 @@ def core(d, x, y, rail_left):
     head_stack(d, vb3_head, M3, "up")
     d.line("vb3", M3, vb3_head.center().x, vb3_head.bottom, d.top_of_band)
     (vb4_head, g4_head), _ = resistor(d, "xcancel.XRB4", c4_bottom.right + 1.5, c4_top.top - 8.0, reverse=True)
-    d.stack(M1, M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.top))
-    d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.5, g4_head.right + 0.4, g4_head.bottom + 1.0)
-    d.cuts(M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.bottom + 0.5), margin=0.0)
+    # the stack's Metal5 runs 0.25 um over RB4's body, so that two TopVia1 cuts land on it and on the tab
+    g4_pad = d.stack(M1, M5, db.DBox(g4_head.left, g4_head.bottom - 1.0, g4_head.right, g4_head.top))
+    g4_m5 = d.box(METALS[M5], g4_pad.left, g4_pad.bottom, g4_pad.right, g4_pad.top + 0.25)
+    g4_tab = d.box(METALS[TM1], c4_top.right - 1.0, g4_head.bottom - 1.5, g4_head.right + 0.4, g4_head.bottom + 1.0)
+    d.cuts(M5, g4_m5 & g4_tab.enlarged(-0.32, -0.32), margin=0.1)
     head_stack(d, vb4_head, M3, "up")
     d.line("vb4", M3, vb4_head.center().x, vb4_head.bottom, d.top_of_band)
 
@@ -1161,9 +1177,9 @@ def supply(d, width, height, straps):
         low, high = (SPINE - 1.0, reach) if net == "vss" else (reach, height - SPINE + 1.0)
         plates.append((net, d.box(METALS[TM2], left, low, right, high)))
     for net, box in d.ties:
-        strap = next((plate for other, plate in plates if other == net and plate.contains(box.center())), None)
+        strap = next((plate for other, plate in plates if other == net and (plate & box) == box), None)
         if strap is None:
-            raise SystemExit(f"no {net} strap over the tie at {box.center()}")
+            raise SystemExit(f"no {net} strap over the whole tie at {box}")
         d.cuts(TM1, box, margin=0.5)
 
     # take each rail up to TopMetal1 where a strap of its net crosses it, its TopMetal1 clear of other nets'
@@ -1253,7 +1269,7 @@ def build(d):
               ("vss", split["m5"].right + 3.0, split["m5"].right + 12.5, split["top"] + 3.0),
               ("vss", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vss"].top + 12.6),
               ("vdd", split["xs"] - 5.0, split["xs"] + 14.0, split["rails"]["vdd"].bottom - 12.6),
-              ("vdd", split["m5"].right + 16.0, split["m5"].right + 22.0, split["tie"].bottom),
+              ("vdd", split["tie"].left, split["tie"].right, split["tie"].bottom),
               ("vdd", width - 41.5, width - 32.0, out["rails"]["vdd"].bottom),
               ("vss", width - 24.5, width - 15.0, bias_vss)]
     height = bias(d, RING, width - RING) - SUPPLY_RAIL + SPINE

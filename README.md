@@ -83,7 +83,7 @@ Pull pd high and turn iref off to put the LNA to sleep between DVB-H bursts. Swi
 
 rfin and rfin_cs leave side by side on the left edge as TopMetal1 pins (y 135.4 to 142.4 um and 123.4 to 131.4 um), flanked by two TopMetal2 vss pins; iref, the trims and pd are Metal2 pins of the bias row on the left edge, iref at y 193.6 um, 51 um above rfin, and pd at y 203.4 um; outp (y 111.5 to 114.1 um) and outn (y 92.5 to 95.1 um) leave side by side on the right edge in TopMetal1. vss and vdd are TopMetal2 spines along the bottom and top edges. The cell is 612.3 by 243.9 um. The datasheet gives every pin's span.
 
-The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC, accepts the project's extraction and the LEF abstract. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
+The drawn view, `signoff run signoff/rutile_lna_drawn.toml`, passes DRC, accepts the project's extraction and the LEF abstract. The kit's deck reads LU.b and the cut enclosures only in part, so `tests/test_rules.py` checks the GDS against them in full (`rutile/rules.py`): every part of N+ active lies within 20 um of a substrate tie, and every cut lies wholly inside the metals it joins. Its LVS item stays open because signoff 1.6c cannot read a schematic that holds an isolbox; the device-by-device comparison of the extraction with the schematic stands in for it (see `signoff/pending`).
 
 ![layout](doc/layout.png)
 
