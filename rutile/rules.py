@@ -6,19 +6,12 @@ import sys
 
 import klayout.db as db
 
-ACTIV, PSD, NSD_BLOCK, GATPOLY, CONT, NWELL, NBULAY = (1, 0), (14, 0), (7, 21), (5, 0), (6, 0), (31, 0), (32, 0)
-METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
+from rutile.wiring import ACTIV, GATPOLY, GDS, METALS, PSD, VIAS
+
+NSD_BLOCK, NWELL, NBULAY = (7, 21), (31, 0), (32, 0)
 
 # each cut and the layers it must lie wholly inside
-CUTS = {
-    "Cnt": ((6, 0), ("M1",)),
-    "V1": ((19, 0), ("M1", "M2")),
-    "V2": ((29, 0), ("M2", "M3")),
-    "V3": ((49, 0), ("M3", "M4")),
-    "V4": ((66, 0), ("M4", "M5")),
-    "TV1": ((125, 0), ("M5", "TM1")),
-    "TV2": ((133, 0), ("TM1", "TM2")),
-}
+CUTS = {"Cont": ("Metal1",), **{via: (METALS[level], METALS[level + 1]) for level, via in enumerate(VIAS)}}
 
 TIE_REACH_UM = 20.0   # LU.b
 CIRCLE_SIDES = 64
@@ -47,13 +40,13 @@ class Layout:
 def loose_cuts(layout):
     """Each part of a cut outside a layer that it joins: [(cut, layer, centre of the part)]."""
     found = []
-    for name, (layer, joined) in CUTS.items():
-        cuts = layout.region(layer)
+    for name, joined in CUTS.items():
+        cuts = layout.region((GDS[name], 0))
         for metal in joined:
-            for polygon in (cuts - layout.region(METALS[metal])).each():
+            for polygon in (cuts - layout.region((GDS[metal], 0))).each():
                 found.append((name, metal, layout.place(polygon)))
-        if name == "Cnt":
-            for polygon in (cuts - (layout.region(ACTIV) + layout.region(GATPOLY))).each():
+        if name == "Cont":
+            for polygon in (cuts - (layout.region((ACTIV, 0)) + layout.region((GATPOLY, 0)))).each():
                 found.append((name, "Activ or GatPoly", layout.place(polygon)))
     return found
 
@@ -61,9 +54,9 @@ def loose_cuts(layout):
 def far_from_tie(layout, reach=TIE_REACH_UM):
     """Each part of N+ active outside NWell farther than reach from a p+ tie of the same p-well: [((x, y), area_um2)].
     A p-well inside an isolbox's nBuLay is its own well, tied only from inside."""
-    active, well = layout.region(ACTIV), layout.region(NWELL)
-    n_active = active - layout.region(PSD) - layout.region(NSD_BLOCK) - well
-    ties = (active & layout.region(PSD)) - well
+    active, p_plus, well = layout.region((ACTIV, 0)), layout.region((PSD, 0)), layout.region(NWELL)
+    n_active = active - p_plus - layout.region(NSD_BLOCK) - well
+    ties = (active & p_plus) - well
     radius = reach / layout.dbu
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
                                   round(radius * math.sin(2 * math.pi * k / CIRCLE_SIDES)))

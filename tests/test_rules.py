@@ -41,7 +41,7 @@ def lna():
 
 
 def test_lna_cuts_lie_inside_their_metals(lna):
-    assert lna.region((125, 0)).count() > 1000 and lna.region((133, 0)).count() > 100
+    assert lna.region((rules.GDS["TopVia1"], 0)).count() > 1000 and lna.region((rules.GDS["TopVia2"], 0)).count() > 100
     loose = rules.loose_cuts(lna)
     print(f"rules: {len(loose)} loose cuts in {GDS.name}")
     assert loose == []
@@ -59,7 +59,7 @@ def test_lna_n_active_within_reach_of_a_tie(lna):
 def test_a_cut_over_the_edge_of_its_metal_is_found(tmp_path):
     layout = draw(tmp_path, [(M4, 0, 0, 2, 2), (M5, 0, 0, 2, 1.0), (V4, 0.5, 0.5, 0.69, 0.69),
                              (M5, 5, 0, 7, 2), (TM1, 4, -1, 8, 3), (TV1, 5.8, 1.7, 6.22, 2.12)])
-    assert rules.loose_cuts(layout) == [("TV1", "M5", (6.01, 2.06))]
+    assert rules.loose_cuts(layout) == [("TopVia1", "Metal5", (6.01, 2.06))]
 
 
 def test_a_cut_inside_both_metals_passes(tmp_path):
